@@ -1,0 +1,98 @@
+pdsm_bias start-up under a supply ramp
+* The supply ramps from 0 to {vdd} in ramp_us (sign-off: 1 and 1000 us)
+* after a 1 us delay, through 1 Ohm of source resistance. Each output sinks
+* from a consumer-like diode-connected sg13_lv_pmos (W = 10 um, L = 2 um) on
+* the ramped supply; vcmi drives 1 pF of cap_cmim through 20 kOhm (the
+* thermopile). Figures: t_on_us (time from the supply's 95% point to the last
+* upward crossing of 90% of the final ib_gm current, 0 if already up), final
+* i_gm_ua, i_int_ua, vcmi_v, i_total_ua (cell's own vdd current, outputs
+* excluded), i_start_na (start-up devices: pull-up plus injector).
+
+.param ramp_us=1
+.csparam ramp_us={ramp_us}
+.csparam vddv={vdd}
+
+Vsup vsrc 0 PWL(0 0 1u 0 {1u+ramp_us*1u} {vdd})
+Rsup vsrc vramp 1
+* ammeters: the cell's own supply pin, and each load
+Vmc vramp vdd_c 0
+Vmg vramp vl_gm 0
+Vmi vramp vl_int 0
+
+Xdut vdd_c 0 ib_gm ib_int vcmi pdsm_bias
+
+XMLg ib_gm ib_gm vl_gm vl_gm sg13_lv_pmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+XMLi ib_int ib_int vl_int vl_int sg13_lv_pmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+Rtp vcmi vg 20k
+XCg vg 0 cap_cmim w=25.8u l=25.8u
+
+.options method=gear reltol=1e-4
+.save v(vramp) i(Vmc) i(Vmg) i(Vmi) v(vcmi)
++ @n.xdut.xmpu.nsg13_lv_pmos[ids] @n.xdut.xmsu.nsg13_lv_nmos[ids]
+
+.control
+let tstop = (ramp_us + 101) * 1e-6
+tran 50n $&tstop 0 200n
+let ig = i(Vmg)
+let ii = i(Vmi)
+let ic = i(Vmc)
+let np = length(time)
+let last = np - 1
+let igf = ig[last]
+let iif = ii[last]
+let thr = 0.9 * igf
+let vth95 = 0.95 * vddv
+* first time the supply reaches 95%
+let t95 = -1
+let k = 0
+while k < np
+  if v(vramp)[k] >= vth95
+    let t95 = time[k]
+    break
+  end
+  let k = k + 1
+end
+* last upward crossing of 90% of the final ib_gm current
+let tup = -1
+let k = 1
+while k < np
+  if ig[k-1] < thr
+    if ig[k] >= thr
+      let tup = time[k-1] + (thr - ig[k-1]) * (time[k] - time[k-1]) / (ig[k] - ig[k-1])
+    end
+  end
+  let k = k + 1
+end
+* a dead cell (final current under 1 uA) or a supply that never reached
+* 95% has no on-time: report the whole run after the ramp, which fails
+let ton = (tup - t95) * 1e6
+if ton < 0
+  let ton = 0
+end
+if tup < 0
+  let ton = 0
+  if ig[0] < thr
+    let ton = (time[last] - t95) * 1e6
+  end
+end
+if igf < 1e-6
+  let ton = (time[last] - t95) * 1e6
+end
+if t95 < 0
+  let ton = time[last] * 1e6
+end
+let i_gm_ua = igf * 1e6
+let i_int_ua = iif * 1e6
+let vcmi_v = v(vcmi)[last]
+let i_total_ua = ic[last] * 1e6
+let ipu = @n.xdut.xmpu.nsg13_lv_pmos[ids]
+let isu = @n.xdut.xmsu.nsg13_lv_nmos[ids]
+let i_start_na = (abs(ipu[last]) + abs(isu[last])) * 1e9
+echo "t_on_us = $&ton"
+echo "i_gm_ua = $&i_gm_ua"
+echo "i_int_ua = $&i_int_ua"
+echo "vcmi_v = $&vcmi_v"
+echo "i_total_ua = $&i_total_ua"
+echo "i_start_na = $&i_start_na"
+.endc
+.end
