@@ -1,0 +1,71 @@
+opamp_ac: open-loop gain of the integrator opamp, loaded as in use
+* The opamp is wired from the sub-blocks of pdsm_integ (spice/pdsm_integ.spice) exactly as in the cell
+* (bias, core, CMFB, reset switches), with the loop opened: each output drives its C_int
+* (4 x 6 pF cap_cmim) to the virtual ground, here the bench's 0.55 V source (an AC ground,
+* as the virtual ground is to the output in use), plus CH2 (10 fF) and a StrongARM input
+* device (W 4 um, L 0.5 um, about 20 fF), and the cell's wire loads.
+* Operating point, set outside the block: each input sits at 0.55 V through a 1 GH bench
+* inductor from a divider (1 GOhm from its own output, 1 MOhm to 0.55 V): DC feedback of
+* 1/1000 holds the differential output at its balance, and moves the input CM by < 0.1 mV.
+* Above 0.01 Hz the inductors are open and 1 F bench capacitors tie the inputs to the
+* differential AC source, so A = -(v(vop) - v(von)) / (v(vgp) - v(vgn)) is the open loop.
+.include ../spice/pdsm_integ.spice
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* bias cell model: sinks 10 uA from ib
+Iib ib 0 DC 10u
+* int_rst from a bridge held low, through its output resistance
+Vrst rsts 0 0
+Rrst rsts int_rst 1k
+Xbias vdd vss ib bn pdsm_integ_bias
+Xota  vdd vss vgp vgn vop von cmc ib bn rst rstb pdsm_integ_ota
+Xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
+Xrst  vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
+* C_int of each side, to the virtual ground (AC ground)
+XCIP1 vcm vop cap_cmim w=63.2u l=63.2u
+XCIP2 vcm vop cap_cmim w=63.2u l=63.2u
+XCIP3 vcm vop cap_cmim w=63.2u l=63.2u
+XCIP4 vcm vop cap_cmim w=63.2u l=63.2u
+XCIN1 vcm von cap_cmim w=63.2u l=63.2u
+XCIN2 vcm von cap_cmim w=63.2u l=63.2u
+XCIN3 vcm von cap_cmim w=63.2u l=63.2u
+XCIN4 vcm von cap_cmim w=63.2u l=63.2u
+XCWGP vgp vss cparasitic c=20f
+XCWGN vgn vss cparasitic c=20f
+XCWOP vop vss cparasitic c=120f
+XCWON von vss cparasitic c=120f
+* loads: CH2 and the comparator input
+XCH2P vop vss cparasitic c=10f
+XCH2N von vss cparasitic c=10f
+XMLP vss vop vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMLN vss von vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* input CM, AC drive and the DC feedback
+Vcm vcm 0 0.55
+Vacp acp vcm DC 0 AC 0.5
+Vacn acn vcm DC 0 AC 0.5 180
+Cbp acp vgp 1
+Cbn acn vgn 1
+Lfp fbp vgp 1G
+Lfn fbn vgn 1G
+Rfap vop fbp 1G
+Rfan von fbn 1G
+Rfbp fbp vcm 1Meg
+Rfbn fbn vcm 1Meg
+.control
+op
+let vocm = (v(vop) + v(von)) / 2
+let vicm = (v(vgp) + v(vgn)) / 2
+let idd = -i(Vdd) * 1e6
+echo "vocm_v = $&vocm"
+echo "vicm_v = $&vicm"
+echo "idd_ua = $&idd"
+ac dec 20 0.01 1G
+let a = -(v(vop) - v(von)) / (v(vgp) - v(vgn))
+let adb = db(a)
+let g0 = adb[0]
+echo "gain_db = $&g0"
+meas ac ugf_hz when adb=0 fall=last
+let ugf = ugf_hz / 1e6
+echo "ugf_mhz = $&ugf"
+.endc
+.end

@@ -1,0 +1,116 @@
+"""Measurements of the nunatak-phase transistor benches (product code, tested in
+tests/test_pdsm_meas.py).
+
+Every function raises MeasureError when its input is missing, garbled or does not
+cover what it is asked for: a measurement that cannot be made is never a number.
+"""
+import math
+
+import numpy as np
+
+F_DRIVE = 42e3               # drive frequency, Hz
+T_PERIOD = 1.0 / F_DRIVE     # one bitstream sample, s
+PHI0_DEG = -67.5             # reference of r = 0
+PHI1_DEG = -11.25            # reference of r = 1
+DEG_PER_MU = PHI1_DEG - PHI0_DEG   # 56.25 deg: linear decode phi = phi0 + 56.25 * mu
+
+
+class MeasureError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+def read_wrdata(path, nvec):
+    """Read an ngspice wrdata file of nvec vectors (x, y pairs); return time and a
+    list of nvec arrays. Fails on a missing file, a wrong column count, too few rows,
+    non-numeric entries or vectors whose time columns disagree."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"cannot read {path}: {exc}") from exc
+    if data.shape[1] != 2 * nvec:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * nvec}")
+    if data.shape[0] < 10:
+        raise MeasureError(f"{path}: only {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    t = data[:, 0]
+    for k in range(1, nvec):
+        if not np.allclose(data[:, 2 * k], t, rtol=0, atol=1e-15):
+            raise MeasureError(f"{path}: time columns disagree")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return t, [data[:, 2 * k + 1] for k in range(nvec)]
+
+
+def falling_edge(t, v, level):
+    """Time of the first falling crossing of level (linear interpolation)."""
+    above = v > level
+    idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(idx) == 0:
+        raise MeasureError("no falling edge found")
+    i = idx[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def bitstream(t, v, t_start, vdd, n=64, period=T_PERIOD):
+    """Bits r_0..r_(n-1): the logic level of v in the middle of each period
+    [t_start + k*period, t_start + (k+1)*period). Fails if the record does not cover
+    the last middle or a sample is not a clean logic level (between 20% and 80%)."""
+    times = t_start + (np.arange(n) + 0.5) * period
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError("the record does not cover the bitstream window")
+    vals = np.interp(times, t, v)
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    if np.any((vals > lo) & (vals < hi)):
+        raise MeasureError("a bitstream sample is not a clean logic level")
+    return (vals >= hi).astype(int)
+
+
+def bitstream_mean(bits):
+    """Mean of the bitstream samples (mu)."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise MeasureError("no bitstream samples")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bitstream samples must be 0 or 1")
+    return float(bits.mean())
+
+
+def ideal_mu(t, d0, d1, t_start, t_end):
+    """mu* = D0 / (D0 - D1) from the bench's running integrals d0, d1 of the noise-free
+    EMF times the two references (+-1): D = its increase over [t_start, t_end].
+    Fails outside the record or where D0 and D1 do not straddle zero (no balance)."""
+    if t_start < t[0] or t_end > t[-1] or t_end <= t_start:
+        raise MeasureError("the window is outside the record")
+    big_d0 = np.interp(t_end, t, d0) - np.interp(t_start, t, d0)
+    big_d1 = np.interp(t_end, t, d1) - np.interp(t_start, t, d1)
+    if not (big_d0 < 0 < big_d1):
+        raise MeasureError(f"D0 = {big_d0:.3g}, D1 = {big_d1:.3g}: no balance point")
+    return big_d0 / (big_d0 - big_d1)
+
+
+def err_deg(mu, mu_star):
+    """The front end's phase error over the bitstream: 56.25 deg * (mu - mu*)."""
+    for x in (mu, mu_star):
+        if not (0.0 <= x <= 1.0):
+            raise MeasureError(f"mu = {x} is outside 0..1")
+    return DEG_PER_MU * (mu - mu_star)
+
+
+def fundamental_phase_deg(t, x, ref, t_start, n_periods, f=F_DRIVE):
+    """Phase of the fundamental of x relative to the fundamental of ref, in degrees,
+    in (-180, 180], over n_periods whole periods from t_start: the Fourier integrals
+    of the piecewise-linear records (trapezoids on the record's own points).
+    Negative: x lags ref."""
+    t_end = t_start + n_periods / f
+    if n_periods < 1 or t_start < t[0] or t_end > t[-1]:
+        raise MeasureError("the window is outside the record")
+    inside = (t > t_start) & (t < t_end)
+    ts = np.concatenate(([t_start], t[inside], [t_end]))
+    ph = np.exp(-2j * math.pi * f * ts)
+    cx = np.trapezoid(np.interp(ts, t, x) * ph, ts)
+    cr = np.trapezoid(np.interp(ts, t, ref) * ph, ts)
+    if abs(cx) == 0 or abs(cr) == 0:
+        raise MeasureError("no fundamental")
+    d = math.degrees(np.angle(cx / cr))
+    return d if d > -180 else d + 360

@@ -1,0 +1,223 @@
+* pdsm_gm: gain-boosted folded-cascode gm-stage with the demodulating chopper CH1
+* at the boosters' virtual grounds (nunatak-phase).
+*
+* PMOS pair (600 uS each at gm/ID ~ 20, 30 uA) -> folding nodes fx/fy (0.40 V, held
+* by the N-boosters) -> CH1n -> NMOS cascodes -> outp/outn (the integrator's virtual
+* ground, 0.55 V by the CMFB). Top sources (5 uA) -> CH1p -> PMOS cascodes -> outp/outn.
+* Everything ahead of CH1n/CH1p (pair, folding sources, top sources, CMFB) is chopped.
+* The N-boosters are chopped by ch1 themselves (input swap + swap at their own folding
+* nodes), so their offset times the folding-node conductance is chopped too: the
+* folding nodes carry the pair's and the folding sources' gds (~10 uS), far above the
+* 1.5 uS that an unchopped booster offset would allow (second review, case 1).
+* The P-boosters are chopped the same way (their node conductance, one top source,
+* is ~0.9 uS: an unchopped booster offset of 1.4 mV would give 1.2 nA).
+*
+* ch1 = 0: fx-sna, fy-snb, ta-spa, tb-spb; ch1 = 1: fx-snb, fy-sna, ta-spb, tb-spa.
+* Sign: ch1 = 0, inp up -> less current out of outp (into the integrator's vgp).
+* Bias: ib sinks 10 uA (bias cell) from the diode on ib; all currents are copies of it
+* (PTAT from the constant-gm cell); the local rppd references are PTAT voltages, so
+* vcm - vrefn (the NMOS cascode's Vds) grows with temperature as its Vdsat does.
+* Wire loads: cparasitic from a floorplan estimate of a 120 x 90 um core.
+
+.subckt pdsm_gm_bias vdd vss ib vbn vbnc vbpc vrefn vrefp vcm
+* PMOS unit diode: 10 uA at gm/ID ~10, L = 2 um for mirror accuracy; ib is vbp
+XMB0 ib ib vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+* 10 uA copy into the NMOS unit diode
+XMB1 vbn ib vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+* NMOS unit diode: 10 uA, same L and density as the folding sources (gm/ID ~8)
+XMB2 vbn vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 2 uA into the N-booster cascode-gate stack
+XMB3 vbnc ib vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* replica of the N-boosters' NMOS cascodes (4x their density: 35 mV more Vgs)
+XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* sets the boosters' folding nodes ~0.3 V above their 2 uA sinks' Vdsat
+XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* vdd - ypc = 2 uA x 125 kOhm = 0.25 V PTAT: the P-boosters' top sources' Vsd
+XRB4 vdd ypc vss rppd w=0.5u l=240u
+* replica of the P-boosters' PMOS cascodes
+XMB7 vbpc vbpc ypc vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 2 uA sink for the P-booster stack
+XMB8 vbpc vbn vss vss sg13_lv_nmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* 4 uA PTAT into the reference ladder
+XMB9 vcm ib vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* vcm - vrefn = 4 uA x 50 kOhm = 0.2 V PTAT: the NMOS cascodes' Vds, growing with T as their Vdsat
+XRB1 vcm vrefn vss rppd w=0.5u l=96u
+* vrefn - zr = 0.17 V PTAT above a weak-inversion NMOS diode (CTAT): vrefn ~ 0.40 V flat
+XRB2 vrefn zr vss rppd w=0.5u l=80u
+* weak-inversion diode (gm/ID ~22), CTAT part of vrefn
+XMB10 zr zr vss vss sg13_lv_nmos w=20u l=8u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* vdd - vrefp = 4 uA x 62.5 kOhm = 0.25 V PTAT: the top sources' Vsd
+XRB3 vdd vrefp vss rppd w=0.5u l=120u
+* 4 uA sink for vrefp
+XMB11 vrefp vbn vss vss sg13_lv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XCB1 vrefn vss cap_cmim w=10u l=10u
+XCB2 vcm vss cap_cmim w=10u l=10u
+XCB3 vdd vrefp cap_cmim w=10u l=10u
+.ends pdsm_gm_bias
+
+* N-booster: PMOS-input folded cascode, single-ended, chopped by c/cb.
+* Holds its cascode source 'in' at 'ref' (0.40 V); drives the NMOS cascode gate 'out'
+* (0.7-0.9 V: a folded cascode reaches it where a 5-T PMOS-input OTA cannot).
+* c = 0: the output-side pair gate gb senses in, ga takes ref; c = 1: swapped at the
+* gates and at the folding nodes, so the output keeps its sign while the offset of the
+* pair and of the sinks flips with ch1 (chopped with the signal). Only the mirror's
+* mismatch is left unchopped: 0.25 uA of mirror current against 40 uS of pair gm.
+.subckt pdsm_gm_nbst vdd vss in ref out c cb vbp vbn vbnc
+* tail 4 uA (0.4 unit)
+XMN0 bt vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* input chopper: ref to ga while c = 0 (0.40 V: NMOS switches)
+XMNS1 ga cb ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input chopper: in to gb while c = 0
+XMNS2 gb cb in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input chopper: in to ga while c = 1
+XMNS3 ga c in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input chopper: ref to gb while c = 1
+XMNS4 gb c ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pair 2 uA, gm/ID ~20: 40 uS (offset chopped)
+XMNA fa ga bt bt sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* pair 2 uA
+XMNB fb gb bt bt sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* sink 2.25 uA, long (chopped)
+XMNKA fa vbn vss vss sg13_lv_nmos w=1.8u l=8u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* sink 2.25 uA
+XMNKB fb vbn vss vss sg13_lv_nmos w=1.8u l=8u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* folding-node chopper (~0.3 V: NMOS switches)
+XMNS5 fa cb ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS6 fb cb kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS7 fa c kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNS8 fb c ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode 0.25 uA
+XMNCA da vbnc ka vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cascode 0.25 uA
+XMNCB out vbnc kb vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* mirror 0.25 uA, W*L 72: unchopped, ~0.03 mV at the input
+XMNMA da da vdd vdd sg13_lv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* mirror output
+XMNMB out da vdd vdd sg13_lv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 0.5 pF: booster crossing ~10 MHz, below the cascode-source pole
+XCC out vss cap_cmim w=18u l=18u
+.ends pdsm_gm_nbst
+
+* P-booster: NMOS-input folded cascode, single-ended, chopped by c/cb like the
+* N-booster (PMOS switches: its nodes sit near vdd - 0.25 V). Holds the PMOS cascode
+* source 'in' at 'ref' (vdd - 0.25 V); drives the PMOS cascode gate 'out'.
+.subckt pdsm_gm_pbst vdd vss in ref out c cb vbp vbn vbpc
+* tail 4 uA
+XMP0 bt vbn vss vss sg13_lv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* input chopper: ref to ga while c = 0
+XMPS1 ga c ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input chopper: in to gb while c = 0
+XMPS2 gb c in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input chopper: in to ga while c = 1
+XMPS3 ga cb in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input chopper: ref to gb while c = 1
+XMPS4 gb cb ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pair 2 uA, gm/ID ~20 (offset chopped)
+XMPA ua ga bt vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* pair 2 uA
+XMPB ub gb bt vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* top source 2.25 uA (chopped)
+XMPKA ua vbp vdd vdd sg13_lv_pmos w=3.375u l=2u ng=1 as=1.148p ad=1.148p ps=7.43u pd=7.43u
+* top source 2.25 uA
+XMPKB ub vbp vdd vdd sg13_lv_pmos w=3.375u l=2u ng=1 as=1.148p ad=1.148p ps=7.43u pd=7.43u
+* folding-node chopper (vdd - 0.25 V: PMOS switches)
+XMPS5 ua c wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS6 ub c wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS7 ua cb wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS8 ub cb wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode 0.25 uA
+XMPCA da vbpc wa vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cascode 0.25 uA
+XMPCB out vbpc wb vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* mirror 0.25 uA (unchopped)
+XMPMA da da vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* mirror output
+XMPMB out da vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCC out vss cap_cmim w=18u l=18u
+.ends pdsm_gm_pbst
+
+* CMFB: differential difference pair senses outp/outn against vcm (0.55 V).
+* The reference-side current feeds the diode vtop that the top sources mirror; a low-gain
+* stage, so the CM loop is one integrating pole on C_int and one far pole here.
+.subckt pdsm_gm_cmfb vdd vss a b ref vtop vbn
+* tail 5 uA (unit density: Vdsat 0.23 V)
+XMC0 t1 vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail 5 uA
+XMC1 t2 vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* senses outp; weak inversion keeps t1 0.3 V up at ss_cold
+XMCA vdd a t1 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* reference side
+XMCR1 vtop ref t1 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* senses outn
+XMCB vdd b t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* reference side
+XMCR2 vtop ref t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* diode: 5 uA at balance = one top source; range 0..10 uA
+XMCD vtop vtop vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+.ends pdsm_gm_cmfb
+
+* Core: pair, folding sources, CH1n, NMOS cascodes, top sources, CH1p, PMOS cascodes.
+.subckt pdsm_gm_core vdd vss inp inn outp outn c cb vbp vbn vtop sna snb gna gnb spa spb gpa gpb
+* tail 60 uA: 6 units of the ib diode, same L for an accurate copy
+XMT tail vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
+* pair: 30 uA, gm ~600 uS at gm/ID ~20, W*L 128 um^2 (A_VT 2.2 mV um)
+XM1 fx inp tail tail sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u
+* pair
+XM2 fy inn tail tail sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u
+* folding source 35 uA: 7 fingers of the unit's 4 um, gm/ID ~8, W*L 224 um^2
+XMF1 fx vbn vss vss sg13_lv_nmos w=28u l=8u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+* folding source
+XMF2 fy vbn vss vss sg13_lv_nmos w=28u l=8u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+* CH1n: fx-sna while ch1 = 0 (0.40 V, 5 uA: Ron ~2 kOhm at ss_cold)
+XMS1 fx cb sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CH1n: fy-snb while ch1 = 0
+XMS2 fy cb snb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CH1n: fx-snb while ch1 = 1
+XMS3 fx c snb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CH1n: fy-sna while ch1 = 1
+XMS4 fy c sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NMOS cascode 5 uA, gm/ID ~20, long for low Vt
+XMNCA outp gna sna vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* NMOS cascode
+XMNCB outn gnb snb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* top source 5 uA, gm/ID ~12 (gm 0.1 of the pair's: noise)
+XMTA ta vtop vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* top source
+XMTB tb vtop vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* CH1p: ta-spa while ch1 = 0 (vdd - 0.25 V: PMOS switches)
+XMS5 ta c spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CH1p: tb-spb while ch1 = 0
+XMS6 tb c spb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CH1p: ta-spb while ch1 = 1
+XMS7 ta cb spb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CH1p: tb-spa while ch1 = 1
+XMS8 tb cb spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS cascode 5 uA, gm/ID ~18
+XMPCA outp gpa spa vdd sg13_lv_pmos w=19u l=1u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+* PMOS cascode
+XMPCB outn gpb spb vdd sg13_lv_pmos w=19u l=1u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+XCW1 fx vss cparasitic c=30f
+XCW2 fy vss cparasitic c=30f
+XCW3 outp vss cparasitic c=40f
+XCW4 outn vss cparasitic c=40f
+XCW5 tail vss cparasitic c=30f
+.ends pdsm_gm_core
+
+* The gm-stage: core, bias, four boosters, CMFB and the local ch1 inverters.
+.subckt pdsm_gm vdd vss inp inn outp outn ch1 ib
+* local inverter: the bridge drives only this gate
+XMI1 cb ch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2 cb ch1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* second inverter drives the CH1 quads and the N-booster choppers
+XMI3 c cb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI4 c cb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCW6 c vss cparasitic c=60f
+XCW7 cb vss cparasitic c=60f
+Xbias vdd vss ib vbn vbnc vbpc vrefn vrefp vcm pdsm_gm_bias
+Xcore vdd vss inp inn outp outn c cb ib vbn vtop sna snb gna gnb spa spb gpa gpb pdsm_gm_core
+Xnba vdd vss sna vrefn gna c cb ib vbn vbnc pdsm_gm_nbst
+Xnbb vdd vss snb vrefn gnb c cb ib vbn vbnc pdsm_gm_nbst
+Xpba vdd vss spa vrefp gpa c cb ib vbn vbpc pdsm_gm_pbst
+Xpbb vdd vss spb vrefp gpb c cb ib vbn vbpc pdsm_gm_pbst
+Xcmfb vdd vss outp outn vcm vtop vbn pdsm_gm_cmfb
+.ends pdsm_gm

@@ -1,0 +1,159 @@
+"""Tests of the bench measurements (benches/pdsm_meas.py): known answers, both orders
+where a worst or a sign is picked, and missing or garbled inputs, which must fail."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import pdsm_meas as pm  # noqa: E402
+
+VDD = 1.2
+T = pm.T_PERIOD
+
+
+def square_bits(bits, t_start, dt=T / 64, vdd=VDD, edge=2e-9):
+    """A bitstream waveform: level r_k in period k, with the new level arriving just
+    after each boundary, as the logic's bridge gives it."""
+    n = len(bits)
+    t = np.arange(0, t_start + (n + 1) * T, dt)
+    k = np.floor((t - t_start - edge) / T).astype(int)
+    v = np.where((k >= 0) & (k < n), np.take(bits, np.clip(k, 0, n - 1)), 0) * vdd
+    return t, v.astype(float)
+
+
+def write_wrdata(path, t, vecs):
+    cols = []
+    for v in vecs:
+        cols += [t, v]
+    np.savetxt(path, np.column_stack(cols))
+
+
+# ---------------------------------------------------------------- bitstream
+def test_bitstream_reads_each_period():
+    bits = [0, 1, 1, 0, 1, 0, 0, 0] * 8
+    t, v = square_bits(bits, t_start=3 * T)
+    got = pm.bitstream(t, v, 3 * T, VDD, n=64)
+    assert list(got) == bits
+
+
+def test_bitstream_mean_known_and_counts_r0():
+    bits = [0] + [1] * 63
+    assert pm.bitstream_mean(bits) == pytest.approx(63 / 64)
+    assert pm.bitstream_mean([1] + [0] * 63) == pytest.approx(1 / 64)
+
+
+def test_bitstream_shifted_start_is_another_answer():
+    # a start one period late reads r_1..r_64: catches an off-by-one in the window
+    bits = [1] * 8 + [0] * 57
+    t, v = square_bits(bits, t_start=2 * T)
+    early = pm.bitstream_mean(pm.bitstream(t, v, 2 * T, VDD, n=64))
+    late = pm.bitstream_mean(pm.bitstream(t, v, 3 * T, VDD, n=64))
+    assert early == pytest.approx(8 / 64)
+    assert late == pytest.approx(7 / 64)
+
+
+def test_bitstream_fails_when_not_covered():
+    t, v = square_bits([1] * 10, t_start=0)
+    with pytest.raises(pm.MeasureError):
+        pm.bitstream(t, v, 0, VDD, n=64)
+
+
+def test_bitstream_fails_on_mid_level_sample():
+    t, v = square_bits([1] * 64, t_start=0)
+    v[(t > 10.2 * T) & (t < 10.8 * T)] = VDD / 2
+    with pytest.raises(pm.MeasureError):
+        pm.bitstream(t, v, 0, VDD, n=64)
+
+
+def test_bitstream_mean_fails_on_empty_or_garbled():
+    with pytest.raises(pm.MeasureError):
+        pm.bitstream_mean([])
+    with pytest.raises(pm.MeasureError):
+        pm.bitstream_mean([0, 1, 2])
+
+
+# ---------------------------------------------------------------- mu*, err_deg
+def ramps(rate0, rate1, t):
+    return rate0 * t, rate1 * t
+
+
+def test_ideal_mu_known_answer():
+    t = np.linspace(0, 1e-3, 1001)
+    d0, d1 = ramps(-7.5, 55.0, t)
+    assert pm.ideal_mu(t, d0, d1, 1e-4, 9e-4) == pytest.approx(7.5 / 62.5)
+
+
+def test_ideal_mu_swapped_references_fail():
+    # D0 positive and D1 negative: the references are swapped, no balance
+    t = np.linspace(0, 1e-3, 1001)
+    d0, d1 = ramps(55.0, -7.5, t)
+    with pytest.raises(pm.MeasureError):
+        pm.ideal_mu(t, d0, d1, 1e-4, 9e-4)
+
+
+def test_ideal_mu_uses_the_window_only():
+    t = np.linspace(0, 1e-3, 1001)
+    d0 = np.where(t < 5e-4, 0.0, -10.0 * (t - 5e-4))
+    d1 = np.where(t < 5e-4, 0.0, 30.0 * (t - 5e-4))
+    assert pm.ideal_mu(t, d0, d1, 5e-4, 1e-3) == pytest.approx(0.25)
+    with pytest.raises(pm.MeasureError):
+        pm.ideal_mu(t, d0, d1, 5e-4, 2e-3)
+
+
+def test_err_deg_sign_and_scale():
+    assert pm.err_deg(0.5, 0.25) == pytest.approx(56.25 * 0.25)
+    assert pm.err_deg(0.25, 0.5) == pytest.approx(-56.25 * 0.25)
+    assert pm.err_deg(1 / 64, 0) == pytest.approx(0.87890625)
+    with pytest.raises(pm.MeasureError):
+        pm.err_deg(1.5, 0.2)
+
+
+# ---------------------------------------------------------------- phase
+def test_fundamental_phase_lag_and_lead():
+    t = np.linspace(0, 20 * T, 20001)
+    # a square wave with steep, symmetric edges on the zero crossings of the sine
+    ref = 0.5 + 0.5 * np.clip(200 * np.sin(2 * math.pi * pm.F_DRIVE * t), -1, 1)
+    lag = np.sin(2 * math.pi * pm.F_DRIVE * t - math.radians(43.8))
+    lead = np.sin(2 * math.pi * pm.F_DRIVE * t + math.radians(20.0))
+    assert pm.fundamental_phase_deg(t, lag, ref, 2 * T, 16) == pytest.approx(-43.8, abs=0.02)
+    assert pm.fundamental_phase_deg(t, lead, ref, 2 * T, 16) == pytest.approx(20.0, abs=0.02)
+
+
+def test_fundamental_phase_fails_outside_record():
+    t = np.linspace(0, 2 * T, 2001)
+    x = np.sin(2 * math.pi * pm.F_DRIVE * t)
+    with pytest.raises(pm.MeasureError):
+        pm.fundamental_phase_deg(t, x, x, 0, 4)
+
+
+# ---------------------------------------------------------------- files and edges
+def test_read_wrdata_round_trip(tmp_path):
+    t = np.linspace(0, 1e-6, 50)
+    p = tmp_path / "a.dat"
+    write_wrdata(p, t, [t * 2, t * 3])
+    tt, (a, b) = pm.read_wrdata(p, 2)
+    assert np.allclose(a, 2 * t) and np.allclose(b, 3 * t)
+
+
+def test_read_wrdata_fails_on_missing_wrong_and_garbled(tmp_path):
+    with pytest.raises(pm.MeasureError):
+        pm.read_wrdata(tmp_path / "none.dat", 2)
+    t = np.linspace(0, 1e-6, 50)
+    p = tmp_path / "a.dat"
+    write_wrdata(p, t, [t, t])
+    with pytest.raises(pm.MeasureError):
+        pm.read_wrdata(p, 3)
+    p.write_text(p.read_text().replace("e-", "x-", 3))
+    with pytest.raises(pm.MeasureError):
+        pm.read_wrdata(p, 2)
+
+
+def test_falling_edge_finds_first_fall_not_rise():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t > 2) & (t < 6), 1.0, 0.0)
+    assert pm.falling_edge(t, v, 0.5) == pytest.approx(6.0, abs=0.02)
+    with pytest.raises(pm.MeasureError):
+        pm.falling_edge(t, np.zeros_like(t), 0.5)
