@@ -22,14 +22,8 @@ Xota  vdd vss vgp vgn vop von cmc ib bn rst rstb pdsm_integ_ota
 Xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
 Xrst  vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
 * C_int of each side, to the virtual ground (AC ground)
-XCIP1 vcm vop cap_cmim w=63.2u l=63.2u
-XCIP2 vcm vop cap_cmim w=63.2u l=63.2u
-XCIP3 vcm vop cap_cmim w=63.2u l=63.2u
-XCIP4 vcm vop cap_cmim w=63.2u l=63.2u
-XCIN1 vcm von cap_cmim w=63.2u l=63.2u
-XCIN2 vcm von cap_cmim w=63.2u l=63.2u
-XCIN3 vcm von cap_cmim w=63.2u l=63.2u
-XCIN4 vcm von cap_cmim w=63.2u l=63.2u
+Xcp vcm vop pdsm_integ_cint
+Xcn vcm von pdsm_integ_cint
 XCWGP vgp vss cparasitic c=20f
 XCWGN vgn vss cparasitic c=20f
 XCWOP vop vss cparasitic c=120f

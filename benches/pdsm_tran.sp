@@ -19,8 +19,8 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset, bench ETF
 .csparam tstop={tstop}
 .csparam vhalf={vdd/2}
 .csparam vddv={vdd}
-.include spice/pdsm_top.spice
-.include benches/etf.inc
+.include ../spice/pdsm_top.spice
+.include etf.inc
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 0 1n 1n {tck/2-1n} {tck})
@@ -43,12 +43,14 @@ Xetf drive inp vcmi emf0 bench_etf vdd={vdd} phi={etf_deg}
 * theta0 = 14 and theta1 = 9 ticks is high; tick 0 of every period starts at 2 ticks
 Vs0 s0 0 PULSE(-1 1 {16*tck} 1n 1n {16*tck-1n} {32*tck})
 Vs1 s1 0 PULSE(-1 1 {11*tck} 1n 1n {16*tck-1n} {32*tck})
-Bd0 0 d0 I = v(emf0)*v(s0)
-Cd0 d0 0 1
+* d = 1e6 * integral of emf0 * s dt (V, from 1 pF), zero at the operating point
+Bd0 0 d0 I = 1e-6*v(emf0)*v(s0)
+Cd0 d0 0 1p
 Rd0 d0 0 1e15
-Bd1 0 d1 I = v(emf0)*v(s1)
-Cd1 d1 0 1
+Bd1 0 d1 I = 1e-6*v(emf0)*v(s1)
+Cd1 d1 0 1p
 Rd1 d1 0 1e15
+.ic v(d0)=0 v(d1)=0
 
 .options method=gear reltol=1e-4
 .save v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst) v(xtop.vop) v(xtop.von) i(vdd)
@@ -56,7 +58,8 @@ Rd1 d1 0 1e15
 .control
 tran 20n $&tstop 0 100n
 meas tran trel when v(intrst)=$&vhalf fall=1
-meas tran vrel find v(xtop.vop,xtop.von) at=trel
+let vdiff = v(xtop.vop) - v(xtop.von)
+meas tran vrel find vdiff at=trel
 meas tran iavg avg i(vdd) from=$&tstart to=$&tend
 let reset_diff_mv = vrel * 1000
 let power_mw = -iavg * vddv * 1000

@@ -94,8 +94,8 @@ XMNCB out vbnc kb vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMNMA da da vdd vdd sg13_lv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * mirror output
 XMNMB out da vdd vdd sg13_lv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 0.5 pF: booster crossing ~10 MHz, below the cascode-source pole
-XCC out vss cap_cmim w=18u l=18u
+* 1 pF: booster loop crossing ~1.5 MHz, well below the cascode-source pole
+XCC out vss cap_cmim w=26u l=26u
 .ends pdsm_gm_nbst
 
 * P-booster: NMOS-input folded cascode, single-ended, chopped by c/cb like the
@@ -133,7 +133,8 @@ XMPCB out vbpc wb vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 XMPMA da da vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * mirror output
 XMPMB out da vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCC out vss cap_cmim w=18u l=18u
+* 1.5 pF: booster loop crossing ~2 MHz (the PMOS cascode-source pole is lower)
+XCC out vss cap_cmim w=32u l=32u
 .ends pdsm_gm_pbst
 
 * CMFB: differential difference pair senses outp/outn against vcm (0.55 V).
@@ -153,21 +154,21 @@ XMCB vdd b t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32
 * reference side
 XMCR2 vtop ref t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * diode: 5 uA at balance = one top source; range 0..10 uA
-XMCD vtop vtop vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMCD vtop vtop vdd vdd sg13_lv_pmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 .ends pdsm_gm_cmfb
 
 * Core: pair, folding sources, CH1n, NMOS cascodes, top sources, CH1p, PMOS cascodes.
 .subckt pdsm_gm_core vdd vss inp inn outp outn c cb vbp vbn vtop sna snb gna gnb spa spb gpa gpb
-* tail 60 uA: 6 units of the ib diode, same L for an accurate copy
-XMT tail vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
-* pair: 30 uA, gm ~600 uS at gm/ID ~20, W*L 128 um^2 (A_VT 2.2 mV um)
-XM1 fx inp tail tail sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u
+* tail 120 uA: 12 units of the ib diode, same L for an accurate copy
+XMT tail vbp vdd vdd sg13_lv_pmos w=180u l=2u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
+* pair: 60 uA, gm ~0.9 mS; W*L 640 um^2 for 1/f (5.7 nV/rtHz at 42 kHz, 125 C)
+XM1 fx inp tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
 * pair
-XM2 fy inn tail tail sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u
-* folding source 35 uA: 7 fingers of the unit's 4 um, gm/ID ~8, W*L 224 um^2
-XMF1 fx vbn vss vss sg13_lv_nmos w=28u l=8u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+XM2 fy inn tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
+* folding source 65 uA: 13 fingers of the unit's 4 um, gm/ID ~7, W*L 416 um^2
+XMF1 fx vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
 * folding source
-XMF2 fy vbn vss vss sg13_lv_nmos w=28u l=8u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+XMF2 fy vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
 * CH1n: fx-sna while ch1 = 0 (0.40 V, 5 uA: Ron ~2 kOhm at ss_cold)
 XMS1 fx cb sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CH1n: fy-snb while ch1 = 0
@@ -180,10 +181,10 @@ XMS4 fy c sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMNCA outp gna sna vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * NMOS cascode
 XMNCB outn gnb snb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* top source 5 uA, gm/ID ~12 (gm 0.1 of the pair's: noise)
-XMTA ta vtop vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* top source 5 uA, gm/ID ~11, long: its 1/f and gm (0.1 of the pair's) add little noise
+XMTA ta vtop vdd vdd sg13_lv_pmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * top source
-XMTB tb vtop vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMTB tb vtop vdd vdd sg13_lv_pmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * CH1p: ta-spa while ch1 = 0 (vdd - 0.25 V: PMOS switches)
 XMS5 ta c spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CH1p: tb-spb while ch1 = 0
@@ -203,14 +204,23 @@ XCW4 outn vss cparasitic c=40f
 XCW5 tail vss cparasitic c=30f
 .ends pdsm_gm_core
 
-* The gm-stage: core, bias, four boosters, CMFB and the local ch1 inverters.
+* Local ch1 drivers: the bridge drives only MI1/MI2; c and cb drive the CH1 quads
+* and the boosters' choppers (about 0.3 pF of switch gates and wire each).
+.subckt pdsm_gm_chdrv vdd vss ch1 c cb
+* first inverter, minimum: the bridge's only load
+XMI1 n1 ch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2 n1 ch1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* c driver: ~0.3 pF of switch gates and wire in ~0.2 ns
+XMI3 c n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMI4 c n1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cb driver, one inverter (~50 ps) after c: CH1 edge skew << 1 ns
+XMI5 cb c vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMI6 cb c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends pdsm_gm_chdrv
+
+* The gm-stage: core, bias, four boosters, CMFB and the local ch1 drivers.
 .subckt pdsm_gm vdd vss inp inn outp outn ch1 ib
-* local inverter: the bridge drives only this gate
-XMI1 cb ch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2 cb ch1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* second inverter drives the CH1 quads and the N-booster choppers
-XMI3 c cb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMI4 c cb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdrv vdd vss ch1 c cb pdsm_gm_chdrv
 XCW6 c vss cparasitic c=60f
 XCW7 cb vss cparasitic c=60f
 Xbias vdd vss ib vbn vbnc vbpc vrefn vrefp vcm pdsm_gm_bias

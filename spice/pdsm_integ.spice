@@ -20,15 +20,9 @@ xbias vdd vss ib bn pdsm_integ_bias
 xota  vdd vss vgp vgn vop von cmc ib bn rst rstb pdsm_integ_ota
 xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
 xrst  vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
-* C_int, 4 units of 63.2 um x 63.2 um (6.0 pF) per side
-XCIP1 vgp vop cap_cmim w=63.2u l=63.2u
-XCIP2 vgp vop cap_cmim w=63.2u l=63.2u
-XCIP3 vgp vop cap_cmim w=63.2u l=63.2u
-XCIP4 vgp vop cap_cmim w=63.2u l=63.2u
-XCIN1 vgn von cap_cmim w=63.2u l=63.2u
-XCIN2 vgn von cap_cmim w=63.2u l=63.2u
-XCIN3 vgn von cap_cmim w=63.2u l=63.2u
-XCIN4 vgn von cap_cmim w=63.2u l=63.2u
+* C_int, 24 pF per side (pdsm_integ_cint)
+xcp vgp vop pdsm_integ_cint
+xcn vgn von pdsm_integ_cint
 * wire loads: array routing on the virtual grounds; bottom plates (16000 um^2 of Metal5) on the outputs
 XCWGP vgp vss cparasitic c=20f
 XCWGN vgn vss cparasitic c=20f
@@ -123,3 +117,12 @@ XMSGP vgp rstb vgn vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128
 XCWR rst vss cparasitic c=15f
 XCWRB rstb vss cparasitic c=15f
 .ends pdsm_integ_rst
+
+* C_int of one side: 4 units of 63.2 um x 63.2 um cap_cmim (6.0 pF each; the PCell
+* allows at most 8 pF a unit), top plate on the virtual ground.
+.subckt pdsm_integ_cint vg vo
+XC1 vg vo cap_cmim w=63.2u l=63.2u
+XC2 vg vo cap_cmim w=63.2u l=63.2u
+XC3 vg vo cap_cmim w=63.2u l=63.2u
+XC4 vg vo cap_cmim w=63.2u l=63.2u
+.ends pdsm_integ_cint

@@ -1,0 +1,262 @@
+loops: loop gains by Tian's method: integrator, the four boosters, the CM loops
+* The gm-stage and the integrator are wired here from their own sub-blocks exactly as
+* in pdsm_gm and pdsm_integ (spice/pdsm_gm.spice, spice/pdsm_integ.spice), with a
+* Tian probe (a 0 V source in series, driver side first, and a 0 A source into the
+* driver side) in each loop; every probe is idle but the one under test. Bias cell,
+* CH2 and comparator are the real cells; thermopile input 20 kOhm to vcmi; CH1
+* static in state 0. The integrator's DC point: a bench feedback, purely
+* differential and only at DC (1e9 s low-pass), into the virtual grounds.
+* Loops:  boost  N-boosters out -> NMOS cascode gates (two), P-boosters -> PMOS
+*                cascode gates (two): pm_boost_deg is the worst of the four.
+*         integ  op-amp outputs -> C_int, CMFB sense, CH2 (two probes, antisymmetric):
+*                pm_integ_deg.
+*         cm     gm-stage CMFB diode -> top-source gates, and the op-amp's CMFB ->
+*                its stage-1 loads: pm_cm_deg is the worse of the two.
+* Tian: run 1 voltage injection, run 2 current injection,
+*   D = 2 (i1 v2 - v1 i2) + v1 + i2,  T = -1 / (1 - 1/D)  (T > 0 at DC: negative feedback)
+* PM = 180 + (phase of T at its last 0 dB crossing, taken into (-360, 0]).
+* Also printed: fold_sat_mv, the smallest Vds - Vdsat of the NMOS folding sources,
+* and gfold_us, the conductance of a folding node (pair plus folding source gds).
+.param vdd=1.2
+.include ../spice/pdsm_gm.spice
+.include ../spice/pdsm_integ.spice
+Vdd vdd 0 {vdd}
+Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
+Vemf e vcmi dc 0
+Rtp e inp 20k
+Vch chs 0 dc 0
+Rch chs ch1 1k
+
+* ---- gm-stage, as pdsm_gm, with probes on the booster outputs and on vtop
+Xdrv vdd 0 ch1 c cb pdsm_gm_chdrv
+XCW6 c 0 cparasitic c=60f
+XCW7 cb 0 cparasitic c=60f
+Xgb vdd 0 ib_gm vbn vbnc vbpc vrefn vrefp vcm pdsm_gm_bias
+Xcore vdd 0 inp vcmi vgp vgn c cb ib_gm vbn vtop sna snb gna gnb spa spb gpa gpb pdsm_gm_core
+Xnba vdd 0 sna vrefn xgna c cb ib_gm vbn vbnc pdsm_gm_nbst
+Xnbb vdd 0 snb vrefn xgnb c cb ib_gm vbn vbnc pdsm_gm_nbst
+Xpba vdd 0 spa vrefp xgpa c cb ib_gm vbn vbpc pdsm_gm_pbst
+Xpbb vdd 0 spb vrefp xgpb c cb ib_gm vbn vbpc pdsm_gm_pbst
+Xcmfb vdd 0 vgp vgn vcm xvtop vbn pdsm_gm_cmfb
+V1 xgna gna dc 0 ac 0
+I1 0 xgna dc 0 ac 0
+V2 xgnb gnb dc 0 ac 0
+I2 0 xgnb dc 0 ac 0
+V3 xgpa gpa dc 0 ac 0
+I3 0 xgpa dc 0 ac 0
+V4 xgpb gpb dc 0 ac 0
+I4 0 xgpb dc 0 ac 0
+V5 xvtop vtop dc 0 ac 0
+I5 0 xvtop dc 0 ac 0
+XCW1 vgp 0 cparasitic c=15f
+XCW2 vgn 0 cparasitic c=15f
+
+* ---- integrator, as pdsm_integ, with probes on the op-amp outputs and on cmc
+Xib vdd 0 ib_int bn pdsm_integ_bias
+Xota vdd 0 vgp vgn xop xon cmco ib_int bn rst rstb pdsm_integ_ota
+Xicm vdd 0 vop von xcmc bn pdsm_integ_cmfb
+Xrst vdd 0 irst vgp vgn vop von rst rstb pdsm_integ_rst
+Xcp vgp vop pdsm_integ_cint
+Xcn vgn von pdsm_integ_cint
+XCWGP vgp 0 cparasitic c=20f
+XCWGN vgn 0 cparasitic c=20f
+XCWOP vop 0 cparasitic c=120f
+XCWON von 0 cparasitic c=120f
+V6 xop vop dc 0 ac 0
+I6 0 xop dc 0 ac 0
+V7 xon von dc 0 ac 0
+I7 0 xon dc 0 ac 0
+V8 xcmc cmco dc 0 ac 0
+I8 0 xcmc dc 0 ac 0
+Vrs rsts 0 dc 0
+Rrs rsts irst 1k
+
+* ---- loads: CH2 and comparator
+Xch2 vdd 0 vop von cp cn ch2 pdsm_ch2
+Xcmp vdd 0 cp cn clk q pdsm_comp
+Cq q 0 5f
+Vc2 c2s 0 dc 0
+Rc2 c2s ch2 1k
+Vck cks 0 dc 0
+Rck cks clk 1k
+
+* ---- DC-only differential feedback (bench)
+Ed d 0 vop von 1
+Rd d df 1e9
+Cd df 0 1
+Gp 0 vgp df 0 1e-8
+Gn vgn 0 df 0 1e-8
+
+.control
+save all @n.xcore.xmf1.nsg13_lv_nmos[vds] @n.xcore.xmf1.nsg13_lv_nmos[vdss] @n.xcore.xmf2.nsg13_lv_nmos[vds] @n.xcore.xmf2.nsg13_lv_nmos[vdss] @n.xcore.xm1.nsg13_lv_pmos[gds] @n.xcore.xmf1.nsg13_lv_nmos[gds]
+op
+let s1 = @n.xcore.xmf1.nsg13_lv_nmos[vds] - @n.xcore.xmf1.nsg13_lv_nmos[vdss]
+let s2 = @n.xcore.xmf2.nsg13_lv_nmos[vds] - @n.xcore.xmf2.nsg13_lv_nmos[vdss]
+let fold_sat_mv = 1000 * s1
+if s2 lt s1
+  let fold_sat_mv = 1000 * s2
+end
+let gfold_us = 1e6 * (@n.xcore.xm1.nsg13_lv_pmos[gds] + @n.xcore.xmf1.nsg13_lv_nmos[gds])
+echo "fold_sat_mv = $&fold_sat_mv"
+echo "gfold_us = $&gfold_us"
+
+* boost_na
+alter V1 acmag=1
+ac dec 20 10 1g
+let vv = v(xgna)
+let ii = i(V1)
+alter V1 acmag=0
+alter I1 acmag=1
+ac dec 20 10 1g
+let dd = 2*(ac1.ii*v(xgna) - ac1.vv*i(V1)) + ac1.vv + i(V1)
+alter I1 acmag=0
+let tt = -1/(1 - 1/dd)
+let tdb = db(tt)
+let tph = 180/pi*cph(tt)
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph at=fc
+let pmk = 180 + phc - 360*ceil(phc/360)
+let tdc = tdb[0]
+let fcm = fc/1e6
+echo "boost_na: T(10 Hz) $&tdc dB, crossing $&fcm MHz, PM $&pmk deg"
+* boost_nb
+alter V2 acmag=1
+ac dec 20 10 1g
+let vv = v(xgnb)
+let ii = i(V2)
+alter V2 acmag=0
+alter I2 acmag=1
+ac dec 20 10 1g
+let dd = 2*(ac3.ii*v(xgnb) - ac3.vv*i(V2)) + ac3.vv + i(V2)
+alter I2 acmag=0
+let tt = -1/(1 - 1/dd)
+let tdb = db(tt)
+let tph = 180/pi*cph(tt)
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph at=fc
+let pmk = 180 + phc - 360*ceil(phc/360)
+let tdc = tdb[0]
+let fcm = fc/1e6
+echo "boost_nb: T(10 Hz) $&tdc dB, crossing $&fcm MHz, PM $&pmk deg"
+* boost_pa
+alter V3 acmag=1
+ac dec 20 10 1g
+let vv = v(xgpa)
+let ii = i(V3)
+alter V3 acmag=0
+alter I3 acmag=1
+ac dec 20 10 1g
+let dd = 2*(ac5.ii*v(xgpa) - ac5.vv*i(V3)) + ac5.vv + i(V3)
+alter I3 acmag=0
+let tt = -1/(1 - 1/dd)
+let tdb = db(tt)
+let tph = 180/pi*cph(tt)
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph at=fc
+let pmk = 180 + phc - 360*ceil(phc/360)
+let tdc = tdb[0]
+let fcm = fc/1e6
+echo "boost_pa: T(10 Hz) $&tdc dB, crossing $&fcm MHz, PM $&pmk deg"
+* boost_pb
+alter V4 acmag=1
+ac dec 20 10 1g
+let vv = v(xgpb)
+let ii = i(V4)
+alter V4 acmag=0
+alter I4 acmag=1
+ac dec 20 10 1g
+let dd = 2*(ac7.ii*v(xgpb) - ac7.vv*i(V4)) + ac7.vv + i(V4)
+alter I4 acmag=0
+let tt = -1/(1 - 1/dd)
+let tdb = db(tt)
+let tph = 180/pi*cph(tt)
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph at=fc
+let pmk = 180 + phc - 360*ceil(phc/360)
+let tdc = tdb[0]
+let fcm = fc/1e6
+echo "boost_pb: T(10 Hz) $&tdc dB, crossing $&fcm MHz, PM $&pmk deg"
+* cm_gm
+alter V5 acmag=1
+ac dec 20 10 1g
+let vv = v(xvtop)
+let ii = i(V5)
+alter V5 acmag=0
+alter I5 acmag=1
+ac dec 20 10 1g
+let dd = 2*(ac9.ii*v(xvtop) - ac9.vv*i(V5)) + ac9.vv + i(V5)
+alter I5 acmag=0
+let tt = -1/(1 - 1/dd)
+let tdb = db(tt)
+let tph = 180/pi*cph(tt)
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph at=fc
+let pmk = 180 + phc - 360*ceil(phc/360)
+let tdc = tdb[0]
+let fcm = fc/1e6
+echo "cm_gm: T(10 Hz) $&tdc dB, crossing $&fcm MHz, PM $&pmk deg"
+* integ
+alter V6 acmag=1
+alter V7 acmag=1
+alter V7 acphase=180
+ac dec 20 10 1g
+let vv = (v(xop) - v(xon))/2
+let ii = (i(V6) - i(V7))/2
+alter V6 acmag=0
+alter V7 acmag=0
+alter I6 acmag=1
+alter I7 acmag=1
+alter I7 acphase=180
+ac dec 20 10 1g
+let dd = 2*(ac11.ii*(v(xop) - v(xon))/2 - ac11.vv*(i(V6) - i(V7))/2) + ac11.vv + (i(V6) - i(V7))/2
+alter I6 acmag=0
+alter I7 acmag=0
+let tt = -1/(1 - 1/dd)
+let tdb = db(tt)
+let tph = 180/pi*cph(tt)
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph at=fc
+let pmk = 180 + phc - 360*ceil(phc/360)
+let tdc = tdb[0]
+let fcm = fc/1e6
+echo "integ: T(10 Hz) $&tdc dB, crossing $&fcm MHz, PM $&pmk deg"
+* cm_integ
+alter V8 acmag=1
+ac dec 20 10 1g
+let vv = v(xcmc)
+let ii = i(V8)
+alter V8 acmag=0
+alter I8 acmag=1
+ac dec 20 10 1g
+let dd = 2*(ac13.ii*v(xcmc) - ac13.vv*i(V8)) + ac13.vv + i(V8)
+alter I8 acmag=0
+let tt = -1/(1 - 1/dd)
+let tdb = db(tt)
+let tph = 180/pi*cph(tt)
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph at=fc
+let pmk = 180 + phc - 360*ceil(phc/360)
+let tdc = tdb[0]
+let fcm = fc/1e6
+echo "cm_integ: T(10 Hz) $&tdc dB, crossing $&fcm MHz, PM $&pmk deg"
+* the worst of each kind
+let pm_boost_deg = ac2.pmk
+if ac4.pmk lt pm_boost_deg
+  let pm_boost_deg = ac4.pmk
+end
+if ac6.pmk lt pm_boost_deg
+  let pm_boost_deg = ac6.pmk
+end
+if ac8.pmk lt pm_boost_deg
+  let pm_boost_deg = ac8.pmk
+end
+let pm_cm_deg = ac10.pmk
+if ac14.pmk lt pm_cm_deg
+  let pm_cm_deg = ac14.pmk
+end
+let pm_integ_deg = ac12.pmk
+echo "pm_boost_deg = $&pm_boost_deg"
+echo "pm_cm_deg = $&pm_cm_deg"
+echo "pm_integ_deg = $&pm_integ_deg"
+.endc
+.end
