@@ -10,8 +10,9 @@
 * (4kTR at the temperature that the phase stands for) and the amplifier's, at its
 * 14 nV/rtHz limit, are one seeded trrandom source: sigma = e / sqrt(2*ts), white to
 * 1/(2*ts) = 5 MHz, far above the loop's bandwidth.
-* emf0 is the noise-free EMF, for the bench's ideal demodulation.
-.subckt bench_etf drive inp inn emf0 params: vdd=1.2 phi=-43.8
+* emf0 is the noise-free EMF, for the bench's ideal demodulation; vos is a DC input
+* offset that a bench may add (the headroom bench's 3-sigma gm-stage offset).
+.subckt bench_etf drive inp inn emf0 params: vdd=1.2 phi=-43.8 vos=0
 .param f0 = 42e3
 .param w0 = {2*3.141592653589793*f0}
 .param tau = {tan(-phi*3.141592653589793/360)/w0}
@@ -35,6 +36,6 @@ Rth2 t1b t2 1k
 Cth2 t2 0 {tau/1k}
 Bemf emf0 0 V = {emf_gain}*v(t2)
 Vnoise nz 0 dc 0 trrandom(2 {tsn} 0 {sig} 0)
-Bsrc tp inn V = v(emf0) + v(nz)
+Bsrc tp inn V = v(emf0) + v(nz) + {vos}
 Rtp tp inp 20k
 .ends bench_etf

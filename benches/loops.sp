@@ -80,12 +80,18 @@ Rc2 c2s ch2 1k
 Vck cks 0 dc 0
 Rck cks clk 1k
 
-* ---- DC-only differential feedback (bench)
+* DC operating point of the integrator (bench): a feedback, purely differential and
+* only at DC (a 1e9 s low-pass), returns current into the virtual grounds in
+* proportion to vop - von (1e-7 S: 0.1 V for 10 nA of gm-stage output offset or leakage); it is
+* open at every frequency that the figures use.
 Ed d 0 vop von 1
 Rd d df 1e9
 Cd df 0 1
-Gp 0 vgp df 0 1e-8
-Gn vgn 0 df 0 1e-8
+Gp 0 vgp df 0 1e-7
+Gn vgn 0 df 0 1e-7
+* operating-point hints (initial guesses only) for the bias cell and the loops
+.nodeset v(xbias.ng)=0.22 v(xbias.pg)={vdd-0.55} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
++ v(vop)={vdd/2} v(von)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2}
 
 .control
 save all @n.xcore.xmf1.nsg13_lv_nmos[vds] @n.xcore.xmf1.nsg13_lv_nmos[vdss] @n.xcore.xmf2.nsg13_lv_nmos[vds] @n.xcore.xmf2.nsg13_lv_nmos[vdss] @n.xcore.xm1.nsg13_lv_pmos[gds] @n.xcore.xmf1.nsg13_lv_nmos[gds]

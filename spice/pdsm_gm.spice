@@ -32,24 +32,24 @@ XMB3 vbnc ib vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * sets the boosters' folding nodes ~0.3 V above their 2 uA sinks' Vdsat
 XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* vdd - ypc = 2 uA x 125 kOhm = 0.25 V PTAT: the P-boosters' top sources' Vsd
-XRB4 vdd ypc vss rppd w=0.5u l=240u
+* vdd - ypc = 2 uA x 150 kOhm = 0.30 V PTAT: the P-boosters' top sources' Vsd
+* (0.21 V at ss_cold, 0.44 V at ff_hot with the bias cell's current)
+XRB4 vdd ypc vss rppd w=0.5u l=288u
 * replica of the P-boosters' PMOS cascodes
 XMB7 vbpc vbpc ypc vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 2 uA sink for the P-booster stack
 XMB8 vbpc vbn vss vss sg13_lv_nmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* 4 uA PTAT into the reference ladder
-XMB9 vcm ib vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* vcm - vrefn = 4 uA x 50 kOhm = 0.2 V PTAT: the NMOS cascodes' Vds, growing with T as their Vdsat
-XRB1 vcm vrefn vss rppd w=0.5u l=96u
-* vrefn - zr = 0.17 V PTAT above a weak-inversion NMOS diode (CTAT): vrefn ~ 0.40 V flat
-XRB2 vrefn zr vss rppd w=0.5u l=80u
-* weak-inversion diode (gm/ID ~22), CTAT part of vrefn
-XMB10 zr zr vss vss sg13_lv_nmos w=20u l=8u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* vdd - vrefp = 4 uA x 62.5 kOhm = 0.25 V PTAT: the top sources' Vsd
-XRB3 vdd vrefp vss rppd w=0.5u l=120u
-* 4 uA sink for vrefp
-XMB11 vrefp vbn vss vss sg13_lv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* Reference ladder, rhigh (ratios only: its TC and corner cancel), 300 kOhm, 4 uA at 1.2 V:
+*   vrefp = 0.78 vdd  the P-boosters' target: top sources' Vsd 0.24..0.29 V
+*   vcm   = 0.50 vdd  the virtual ground (integrator input CM): PMOS cascodes 0.30..0.37 V
+*   vrefn = 0.33 vdd  the N-boosters' target (folding nodes): NMOS cascodes 0.18..0.22 V,
+*                     folding sources 0.36..0.44 V
+* Fractions of vdd hold the stack at 1.08 V and at 1.32 V alike, and do not move with the
+* bias cell's current, which spreads 0.6x..1.8x over the corners.
+XRL1 vdd vrefp vss rhigh w=0.5u l=24.3u
+XRL2 vrefp vcm vss rhigh w=0.5u l=30.9u
+XRL3 vcm vrefn vss rhigh w=0.5u l=18.75u
+XRL4 vrefn vss vss rhigh w=0.5u l=36.4u
 XCB1 vrefn vss cap_cmim w=10u l=10u
 XCB2 vcm vss cap_cmim w=10u l=10u
 XCB3 vdd vrefp cap_cmim w=10u l=10u
@@ -60,11 +60,10 @@ XCB3 vdd vrefp cap_cmim w=10u l=10u
 * (0.7-0.9 V: a folded cascode reaches it where a 5-T PMOS-input OTA cannot).
 * c = 0: the output-side pair gate gb senses in, ga takes ref; c = 1: swapped at the
 * gates and at the folding nodes, so the output keeps its sign while the offset of the
-* pair and of the sinks flips with ch1 (chopped with the signal). Only the mirror's
-* mismatch is left unchopped: 0.25 uA of mirror current against 40 uS of pair gm.
+* pair, the sinks and the mirror flips with ch1 (chopped with the signal).
 .subckt pdsm_gm_nbst vdd vss in ref out c cb vbp vbn vbnc
-* tail 4 uA (0.4 unit)
-XMN0 bt vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* tail 8 uA (0.8 unit)
+XMN0 bt vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * input chopper: ref to ga while c = 0 (0.40 V: NMOS switches)
 XMNS1 ga cb ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input chopper: in to gb while c = 0
@@ -73,37 +72,45 @@ XMNS2 gb cb in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMNS3 ga c in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input chopper: ref to gb while c = 1
 XMNS4 gb c ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* pair 2 uA, gm/ID ~20: 40 uS (offset chopped)
-XMNA fa ga bt bt sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* pair 2 uA
-XMNB fb gb bt bt sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* sink 2.25 uA, long (chopped)
-XMNKA fa vbn vss vss sg13_lv_nmos w=1.8u l=8u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
-* sink 2.25 uA
-XMNKB fb vbn vss vss sg13_lv_nmos w=1.8u l=8u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* pair 4 uA, gm/ID ~20: 80 uS (offset chopped)
+XMNA fa ga bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* pair 4 uA
+XMNB fb gb bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* sink 5 uA: one of the unit's 4 um fingers; 1 uA (20%) left for the cascode branch
+XMNKA fa vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* sink 5 uA
+XMNKB fb vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * folding-node chopper (~0.3 V: NMOS switches)
 XMNS5 fa cb ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS6 fb cb kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS7 fa c kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS8 fb c ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cascode 0.25 uA
-XMNCA da vbnc ka vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cascode 0.25 uA
-XMNCB out vbnc kb vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* mirror 0.25 uA, W*L 72: unchopped, ~0.03 mV at the input
-XMNMA da da vdd vdd sg13_lv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* mirror output
-XMNMB out da vdd vdd sg13_lv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 1 pF: booster loop crossing ~1.5 MHz, well below the cascode-source pole
-XCC out vss cap_cmim w=26u l=26u
+* cascode 1 uA
+XMNCA da vbnc ka vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cascode 1 uA
+XMNCB out vbnc kb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* mirror 1 uA, chopped too (MNS9..MNS12 swap its drains between da and out with c):
+* its mismatch is modulated like the pair's, so it can be small and fast
+* mirror device a
+XMNMA ma da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror device b
+XMNMB mb da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror chopper (0.5..0.9 V: PMOS switches): ma-da, mb-out while c = 0
+XMNS9 ma c da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNS10 mb c out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ma-out, mb-da while c = 1
+XMNS11 ma cb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNS12 mb cb da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 pF: booster loop crossing ~2 MHz, below the cascode-source pole
+XCC out vss cap_cmim w=36u l=36u
 .ends pdsm_gm_nbst
 
 * P-booster: NMOS-input folded cascode, single-ended, chopped by c/cb like the
 * N-booster (PMOS switches: its nodes sit near vdd - 0.25 V). Holds the PMOS cascode
 * source 'in' at 'ref' (vdd - 0.25 V); drives the PMOS cascode gate 'out'.
 .subckt pdsm_gm_pbst vdd vss in ref out c cb vbp vbn vbpc
-* tail 4 uA
-XMP0 bt vbn vss vss sg13_lv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* tail 10 uA (one unit)
+XMP0 bt vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * input chopper: ref to ga while c = 0
 XMPS1 ga c ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input chopper: in to gb while c = 0
@@ -112,29 +119,36 @@ XMPS2 gb c in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMPS3 ga cb in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input chopper: ref to gb while c = 1
 XMPS4 gb cb ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pair 2 uA, gm/ID ~20 (offset chopped)
-XMPA ua ga bt vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* pair 2 uA
-XMPB ub gb bt vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* top source 2.25 uA (chopped)
-XMPKA ua vbp vdd vdd sg13_lv_pmos w=3.375u l=2u ng=1 as=1.148p ad=1.148p ps=7.43u pd=7.43u
-* top source 2.25 uA
-XMPKB ub vbp vdd vdd sg13_lv_pmos w=3.375u l=2u ng=1 as=1.148p ad=1.148p ps=7.43u pd=7.43u
+* pair 5 uA, gm/ID ~18 (offset chopped)
+XMPA ua ga bt vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* pair 5 uA
+XMPB ub gb bt vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* top source 6 uA (chopped); 1 uA (17%) left for the cascode branch
+XMPKA ua vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+* top source 6 uA
+XMPKB ub vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 * folding-node chopper (vdd - 0.25 V: PMOS switches)
 XMPS5 ua c wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS6 ub c wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS7 ua cb wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS8 ub cb wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cascode 0.25 uA
-XMPCA da vbpc wa vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* cascode 0.25 uA
-XMPCB out vbpc wb vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* mirror 0.25 uA (unchopped)
-XMPMA da da vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* mirror output
-XMPMB out da vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 1.5 pF: booster loop crossing ~2 MHz (the PMOS cascode-source pole is lower)
-XCC out vss cap_cmim w=32u l=32u
+* cascode 1 uA
+XMPCA da vbpc wa vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* cascode 1 uA
+XMPCB out vbpc wb vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* mirror 1 uA, chopped like the N-boosters' (NMOS switches: 0.3..0.6 V)
+* mirror device a
+XMPMA ma da vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror device b
+XMPMB mb da vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ma-da, mb-out while c = 0
+XMPS9 ma cb da vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS10 mb cb out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ma-out, mb-da while c = 1
+XMPS11 ma c out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS12 mb c da vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 pF: booster loop crossing ~2 MHz (the PMOS cascode-source pole is lower)
+XCC out vss cap_cmim w=36u l=36u
 .ends pdsm_gm_pbst
 
 * CMFB: differential difference pair senses outp/outn against vcm (0.55 V).
@@ -153,8 +167,8 @@ XMCR1 vtop ref t1 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u p
 XMCB vdd b t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * reference side
 XMCR2 vtop ref t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* diode: 5 uA at balance = one top source; range 0..10 uA
-XMCD vtop vtop vdd vdd sg13_lv_pmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+* diode: 5 uA at balance = one top source (same size); range 0..10 uA
+XMCD vtop vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 .ends pdsm_gm_cmfb
 
 * Core: pair, folding sources, CH1n, NMOS cascodes, top sources, CH1p, PMOS cascodes.
@@ -181,10 +195,10 @@ XMS4 fy c sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMNCA outp gna sna vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * NMOS cascode
 XMNCB outn gnb snb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* top source 5 uA, gm/ID ~11, long: its 1/f and gm (0.1 of the pair's) add little noise
-XMTA ta vtop vdd vdd sg13_lv_pmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+* top source 5 uA, gm/ID ~17: Vdsat ~0.1 V inside the 0.2 V left at ss_cold; W*L 192 for 1/f
+XMTA ta vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 * top source
-XMTB tb vtop vdd vdd sg13_lv_pmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XMTB tb vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 * CH1p: ta-spa while ch1 = 0 (vdd - 0.25 V: PMOS switches)
 XMS5 ta c spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CH1p: tb-spb while ch1 = 0

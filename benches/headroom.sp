@@ -1,0 +1,49 @@
+headroom: integrator outputs against the rails, whole circuit, +1.5 mV input offset
+* The whole circuit as in pdsm_tran (benches/whole.inc), run by the sign-off at ss_cold
+* (1.08 V, -40 C, etf_deg = -60), with a bench DC offset of +1.5 mV (the gm-stage's
+* 3-sigma input offset) in series with the thermopile. The chopped offset current and
+* the signal ripple swing the integrator outputs; margin_mv is the smallest distance
+* of vop or von from either rail over 32 periods after reset release (the offset
+* ripple repeats every period; 32 periods hold many of the loop's limit cycles).
+.param vdd=1.2 etf_deg=-43.8
+.param tck = {1/(42e3*32)}
+.param tstart = {34*tck}
+.param tend = {tstart + 32*32*tck}
+.param tstop = {tend + tck}
+.csparam tstart={tstart}
+.csparam tend={tend}
+.csparam tstop={tstop}
+.csparam vddv={vdd}
+.include ../spice/pdsm_top.spice
+.include etf.inc
+
+.param vos_in=1.5m
+.include whole.inc
+
+.options method=gear reltol=1e-4
+.save v(xtop.vop) v(xtop.von) v(bs)
+
+.control
+tran 20n $&tstop 0 100n
+meas tran pmax max v(xtop.vop) from=$&tstart to=$&tend
+meas tran pmin min v(xtop.vop) from=$&tstart to=$&tend
+meas tran nmax max v(xtop.von) from=$&tstart to=$&tend
+meas tran nmin min v(xtop.von) from=$&tstart to=$&tend
+let m = pmin
+if nmin lt m
+  let m = nmin
+end
+if vddv - pmax lt m
+  let m = vddv - pmax
+end
+if vddv - nmax lt m
+  let m = vddv - nmax
+end
+let margin_mv = m * 1000
+let swing_p_mv = (pmax - pmin) * 1000
+let swing_n_mv = (nmax - nmin) * 1000
+echo "margin_mv = $&margin_mv"
+echo "swing_p_mv = $&swing_p_mv"
+echo "swing_n_mv = $&swing_n_mv"
+.endc
+.end
