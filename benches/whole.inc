@@ -10,9 +10,14 @@ Aadc [q rstn clk] [dq drst dclk] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Actl [dq drst dclk] [dpend dbs dch2 dirst dcmp dch1 ddrive] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
-Adac [dpend dbs dch2 dirst dcmp dch1 ddrive] [pend bs ch2 intrst cmpclk ch1 drive] dacb
+Adac [dpend dbs dch2 dirst dcmp dch1 ddrive] [pend bs ch2b intrstb cmpclkb ch1b drive] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
+* the logic's output drivers: 2 ns edges behind 500 Ohm
+Rch1 ch1b ch1 500
+Rirst intrstb intrst 500
+Rch2 ch2b ch2 500
+Rcmp cmpclkb cmpclk 500
 Xtop vdd 0 inp vcmi vcmi ch1 intrst ch2 cmpclk q pdsm_top
 * the comparator's output drives the bridge input and a short wire
 Cq q 0 5f
