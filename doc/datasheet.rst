@@ -26,7 +26,82 @@ q (comparator decision, into the logic).
 Characteristics
 ---------------
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - run
+   * - bitstream error over 64 periods (err_deg)
+     - -0.30 (etf -60), -0.30 (-43.8), -0.68 (-20) deg
+     - -0.30 deg (etf -60)
+     - -0.68 deg (etf -20)
+     - pdsm_tran
+   * - supply power, heater excluded
+     - 0.358 mW
+     - 0.192 mW
+     - 0.717 mW
+     - pdsm_tran
+   * - gm-stage transconductance at 42 kHz
+     - 957 uS
+     - 796 uS
+     - 1180 uS
+     - fe_ac
+   * - front-end phase at 42 kHz, 20 kOhm source
+     - -0.561 deg
+     - -0.443 deg
+     - -0.708 deg
+     - fe_ac
+   * - input noise at 42 kHz, 125 C, source noiseless
+     - 12.5 nV/rtHz
+     - 13.1 nV/rtHz
+     - 11.9 nV/rtHz
+     - gm_noise
+   * - input offset sigma before chopping (40 samples)
+     - 0.232 mV
+     -
+     -
+     - gm_offset
+   * - unchopped residual sigma, input-referred (40 samples)
+     - 1.14 uV
+     -
+     -
+     - gm_offset
+   * - op-amp DC gain
+     - 75.7 dB
+     - 77.2 dB
+     - 71.8 dB
+     - opamp_ac
+   * - phase margins: integrator / boosters (worst) / CM (worst)
+     - 96 / 61 / 78 deg
+     - 94 / 63 / 79 deg
+     - 99 / 59 / 74 deg
+     - loops
+   * - integrator headroom, +1.5 mV offset
+     -
+     - 280 mV
+     -
+     - headroom
+   * - bias start-up after the supply (1 us ramp)
+     - 0.36 us
+     - 0.40 us
+     - 0 us
+     - startup
+   * - bias outputs (ib_gm, ib_int)
+     - 10.0 uA
+     - 6.0 uA
+     - 18.2 uA
+     - startup
+   * - comparator decision time (1 mV, through CH2)
+     - 1.14 ns
+     - 2.42 ns
+     - 0.77 ns
+     - comp_tran
+
+All from the CI's signoff run (README; the run logs for the figures that no row
+holds); schematic netlists.
 
 Curves
 ------

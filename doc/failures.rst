@@ -33,11 +33,21 @@ gm-stage (pdsm_gm)
    further 'igig' term of the model. Fix: pair 320/2 um (W*L 640 um^2) at 60 uA a
    device, folding sources 65 uA: 12.4 / 13.1 / 11.9 nV/rtHz (tt / ss / ff at 125 C).
 
-5. **Front-end phase spread 110 mdeg** (fe_ac, three corners; goal 50 mdeg). Cause: the
-   larger pair's input capacitance (1.2 to 1.6 pF differential) moves with its inversion
-   level over the corners, and the 20 kOhm source turns that into phase. Not fixed:
-   the noise row and this goal pull the pair's area in opposite directions (see the
-   error budget); open, listed in signoff/pending.
+5. **Front-end phase spread above the 50 mdeg goal** (fe_ac, three corners). Cause: the
+   pair's input capacitance (1.1 to 2.0 pF differential) moves with its inversion level
+   over the corners, and the 20 kOhm source turns that into phase (the input pole is
+   -0.47 / -0.33 / -0.60 deg at tt / ss_cold / ff_hot); the folding-node conductance
+   against the boosters' finite bandwidth adds about 20 mdeg. Recorded design points:
+
+   a. pair 256/2 um at 30 uA: -0.463 / -0.455 / -0.550 deg, spread 87 mdeg; noise 15.1
+      nV/rtHz (row 14): rejected.
+   b. pair 320/2 um at 60 uA, chopped boosters, 2 pF compensation (the design now):
+      -0.561 / -0.443 / -0.708 deg, spread 147 mdeg (signoff run, CI).
+   c. pair 640/1 um at 60 uA (deeper weak inversion, same area): noise 10.4 / 10.9 / 9.9
+      nV/rtHz, but -0.296 / -0.135 / -0.516 deg, spread 220 mdeg: not kept.
+
+   Not fixed: the noise row and this goal pull the pair's area in opposite directions
+   (see the error budget); open, listed in signoff/pending.
 
 6. **Whole circuit stuck at phi0 at ss_cold** (pdsm_tran, ss_cold: mu_64 = 0, err -6.45 deg).
    Cause: the bias cell gives 0.6 of its typical current at ss_cold; the local

@@ -39,7 +39,34 @@ and corner named, from `signoff sim` runs of this tree (same decks as `signoff r
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res/cap wcs), ff_hot (ff, 1.32 V,
 125 C, bcs). Unmet rows stand in `signoff/pending`.
 
-RESULTS_TABLE
+Run: `signoff run signoff/pdsm.toml` in CI (`.ci/run` on a clean clone of commit
+2adfdb3, the circuit of this tree), `build/signoff/pdsm/spec/values.csv`; all netlists
+schematic ("configured" for opamp_ac, whose deck wires the integrator's sub-blocks).
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| bitstream_tt (err_deg at etf -60 / -20 deg) | within 1.5 deg | -0.299 / -0.682 | | | pdsm_tran |
+| bitstream (err_deg, etf of the corner) | within 1.5 deg | -0.296 | -0.299 | -0.682 | pdsm_tran |
+| power (heater excluded) | at most 0.8 mW | 0.358 mW | | | pdsm_tran |
+| reset_state (differential state at release) | within 10 mV | 0.002 mV | -0.079 mV | 0.002 mV | pdsm_tran |
+| int_headroom (+1.5 mV offset, 32 periods) | at least 150 mV | | 280 mV | | headroom |
+| gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.232 mV | | | gm_offset |
+| gm_residual_sigma (project row, 40 samples) | at most 1.7 uV | 1.14 uV | | | gm_offset |
+| input_noise (42 kHz, 125 C) | at most 14 nV/rtHz | 12.46 | 13.08 | 11.90 | gm_noise |
+| opamp_gain | at least 60 dB | 75.7 | 77.2 | 71.8 | opamp_ac |
+| pm_integrator | at least 55 deg | 96.0 | 93.9 | 98.8 | loops |
+| pm_boost (worst of four) | at least 55 deg | 60.8 | 63.4 | 58.9 | loops |
+| pm_cm (worst of two) | at least 55 deg | 78.4 | 79.0 | 74.5 | loops |
+| fold_saturation (project row) | at least 50 mV | 163 | 194 | 59.5 | loops |
+| bias_startup (ramp 1 us / 1 ms) | at most 20 us | 0.36 / 0 | 0.40 / 0 | 0 / 0 | startup |
+| comp_errors (project row) | 0 | 0 | 0 | 0 | comp_tran |
+| fe_phase (stretch rows) | | -0.561 deg | -0.443 deg | -0.708 deg | fe_ac |
+| goal fe_phase_spread_mdeg | at most 50 mdeg | **147 mdeg: unmet, pending** | | | fe_ac |
+| model_agreement, resolution, logic_*, flow_* | | not built yet: pending | | | |
+
+Also measured (same runs): the ETF phase of the fundamental is -60.01 / -43.80 /
+-20.01 deg in the tt runs; mu_64 = 0.109 / 0.406 / 0.828 against mu* = 0.115 / 0.411 /
+0.840. The curves are in `doc/bitstream.png` (made by `doc/plots.py` from those runs).
 
 ## Commands
 
@@ -55,7 +82,9 @@ it ends `SIGNOFF OPEN`: what fails is on the pending list.
 
 CI (`.ci/run`) installs the pinned Python packages (`requirements.txt`) in a venv,
 prints `signoff/pending`, runs `make test` and `signoff run signoff/pdsm.toml`.
-CI_TIMES
+In that run the sign-off's spec check took 1327 s (22 min) of a CI of about 24 min on
+8 cores; the longest bench is `pdsm_tran`, about 21 min a run (six whole-circuit runs,
+five pdsm_tran and one headroom, in parallel; each about 20 CPU-minutes).
 
 ## Documents
 
