@@ -70,9 +70,9 @@ Characteristics
      -
      - gm_offset
    * - op-amp DC gain
-     - 75.7 dB
+     - 75.5 dB
      - 77.2 dB
-     - 71.8 dB
+     - 71.1 dB
      - opamp_ac
    * - phase margins: integrator / boosters (worst) / CM (worst)
      - 96 / 61 / 78 deg

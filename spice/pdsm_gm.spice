@@ -1,22 +1,22 @@
 * pdsm_gm: gain-boosted folded-cascode gm-stage with the demodulating chopper CH1
 * at the boosters' virtual grounds (nunatak-phase).
 *
-* PMOS pair (600 uS each at gm/ID ~ 20, 30 uA) -> folding nodes fx/fy (0.40 V, held
-* by the N-boosters) -> CH1n -> NMOS cascodes -> outp/outn (the integrator's virtual
-* ground, 0.55 V by the CMFB). Top sources (5 uA) -> CH1p -> PMOS cascodes -> outp/outn.
-* Everything ahead of CH1n/CH1p (pair, folding sources, top sources, CMFB) is chopped.
-* The N-boosters are chopped by ch1 themselves (input swap + swap at their own folding
-* nodes), so their offset times the folding-node conductance is chopped too: the
-* folding nodes carry the pair's and the folding sources' gds (~10 uS), far above the
-* 1.5 uS that an unchopped booster offset would allow (second review, case 1).
-* The P-boosters are chopped the same way (their node conductance, one top source,
-* is ~0.9 uS: an unchopped booster offset of 1.4 mV would give 1.2 nA).
+* PMOS pair (320/2 um, 60 uA each, gm ~0.96 mS at tt; its area is set by 1/f noise)
+* -> folding nodes fx/fy (0.33 vdd, held by the N-boosters) -> CH1n -> NMOS cascodes
+* -> outp/outn (the integrator's virtual ground, 0.50 vdd by the CMFB). Top sources
+* (5 uA) -> CH1p -> PMOS cascodes -> outp/outn. Everything ahead of CH1n/CH1p (pair,
+* folding sources, top sources, CMFB) is chopped.
+* Every booster is chopped by ch1 itself (input swap, swap at its own folding nodes and
+* at its mirror), so its offset times the folding-node conductance is chopped too: the
+* folding nodes carry the pair's and the folding sources' gds (13 to 28 uS), far above
+* the 1.5 uS that an unchopped booster offset would allow (second review, case 1).
 *
 * ch1 = 0: fx-sna, fy-snb, ta-spa, tb-spb; ch1 = 1: fx-snb, fy-sna, ta-spb, tb-spa.
 * Sign: ch1 = 0, inp up -> less current out of outp (into the integrator's vgp).
 * Bias: ib sinks 10 uA (bias cell) from the diode on ib; all currents are copies of it
-* (PTAT from the constant-gm cell); the local rppd references are PTAT voltages, so
-* vcm - vrefn (the NMOS cascode's Vds) grows with temperature as its Vdsat does.
+* (constant-gm cell: 0.6x to 1.8x over the corners). The voltage references vrefp, vcm
+* and vrefn are fractions of vdd from one rhigh ladder; the boosters' internal cascode
+* gates come from diode stacks (vbnc) and a PTAT drop (vbpc).
 * Wire loads: cparasitic from a floorplan estimate of a 120 x 90 um core.
 
 .subckt pdsm_gm_bias vdd vss ib vbn vbnc vbpc vrefn vrefp vcm
@@ -56,7 +56,7 @@ XCB3 vdd vrefp cap_cmim w=10u l=10u
 .ends pdsm_gm_bias
 
 * N-booster: PMOS-input folded cascode, single-ended, chopped by c/cb.
-* Holds its cascode source 'in' at 'ref' (0.40 V); drives the NMOS cascode gate 'out'
+* Holds its cascode source 'in' at 'ref' (vrefn, 0.33 vdd); drives the NMOS cascode gate 'out'
 * (0.7-0.9 V: a folded cascode reaches it where a 5-T PMOS-input OTA cannot).
 * c = 0: the output-side pair gate gb senses in, ga takes ref; c = 1: swapped at the
 * gates and at the folding nodes, so the output keeps its sign while the offset of the
@@ -64,7 +64,7 @@ XCB3 vdd vrefp cap_cmim w=10u l=10u
 .subckt pdsm_gm_nbst vdd vss in ref out c cb vbp vbn vbnc
 * tail 8 uA (0.8 unit)
 XMN0 bt vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* input chopper: ref to ga while c = 0 (0.40 V: NMOS switches)
+* input chopper: ref to ga while c = 0 (0.36..0.44 V: NMOS switches)
 XMNS1 ga cb ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input chopper: in to gb while c = 0
 XMNS2 gb cb in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -151,7 +151,7 @@ XMPS12 mb c da vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XCC out vss cap_cmim w=36u l=36u
 .ends pdsm_gm_pbst
 
-* CMFB: differential difference pair senses outp/outn against vcm (0.55 V).
+* CMFB: differential difference pair senses outp/outn against vcm (0.50 vdd).
 * The reference-side current feeds the diode vtop that the top sources mirror; a low-gain
 * stage, so the CM loop is one integrating pole on C_int and one far pole here.
 .subckt pdsm_gm_cmfb vdd vss a b ref vtop vbn
@@ -183,7 +183,7 @@ XM2 fy inn tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u 
 XMF1 fx vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
 * folding source
 XMF2 fy vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
-* CH1n: fx-sna while ch1 = 0 (0.40 V, 5 uA: Ron ~2 kOhm at ss_cold)
+* CH1n: fx-sna while ch1 = 0 (0.33 vdd, 5 uA: Ron ~2 kOhm at ss_cold)
 XMS1 fx cb sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CH1n: fy-snb while ch1 = 0
 XMS2 fy cb snb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

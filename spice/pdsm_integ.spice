@@ -1,6 +1,6 @@
 * pdsm_integ: two-stage Miller integrator of the phase-domain delta-sigma loop.
 * Ports: vdd vss vgp vgn vop von int_rst ib
-*   vgp, vgn  virtual grounds (gm-stage outputs, held at 0.55 V by the gm-stage CMFB)
+*   vgp, vgn  virtual grounds (gm-stage outputs, held at vdd/2 by the gm-stage CMFB)
 *   vop, von  integrator outputs, common mode vdd/2; a current INTO vgp makes vop FALL
 *   int_rst   reset, digital (0 / vdd, high = reset): differential shorts vop-von, vgp-vgn
 *             (and, inside the core, of the stage-1 outputs, so the opamp does not hold the state)
@@ -43,7 +43,7 @@ XCWBN bn vss cparasitic c=20f
 .ends pdsm_integ_bias
 
 * ---------------------------------------------------------------------------
-* Opamp core. Stage 1: NMOS pair (long L, input CM 0.55 V) with NMOS cascodes and PMOS
+* Opamp core. Stage 1: NMOS pair (long L, input CM vdd/2: 0.54..0.66 V) with NMOS cascodes and PMOS
 * loads whose gates (cmc) come from the CMFB. Stage 2: PMOS common source, NMOS sink.
 * vgp -> x1a -> von (non-inverting), so vop = -A (vgp - vgn). Miller Cc + Rz from each
 * output to the stage-1 node that drives it.

@@ -39,9 +39,9 @@ and corner named, from `signoff sim` runs of this tree (same decks as `signoff r
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res/cap wcs), ff_hot (ff, 1.32 V,
 125 C, bcs). Unmet rows stand in `signoff/pending`.
 
-Run: `signoff run signoff/pdsm.toml` in CI (`.ci/run` on a clean clone of commit
-2adfdb3, the circuit of this tree), `build/signoff/pdsm/spec/values.csv`; all netlists
-schematic ("configured" for opamp_ac, whose deck wires the integrator's sub-blocks).
+Run: `signoff run signoff/pdsm.toml` in CI (`.ci/run` on a clean clone of this tree),
+`build/signoff/pdsm/spec/values.csv`; all netlists schematic ("configured" for
+opamp_ac, whose deck wires the integrator's sub-blocks).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ schematic ("configured" for opamp_ac, whose deck wires the integrator's sub-bloc
 | gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.232 mV | | | gm_offset |
 | gm_residual_sigma (project row, 40 samples) | at most 1.7 uV | 1.14 uV | | | gm_offset |
 | input_noise (42 kHz, 125 C) | at most 14 nV/rtHz | 12.46 | 13.08 | 11.90 | gm_noise |
-| opamp_gain | at least 60 dB | 75.7 | 77.2 | 71.8 | opamp_ac |
+| opamp_gain | at least 60 dB | 75.5 | 77.2 | 71.1 | opamp_ac |
 | pm_integrator | at least 55 deg | 96.0 | 93.9 | 98.8 | loops |
 | pm_boost (worst of four) | at least 55 deg | 60.8 | 63.4 | 58.9 | loops |
 | pm_cm (worst of two) | at least 55 deg | 78.4 | 79.0 | 74.5 | loops |
