@@ -35,7 +35,7 @@ written here (tests in `tests/`). Sizing starts from `sizing/gmid_table.txt`, ma
 ## Results
 
 All figures are from transistor-level schematics (no block is drawn yet), by the bench
-and corner named, from `signoff sim` runs of this tree (same decks as `signoff run`).
+and corner named, from the CI's `signoff run` of this tree (below).
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res/cap wcs), ff_hot (ff, 1.32 V,
 125 C, bcs). Unmet rows stand in `signoff/pending`.
 
@@ -82,9 +82,9 @@ it ends `SIGNOFF OPEN`: what fails is on the pending list.
 
 CI (`.ci/run`) installs the pinned Python packages (`requirements.txt`) in a venv,
 prints `signoff/pending`, runs `make test` and `signoff run signoff/pdsm.toml`.
-In that run the sign-off's spec check took 1327 s (22 min) of a CI of about 24 min on
-8 cores; the longest bench is `pdsm_tran`, about 21 min a run (six whole-circuit runs,
-five pdsm_tran and one headroom, in parallel; each about 20 CPU-minutes).
+In that run the sign-off's spec check took 1209 s and the whole CI 20 min 24 s on
+8 cores; the longest bench is `pdsm_tran`, 19 to 20 min a run (five pdsm_tran runs and
+one headroom run, 10 min, go in parallel).
 
 ## Documents
 
