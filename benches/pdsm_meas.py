@@ -114,3 +114,21 @@ def fundamental_phase_deg(t, x, ref, t_start, n_periods, f=F_DRIVE):
         raise MeasureError("no fundamental")
     d = math.degrees(np.angle(cx / cr))
     return d if d > -180 else d + 360
+
+
+def tran_figures(path, vdd, n_bits=64):
+    """The pdsm_tran figures from its data file (wrdata of bs, d0, d1, emf0, drive,
+    intrst): the bitstream r_0..r_(n_bits-1) from the integrator's reset release, its
+    mean mu, mu*, err_deg and the ETF phase of the fundamental over the same window."""
+    t, (bs, d0, d1, emf0, drive, intrst) = read_wrdata(path, 6)
+    t_start = falling_edge(t, intrst, vdd / 2)
+    bits = bitstream(t, bs, t_start, vdd, n=n_bits)
+    mu = bitstream_mean(bits)
+    mu_star = ideal_mu(t, d0, d1, t_start, t_start + n_bits * T_PERIOD)
+    return {
+        "bits": bits,
+        "mu": mu,
+        "mu_star": mu_star,
+        "err_deg": err_deg(mu, mu_star),
+        "phase_deg": fundamental_phase_deg(t, emf0, drive, t_start, n_bits),
+    }

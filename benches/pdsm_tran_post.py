@@ -12,26 +12,20 @@ N_BITS = 64
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-    if vdd is None:
+    if "SIGNOFF_VDD" not in os.environ:
         raise pm.MeasureError("SIGNOFF_VDD is not set")
-    t, (bs, d0, d1, emf0, drive, intrst) = pm.read_wrdata(os.path.join(run_dir, "pdsm_tran.dat"), 6)
-    t_start = pm.falling_edge(t, intrst, vdd / 2)
-    t_end = t_start + N_BITS * pm.T_PERIOD
-    bits = pm.bitstream(t, bs, t_start, vdd, n=N_BITS)
-    mu = pm.bitstream_mean(bits)
-    mu_star = pm.ideal_mu(t, d0, d1, t_start, t_end)
-    phase = pm.fundamental_phase_deg(t, emf0, drive, t_start, N_BITS)
-    print("bits: " + "".join(str(b) for b in bits))
-    print(f"mu_64 = {mu:.6f}")
-    print(f"mu_star = {mu_star:.6f}")
-    print(f"err_deg = {pm.err_deg(mu, mu_star):.4f}")
-    print(f"etf_phase_deg = {phase:.4f}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fig = pm.tran_figures(os.path.join(run_dir, "pdsm_tran.dat"), vdd, n_bits=N_BITS)
+    print("bits: " + "".join(str(b) for b in fig["bits"]))
+    print(f"mu_64 = {fig['mu']:.6f}")
+    print(f"mu_star = {fig['mu_star']:.6f}")
+    print(f"err_deg = {fig['err_deg']:.4f}")
+    print(f"etf_phase_deg = {fig['phase_deg']:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (pm.MeasureError, KeyError) as exc:
+    except (pm.MeasureError, ValueError) as exc:
         print(f"pdsm_tran_post: {exc}", file=sys.stderr)
         sys.exit(1)

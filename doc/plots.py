@@ -49,14 +49,10 @@ def main():
     for arg in sys.argv[2:]:
         run, _, label = arg.partition(":")
         vdd = float(label.split("@")[1]) if "@" in label else 1.2
-        t, (bs, d0, d1, emf0, drive, intrst) = pm.read_wrdata(os.path.join(run, "pdsm_tran.dat"), 6)
-        t0 = pm.falling_edge(t, intrst, vdd / 2)
-        mu = pm.bitstream_mean(pm.bitstream(t, bs, t0, vdd))
-        mu_s = pm.ideal_mu(t, d0, d1, t0, t0 + 64 * pm.T_PERIOD)
-        phi = pm.fundamental_phase_deg(t, emf0, drive, t0, 64)
-        ax[0].plot(phi, mu, "o", label=label.split("@")[0])
+        fig_run = pm.tran_figures(os.path.join(run, "pdsm_tran.dat"), vdd)
+        ax[0].plot(fig_run["phase_deg"], fig_run["mu"], "o", label=label.split("@")[0])
         labels.append(label.split("@")[0])
-        errs.append(pm.err_deg(mu, mu_s))
+        errs.append(fig_run["err_deg"])
     ax[0].set_xlabel("ETF phase of the fundamental (deg)")
     ax[0].set_ylabel("mean of r_0..r_63")
     ax[0].legend(fontsize=7)

@@ -157,3 +157,33 @@ def test_falling_edge_finds_first_fall_not_rise():
     assert pm.falling_edge(t, v, 0.5) == pytest.approx(6.0, abs=0.02)
     with pytest.raises(pm.MeasureError):
         pm.falling_edge(t, np.zeros_like(t), 0.5)
+
+
+# ---------------------------------------------------------------- whole pdsm_tran record
+def test_tran_figures_known_record(tmp_path):
+    # reset released at 2.5 periods; bits 1 in every fourth period; an EMF lagging the
+    # drive by 43.8 deg; running integrals whose slopes give mu* = 0.25
+    t = np.arange(0, 70 * T, T / 200)
+    t_rel = 2.5 * T
+    intrst = np.where(t < t_rel, VDD, 0.0)
+    k = np.floor((t - t_rel - 2e-9) / T).astype(int)
+    bs = np.where((k >= 0) & (k % 4 == 0), VDD, 0.0)
+    drive = VDD * (0.5 + 0.5 * np.clip(200 * np.sin(2 * math.pi * pm.F_DRIVE * t), -1, 1))
+    emf0 = 2e-4 * np.sin(2 * math.pi * pm.F_DRIVE * t - math.radians(43.8))
+    d0, d1 = -1.0 * t, 3.0 * t
+    p = tmp_path / "pdsm_tran.dat"
+    write_wrdata(p, t, [bs, d0, d1, emf0, drive, intrst])
+    fig = pm.tran_figures(p, VDD)
+    assert fig["mu"] == pytest.approx(16 / 64)
+    assert fig["mu_star"] == pytest.approx(0.25)
+    assert fig["err_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert fig["phase_deg"] == pytest.approx(-43.8, abs=0.05)
+
+
+def test_tran_figures_fails_without_release(tmp_path):
+    t = np.arange(0, 70 * T, T / 50)
+    flat = np.zeros_like(t)
+    p = tmp_path / "pdsm_tran.dat"
+    write_wrdata(p, t, [flat, -t, t, flat, flat, flat + VDD])
+    with pytest.raises(pm.MeasureError):
+        pm.tran_figures(p, VDD)
