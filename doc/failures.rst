@@ -60,8 +60,12 @@ gm-stage (pdsm_gm)
 
 7. **Booster phase margin 41 to 48 deg** (loops, tt and ss_cold). Cause: the N-booster's
    long mirror (W*L 72 um^2, for matching) has a pole near 1.5 MHz; 1 and 3 pF of
-   compensation left the crossing at 1.7 to 3 MHz. Fix: 10 pF on the N-boosters' outputs
-   (crossing below the mirror pole), 4 pF on the P-boosters'.
+   compensation left the crossing at 1.7 to 3 MHz. First fix, 10 pF on the N-boosters'
+   outputs: margins 64 to 68 deg, but the front-end phase fell to -0.82 / -0.75 /
+   -1.04 deg (fe_ac, tt / ss_cold / ff_hot): with the boosters crossing at 0.5 to
+   0.9 MHz, the folding-node conductance sees an inductive cascode source at 42 kHz.
+   Fix kept: the boosters' mirrors are chopped too, so they can be small (2/2 um) and
+   fast; 2 pF on every booster output: margins 59 to 63 deg (loops, three corners).
 
 Benches and logic
 -----------------
@@ -81,39 +85,43 @@ Benches and logic
     frequency used), 1e-7 S; at ss_cold Newton also needed initial guesses (.nodeset)
     for the bias cell's nodes ('trouble with node xbias.ng').
 
-11. **d_cosim gave no activity.** ngspice's d_cosim maps the first listed input to the
+11. **pdsm_tran printed no reset state.** `meas ... find v(xtop.vop,xtop.von)` failed:
+    the hierarchical nodes are saved as separate vectors. Fix: the difference is a
+    vector of its own before the measure.
+
+12. **d_cosim gave no activity.** ngspice's d_cosim maps the first listed input to the
     most significant bit of the vector. Fix: the vectors are listed MSB first.
 
-12. **gm_noise printed nothing.** ngspice's meas does not read a noise plot. Fix: a
+13. **gm_noise printed nothing.** ngspice's meas does not read a noise plot. Fix: a
     three-point linear sweep whose middle point is 42 kHz.
 
 Bias cell (pdsm_bias, first cut)
 --------------------------------
 
-13. **Start-up never turned off.** The first pull-up (0.15/40 um) gave 142 nA, which the
+14. **Start-up never turned off.** The first pull-up (0.15/40 um) gave 142 nA, which the
     1/2 um detector could not sink; the injector fed 31 to 316 nA into the core and the
     output moved from 9.3 to 16.1 uA with vdd at ss_cold. Fix: pull-up 160 um long,
     detector 2/4 um; the start-up gate now sits below 20 mV.
 
-14. **Mirror-ratio drift.** With L = 2 um the core-to-output ratio drifted 3.41..4.26 over
+15. **Mirror-ratio drift.** With L = 2 um the core-to-output ratio drifted 3.41..4.26 over
     the corners (M1 at Vds = Vgs, the outputs at 2*I*R). L = 4 um: 3.56..4.29. The rest
     stays: the outputs give 6.0 / 10.0 / 18.2 uA at ss_cold / tt / ff_hot.
 
 Integrator (pdsm_integ, first cut)
 ----------------------------------
 
-15. **Reset held 25 mV (tt), 168 mV (ss_cold).** With vgp-vgn shorted the op-amp still
+16. **Reset held 25 mV (tt), 168 mV (ss_cold).** With vgp-vgn shorted the op-amp still
     held its virtual ground and drove up to its 22 uA sink limit through the output
     short. Fix: a third differential short between the stage-1 outputs during reset.
 
-16. **Reset too slow at ss_cold** (35 mV after one tick with 16/32 um switches). Fix:
+17. **Reset too slow at ss_cold** (35 mV after one tick with 16/32 um switches). Fix:
     switches 32/64 um: 8.6 mV after one tick.
 
-17. **opamp_ac measured a false crossover** (22 MHz) in the closed integrator. Fix: the
+18. **opamp_ac measured a false crossover** (22 MHz) in the closed integrator. Fix: the
     bench measures the op-amp open loop from its sub-blocks, C_int to an AC ground.
 
 Comparator and CH2 (first cut)
 ------------------------------
 
-18. **comp_tran: the '1 mV' steps were 0.93 mV**: the inputs had 9 time constants to
+19. **comp_tran: the '1 mV' steps were 0.93 mV**: the inputs had 9 time constants to
     settle after a 300 mV step. Fix: 4 us per decision (13 time constants).
