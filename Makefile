@@ -2,29 +2,38 @@
 #   make tran      the main job: the whole circuit at typical (bitstream mean, ETF phase, error)
 #   make test      the project's tests (pytest)
 #   make signoff   signoff run on every configuration in signoff/
-PYTHON ?= python3
 BUILD  := build
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 VVP    := $(BUILD)/rtl/pdsm_ctrl_cosim.vvp
 RTL    := rtl/pdsm_ctrl.sv rtl/pdsm_ctrl_cosim.sv
 
-.PHONY: all rtl tran test signoff gmid clean
+.PHONY: all venv rtl tran test signoff gmid clean
 all: rtl
+
+# pinned Python packages in a project venv; benches' scripts find it first on PATH
+venv: $(PYTHON)
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pdsm_ctrl_cosim $(RTL)
 
-tran: rtl
+tran: rtl venv
 	signoff sim signoff/pdsm.toml pdsm_tran --corner tt
 
-test: rtl
+test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run signoff/pdsm.toml
+signoff: rtl venv
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-gmid:
+gmid: venv
 	$(PYTHON) sizing/gmid.py
 
 clean:

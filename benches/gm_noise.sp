@@ -9,6 +9,7 @@ gm_noise: gm-stage input-referred noise at 42 kHz, from .noise
 * transient, so this figure is the estimate from .noise that the bench ETF's
 * amplifier-noise source uses as its limit (14 nV/rtHz).
 .param vdd=1.2
+.include ../spice/pdsm_gm.spice
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 XMLI ib_int ib_int vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u

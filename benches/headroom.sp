@@ -14,6 +14,7 @@ headroom: integrator outputs against the rails, whole circuit, +1.5 mV input off
 .csparam tend={tend}
 .csparam tstop={tstop}
 .csparam vddv={vdd}
+.include ../spice/pdsm_gm.spice
 .include ../spice/pdsm_top.spice
 .include etf.inc
 

@@ -1,25 +1,8 @@
-loops: loop gains by Tian's method: integrator, the four boosters, the CM loops
-* The gm-stage and the integrator are wired here from their own sub-blocks exactly as
-* in pdsm_gm and pdsm_integ (spice/pdsm_gm.spice, spice/pdsm_integ.spice), with a
-* Tian probe (a 0 V source in series, driver side first, and a 0 A source into the
-* driver side) in each loop; every probe is idle but the one under test. Bias cell,
-* CH2 and comparator are the real cells; thermopile input 20 kOhm to vcmi; CH1
-* static in state 0. The integrator's DC point: a bench feedback, purely
-* differential and only at DC (1e9 s low-pass), into the virtual grounds.
-* Loops:  boost  N-boosters out -> NMOS cascode gates (two), P-boosters -> PMOS
-*                cascode gates (two): pm_boost_deg is the worst of the four.
-*         integ  op-amp outputs -> C_int, CMFB sense, CH2 (two probes, antisymmetric):
-*                pm_integ_deg.
-*         cm     gm-stage CMFB diode -> top-source gates, and the op-amp's CMFB ->
-*                its stage-1 loads: pm_cm_deg is the worse of the two.
-* Tian: run 1 voltage injection, run 2 current injection,
-*   D = 2 (i1 v2 - v1 i2) + v1 + i2,  T = -1 / (1 - 1/D)  (T > 0 at DC: negative feedback)
-* PM = 180 + (phase of T at its last 0 dB crossing, taken into (-360, 0]).
-* Also printed: fold_sat_mv, the smallest Vds - Vdsat of the NMOS folding sources,
-* and gfold_us, the conductance of a folding node (pair plus folding source gds).
-.param vdd=1.2
-.include ../spice/pdsm_gm.spice
-.include ../spice/pdsm_integ.spice
+loops: loop gains by Tian's method (integrator, four boosters, two CM loops)
+* The cells come from loops_cells.spice, written by benches/loops.py: the gm-stage
+* core with its four booster loops opened between the booster outputs and
+* the cascode gates, so that the probes below can sit in them.
+.include loops_cells.spice
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 Vemf e vcmi dc 0
@@ -27,17 +10,9 @@ Rtp e inp 20k
 Vch chs 0 dc 0
 Rch chs ch1 1k
 
-* ---- gm-stage, as pdsm_gm, with probes on the booster outputs and on vtop
-Xdrv vdd 0 ch1 c cb pdsm_gm_chdrv
-XCW6 c 0 cparasitic c=60f
-XCW7 cb 0 cparasitic c=60f
-Xgb vdd 0 ib_gm vbn vbnc vbpc vrefn vrefp vcm pdsm_gm_bias
-Xcore vdd 0 inp vcmi vgp vgn c cb ib_gm vbn vtop sna snb gna gnb spa spb gpa gpb pdsm_gm_core
-Xnba vdd 0 sna vrefn xgna c cb ib_gm vbn vbnc pdsm_gm_nbst
-Xnbb vdd 0 snb vrefn xgnb c cb ib_gm vbn vbnc pdsm_gm_nbst
-Xpba vdd 0 spa vrefp xgpa c cb ib_gm vbn vbpc pdsm_gm_pbst
-Xpbb vdd 0 spb vrefp xgpb c cb ib_gm vbn vbpc pdsm_gm_pbst
-Xcmfb vdd 0 vgp vgn vcm xvtop vbn pdsm_gm_cmfb
+* gm-stage, as pdsm_gm, probes on the booster loops and on vtop
+Xcore vdd 0 inp vcmi vgp vgn ch1 ib_gm vbn vbnc vbpc vrefn vrefp vtop xgna gna xgnb gnb xgpa gpa xgpb gpb pdsm_gm_core
+Xaux vdd 0 ib_gm vbn vbnc vbpc vrefn vrefp xvtop vgp vgn pdsm_gm_aux
 V1 xgna gna dc 0 ac 0
 I1 0 xgna dc 0 ac 0
 V2 xgnb gnb dc 0 ac 0
@@ -51,7 +26,7 @@ I5 0 xvtop dc 0 ac 0
 XCW1 vgp 0 cparasitic c=15f
 XCW2 vgn 0 cparasitic c=15f
 
-* ---- integrator, as pdsm_integ, with probes on the op-amp outputs and on cmc
+* integrator, as pdsm_integ, probes on the op-amp outputs and on cmc
 Xib vdd 0 ib_int bn pdsm_integ_bias
 Xota vdd 0 vgp vgn xop xon cmco ib_int bn rst rstb pdsm_integ_ota
 Xicm vdd 0 vop von xcmc bn pdsm_integ_cmfb
@@ -71,7 +46,7 @@ I8 0 xcmc dc 0 ac 0
 Vrs rsts 0 dc 0
 Rrs rsts irst 1k
 
-* ---- loads: CH2 and comparator
+* loads: CH2 and comparator
 Xch2 vdd 0 vop von cp cn ch2 pdsm_ch2
 Xcmp vdd 0 cp cn clk q pdsm_comp
 Cq q 0 5f
@@ -80,31 +55,22 @@ Rc2 c2s ch2 1k
 Vck cks 0 dc 0
 Rck cks clk 1k
 
-* DC operating point of the integrator (bench): a feedback, purely differential and
-* only at DC (a 1e9 s low-pass), returns current into the virtual grounds in
-* proportion to vop - von (1e-7 S: 0.1 V for 10 nA of gm-stage output offset or leakage); it is
-* open at every frequency that the figures use.
+* DC point of the integrator: a differential feedback low-passed at 1e9 s, open in band
 Ed d 0 vop von 1
 Rd d df 1e9
 Cd df 0 1
 Gp 0 vgp df 0 1e-7
 Gn vgn 0 df 0 1e-7
-* operating-point hints (initial guesses only) for the bias cell and the loops
 .nodeset v(xbias.ng)=0.22 v(xbias.pg)={vdd-0.55} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
 + v(vop)={vdd/2} v(von)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2}
+.options method=gear reltol=1e-4
 
+* Tian: run 1 voltage injection, run 2 current injection,
+* D = 2 (i1 v2 - v1 i2) + v1 + i2, T = -1 / (1 - 1/D); PM from the last 0 dB crossing
 .control
-save all @n.xcore.xmf1.nsg13_lv_nmos[vds] @n.xcore.xmf1.nsg13_lv_nmos[vdss] @n.xcore.xmf2.nsg13_lv_nmos[vds] @n.xcore.xmf2.nsg13_lv_nmos[vdss] @n.xcore.xm1.nsg13_lv_pmos[gds] @n.xcore.xmf1.nsg13_lv_nmos[gds]
+save all
 op
-let s1 = @n.xcore.xmf1.nsg13_lv_nmos[vds] - @n.xcore.xmf1.nsg13_lv_nmos[vdss]
-let s2 = @n.xcore.xmf2.nsg13_lv_nmos[vds] - @n.xcore.xmf2.nsg13_lv_nmos[vdss]
-let fold_sat_mv = 1000 * s1
-if s2 lt s1
-  let fold_sat_mv = 1000 * s2
-end
-let gfold_us = 1e6 * (@n.xcore.xm1.nsg13_lv_pmos[gds] + @n.xcore.xmf1.nsg13_lv_nmos[gds])
-echo "fold_sat_mv = $&fold_sat_mv"
-echo "gfold_us = $&gfold_us"
+* @fold: folding-source saturation and folding-node conductance (written by loops.py)
 
 * boost_na
 alter V1 acmag=1

@@ -19,6 +19,7 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset, bench ETF
 .csparam tstop={tstop}
 .csparam vhalf={vdd/2}
 .csparam vddv={vdd}
+.include ../spice/pdsm_gm.spice
 .include ../spice/pdsm_top.spice
 .include etf.inc
 

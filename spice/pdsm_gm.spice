@@ -1,247 +1,8 @@
-* pdsm_gm: gain-boosted folded-cascode gm-stage with the demodulating chopper CH1
-* at the boosters' virtual grounds (nunatak-phase).
-*
-* PMOS pair (320/2 um, 60 uA each, gm ~0.96 mS at tt; its area is set by 1/f noise)
-* -> folding nodes fx/fy (0.33 vdd, held by the N-boosters) -> CH1n -> NMOS cascodes
-* -> outp/outn (the integrator's virtual ground, 0.50 vdd by the CMFB). Top sources
-* (5 uA) -> CH1p -> PMOS cascodes -> outp/outn. Everything ahead of CH1n/CH1p (pair,
-* folding sources, top sources, CMFB) is chopped.
-* Every booster is chopped by ch1 itself (input swap, swap at its own folding nodes and
-* at its mirror), so its offset times the folding-node conductance is chopped too: the
-* folding nodes carry the pair's and the folding sources' gds (13 to 28 uS), far above
-* the 1.5 uS that an unchopped booster offset would allow (second review, case 1).
-*
+* pdsm_gm: gm-stage, the drawn core and its schematic aux
+
 * ch1 = 0: fx-sna, fy-snb, ta-spa, tb-spb; ch1 = 1: fx-snb, fy-sna, ta-spb, tb-spa.
-* Sign: ch1 = 0, inp up -> less current out of outp (into the integrator's vgp).
-* Bias: ib sinks 10 uA (bias cell) from the diode on ib; all currents are copies of it
-* (constant-gm cell: 0.6x to 1.8x over the corners). The voltage references vrefp, vcm
-* and vrefn are fractions of vdd from one rhigh ladder; the boosters' internal cascode
-* gates come from diode stacks (vbnc) and a PTAT drop (vbpc).
-* Wire loads: cparasitic from a floorplan estimate of a 120 x 90 um core.
-
-.subckt pdsm_gm_bias vdd vss ib vbn vbnc vbpc vrefn vrefp vcm
-* PMOS unit diode: 10 uA at gm/ID ~10, L = 2 um for mirror accuracy; ib is vbp
-XMB0 ib ib vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-* 10 uA copy into the NMOS unit diode
-XMB1 vbn ib vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-* NMOS unit diode: 10 uA, same L and density as the folding sources (gm/ID ~8)
-XMB2 vbn vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* 2 uA into the N-booster cascode-gate stack
-XMB3 vbnc ib vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* replica of the N-boosters' NMOS cascodes (4x their density: 35 mV more Vgs)
-XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* sets the boosters' folding nodes ~0.3 V above their 2 uA sinks' Vdsat
-XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* vdd - ypc = 2 uA x 150 kOhm = 0.30 V PTAT: the P-boosters' top sources' Vsd
-* (0.21 V at ss_cold, 0.44 V at ff_hot with the bias cell's current)
-XRB4 vdd ypc vss rppd w=0.5u l=288u
-* replica of the P-boosters' PMOS cascodes
-XMB7 vbpc vbpc ypc vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 2 uA sink for the P-booster stack
-XMB8 vbpc vbn vss vss sg13_lv_nmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* Reference ladder, rhigh (ratios only: its TC and corner cancel), 300 kOhm, 4 uA at 1.2 V:
-*   vrefp = 0.78 vdd  the P-boosters' target: top sources' Vsd 0.24..0.29 V
-*   vcm   = 0.50 vdd  the virtual ground (integrator input CM): PMOS cascodes 0.30..0.37 V
-*   vrefn = 0.33 vdd  the N-boosters' target (folding nodes): NMOS cascodes 0.18..0.22 V,
-*                     folding sources 0.36..0.44 V
-* Fractions of vdd hold the stack at 1.08 V and at 1.32 V alike, and do not move with the
-* bias cell's current, which spreads 0.6x..1.8x over the corners.
-XRL1 vdd vrefp vss rhigh w=0.5u l=24.3u
-XRL2 vrefp vcm vss rhigh w=0.5u l=30.9u
-XRL3 vcm vrefn vss rhigh w=0.5u l=18.75u
-XRL4 vrefn vss vss rhigh w=0.5u l=36.4u
-XCB1 vrefn vss cap_cmim w=10u l=10u
-XCB2 vcm vss cap_cmim w=10u l=10u
-XCB3 vdd vrefp cap_cmim w=10u l=10u
-.ends pdsm_gm_bias
-
-* N-booster: PMOS-input folded cascode, single-ended, chopped by c/cb.
-* Holds its cascode source 'in' at 'ref' (vrefn, 0.33 vdd); drives the NMOS cascode gate 'out'
-* (0.7-0.9 V: a folded cascode reaches it where a 5-T PMOS-input OTA cannot).
-* c = 0: the output-side pair gate gb senses in, ga takes ref; c = 1: swapped at the
-* gates and at the folding nodes, so the output keeps its sign while the offset of the
-* pair, the sinks and the mirror flips with ch1 (chopped with the signal).
-.subckt pdsm_gm_nbst vdd vss in ref out c cb vbp vbn vbnc
-* tail 8 uA (0.8 unit)
-XMN0 bt vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* input chopper: ref to ga while c = 0 (0.36..0.44 V: NMOS switches)
-XMNS1 ga cb ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* input chopper: in to gb while c = 0
-XMNS2 gb cb in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* input chopper: in to ga while c = 1
-XMNS3 ga c in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* input chopper: ref to gb while c = 1
-XMNS4 gb c ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* pair 4 uA, gm/ID ~20: 80 uS (offset chopped)
-XMNA fa ga bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* pair 4 uA
-XMNB fb gb bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* sink 5 uA: one of the unit's 4 um fingers; 1 uA (20%) left for the cascode branch
-XMNKA fa vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* sink 5 uA
-XMNKB fb vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* folding-node chopper (~0.3 V: NMOS switches)
-XMNS5 fa cb ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNS6 fb cb kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNS7 fa c kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNS8 fb c ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cascode 1 uA
-XMNCA da vbnc ka vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* cascode 1 uA
-XMNCB out vbnc kb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* mirror 1 uA, chopped too (MNS9..MNS12 swap its drains between da and out with c):
-* its mismatch is modulated like the pair's, so it can be small and fast
-* mirror device a
-XMNMA ma da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* mirror device b
-XMNMB mb da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* mirror chopper (0.5..0.9 V: PMOS switches): ma-da, mb-out while c = 0
-XMNS9 ma c da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNS10 mb c out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* ma-out, mb-da while c = 1
-XMNS11 ma cb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNS12 mb cb da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 pF: booster loop crossing ~2 MHz, below the cascode-source pole
-XCC out vss cap_cmim w=36u l=36u
-.ends pdsm_gm_nbst
-
-* P-booster: NMOS-input folded cascode, single-ended, chopped by c/cb like the
-* N-booster (PMOS switches: its nodes sit near vdd - 0.25 V). Holds the PMOS cascode
-* source 'in' at 'ref' (vdd - 0.25 V); drives the PMOS cascode gate 'out'.
-.subckt pdsm_gm_pbst vdd vss in ref out c cb vbp vbn vbpc
-* tail 10 uA (one unit)
-XMP0 bt vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* input chopper: ref to ga while c = 0
-XMPS1 ga c ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input chopper: in to gb while c = 0
-XMPS2 gb c in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input chopper: in to ga while c = 1
-XMPS3 ga cb in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input chopper: ref to gb while c = 1
-XMPS4 gb cb ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pair 5 uA, gm/ID ~18 (offset chopped)
-XMPA ua ga bt vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* pair 5 uA
-XMPB ub gb bt vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* top source 6 uA (chopped); 1 uA (17%) left for the cascode branch
-XMPKA ua vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-* top source 6 uA
-XMPKB ub vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-* folding-node chopper (vdd - 0.25 V: PMOS switches)
-XMPS5 ua c wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS6 ub c wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS7 ua cb wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS8 ub cb wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cascode 1 uA
-XMPCA da vbpc wa vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* cascode 1 uA
-XMPCB out vbpc wb vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* mirror 1 uA, chopped like the N-boosters' (NMOS switches: 0.3..0.6 V)
-* mirror device a
-XMPMA ma da vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* mirror device b
-XMPMB mb da vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ma-da, mb-out while c = 0
-XMPS9 ma cb da vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS10 mb cb out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ma-out, mb-da while c = 1
-XMPS11 ma c out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS12 mb c da vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2 pF: booster loop crossing ~2 MHz (the PMOS cascode-source pole is lower)
-XCC out vss cap_cmim w=36u l=36u
-.ends pdsm_gm_pbst
-
-* CMFB: differential difference pair senses outp/outn against vcm (0.50 vdd).
-* The reference-side current feeds the diode vtop that the top sources mirror; a low-gain
-* stage, so the CM loop is one integrating pole on C_int and one far pole here.
-.subckt pdsm_gm_cmfb vdd vss a b ref vtop vbn
-* tail 5 uA (unit density: Vdsat 0.23 V)
-XMC0 t1 vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* tail 5 uA
-XMC1 t2 vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* senses outp; weak inversion keeps t1 0.3 V up at ss_cold
-XMCA vdd a t1 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* reference side
-XMCR1 vtop ref t1 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* senses outn
-XMCB vdd b t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* reference side
-XMCR2 vtop ref t2 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* diode: 5 uA at balance = one top source (same size); range 0..10 uA
-XMCD vtop vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-.ends pdsm_gm_cmfb
-
-* Core: pair, folding sources, CH1n, NMOS cascodes, top sources, CH1p, PMOS cascodes.
-.subckt pdsm_gm_core vdd vss inp inn outp outn c cb vbp vbn vtop sna snb gna gnb spa spb gpa gpb
-* tail 120 uA: 12 units of the ib diode, same L for an accurate copy
-XMT tail vbp vdd vdd sg13_lv_pmos w=180u l=2u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
-* pair: 60 uA, gm ~0.9 mS; W*L 640 um^2 for 1/f (5.7 nV/rtHz at 42 kHz, 125 C)
-XM1 fx inp tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
-* pair
-XM2 fy inn tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
-* folding source 65 uA: 13 fingers of the unit's 4 um, gm/ID ~7, W*L 416 um^2
-XMF1 fx vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
-* folding source
-XMF2 fy vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
-* CH1n: fx-sna while ch1 = 0 (0.33 vdd, 5 uA: Ron ~2 kOhm at ss_cold)
-XMS1 fx cb sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CH1n: fy-snb while ch1 = 0
-XMS2 fy cb snb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CH1n: fx-snb while ch1 = 1
-XMS3 fx c snb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CH1n: fy-sna while ch1 = 1
-XMS4 fy c sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* NMOS cascode 5 uA, gm/ID ~20, long for low Vt
-XMNCA outp gna sna vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* NMOS cascode
-XMNCB outn gnb snb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* top source 5 uA, gm/ID ~17: Vdsat ~0.1 V inside the 0.2 V left at ss_cold; W*L 192 for 1/f
-XMTA ta vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-* top source
-XMTB tb vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-* CH1p: ta-spa while ch1 = 0 (vdd - 0.25 V: PMOS switches)
-XMS5 ta c spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CH1p: tb-spb while ch1 = 0
-XMS6 tb c spb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CH1p: ta-spb while ch1 = 1
-XMS7 ta cb spb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CH1p: tb-spa while ch1 = 1
-XMS8 tb cb spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* PMOS cascode 5 uA, gm/ID ~18
-XMPCA outp gpa spa vdd sg13_lv_pmos w=19u l=1u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
-* PMOS cascode
-XMPCB outn gpb spb vdd sg13_lv_pmos w=19u l=1u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
-XCW1 fx vss cparasitic c=30f
-XCW2 fy vss cparasitic c=30f
-XCW3 outp vss cparasitic c=40f
-XCW4 outn vss cparasitic c=40f
-XCW5 tail vss cparasitic c=30f
-.ends pdsm_gm_core
-
-* Local ch1 drivers: the bridge drives only MI1/MI2; c and cb drive the CH1 quads
-* and the boosters' choppers (about 0.3 pF of switch gates and wire each).
-.subckt pdsm_gm_chdrv vdd vss ch1 c cb
-* first inverter, minimum: the bridge's only load
-XMI1 n1 ch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2 n1 ch1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* c driver: ~0.3 pF of switch gates and wire in ~0.2 ns
-XMI3 c n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMI4 c n1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* cb driver, one inverter (~50 ps) after c: CH1 edge skew << 1 ns
-XMI5 cb c vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMI6 cb c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-.ends pdsm_gm_chdrv
-
-* The gm-stage: core, bias, four boosters, CMFB and the local ch1 drivers.
+* With ch1 = 0 a rising inp draws less current out of outp.
 .subckt pdsm_gm vdd vss inp inn outp outn ch1 ib
-Xdrv vdd vss ch1 c cb pdsm_gm_chdrv
-XCW6 c vss cparasitic c=60f
-XCW7 cb vss cparasitic c=60f
-Xbias vdd vss ib vbn vbnc vbpc vrefn vrefp vcm pdsm_gm_bias
-Xcore vdd vss inp inn outp outn c cb ib vbn vtop sna snb gna gnb spa spb gpa gpb pdsm_gm_core
-Xnba vdd vss sna vrefn gna c cb ib vbn vbnc pdsm_gm_nbst
-Xnbb vdd vss snb vrefn gnb c cb ib vbn vbnc pdsm_gm_nbst
-Xpba vdd vss spa vrefp gpa c cb ib vbn vbpc pdsm_gm_pbst
-Xpbb vdd vss spb vrefp gpb c cb ib vbn vbpc pdsm_gm_pbst
-Xcmfb vdd vss outp outn vcm vtop vbn pdsm_gm_cmfb
+Xcore vdd vss inp inn outp outn ch1 ib vbn vbnc vbpc vrefn vrefp vtop pdsm_gm_core
+Xaux vdd vss ib vbn vbnc vbpc vrefn vrefp vtop outp outn pdsm_gm_aux
 .ends pdsm_gm
