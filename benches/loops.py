@@ -78,7 +78,10 @@ def open_loops(text, subckt, nets):
 
 
 def fold_devices(text, subckt):
-    """Folding sources (NMOS, gate vbn, drain on a folding node) and pair devices (PMOS, drain there)."""
+    """Folding sources (NMOS, gate vbn, between a folding node and vss) and pair devices
+    (PMOS, gate inp or inn, on a folding node), in either orientation: PSP reports its
+    operating point in the device's own orientation, so an extracted finger with drain
+    and source swapped reads the same."""
     lines = logical_lines(text)
     start, end = subckt_span(lines, subckt)
     sources, pair = [], []
@@ -87,12 +90,14 @@ def fold_devices(text, subckt):
         if not device:
             continue
         name, (drain, gate, source, _), model = device
-        if model == "sg13_lv_nmos" and gate == "vbn" and source == "vss" and drain in FOLD_NODES:
-            sources.append((name.lower(), model, drain))
-        elif model == "sg13_lv_nmos" and gate == "vbn" and drain == "vss" and source in FOLD_NODES:
-            raise BenchError(f"{name}: folding source with drain and source swapped")
-        elif model == "sg13_lv_pmos" and drain in FOLD_NODES and gate in ("inp", "inn"):
-            pair.append((name.lower(), model, drain))
+        ends = {drain, source}
+        node = next((n for n in FOLD_NODES if n in ends), None)
+        if node is None:
+            continue
+        if model == "sg13_lv_nmos" and gate == "vbn" and ends == {node, "vss"}:
+            sources.append((name.lower(), model, node))
+        elif model == "sg13_lv_pmos" and gate in ("inp", "inn"):
+            pair.append((name.lower(), model, node))
     if not {d for *_, d in sources} >= set(FOLD_NODES) or not pair:
         raise BenchError(f"folding sources or pair not found in {subckt}")
     return sources, pair

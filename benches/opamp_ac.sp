@@ -1,20 +1,20 @@
 opamp_ac: open-loop gain of the integrator opamp, loaded as in use
 * The opamp is wired from the sub-blocks of pdsm_integ (spice/pdsm_integ.spice) exactly as in the cell
 * (bias, core, CMFB, reset switches), with the loop opened: each output drives its C_int
-* (4 x 6 pF cap_cmim) to the virtual ground, here the bench's vdd/2 source (an AC ground,
+* (4 x 6 pF cap_cmim) to the virtual ground, here the bench's 0.55*vdd source (an AC ground,
 * as the virtual ground is to the output in use), plus CH2 (10 fF) and a StrongARM input
 * device (W 4 um, L 0.5 um, about 20 fF), and the cell's wire loads.
-* Operating point, set outside the block: each input sits at vdd/2 (where the gm-stage's
+* Operating point, set outside the block: each input sits at 0.55*vdd (where the gm-stage's
 * CMFB holds the virtual ground) through a 1 GH bench
-* inductor from a divider (1 GOhm from its own output, 1 MOhm to vdd/2): DC feedback of
+* inductor from a divider (1 GOhm from its own output, 1 MOhm to 0.55*vdd): DC feedback of
 * 1/1000 holds the differential output at its balance, and moves the input CM by < 0.1 mV.
 * Above 0.01 Hz the inductors are open and 1 F bench capacitors tie the inputs to the
 * differential AC source, so A = -(v(vop) - v(von)) / (v(vgp) - v(vgn)) is the open loop.
 .include ../spice/pdsm_integ.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* bias cell model: sinks 10 uA from ib
-Iib ib 0 DC 10u
+* bias cell model: sinks its tt output, 12 uA, from ib
+Iib ib 0 DC 12u
 * int_rst from a bridge held low, through its output resistance
 Vrst rsts 0 0
 Rrst rsts int_rst 1k
@@ -35,7 +35,7 @@ XCH2N von vss cparasitic c=10f
 XMLP vss vop vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMLN vss von vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * input CM, AC drive and the DC feedback
-Vcm vcm 0 {vdd/2}
+Vcm vcm 0 {0.55*vdd}
 Vacp acp vcm DC 0 AC 0.5
 Vacn acn vcm DC 0 AC 0.5 180
 Cbp acp vgp 1

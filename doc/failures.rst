@@ -33,21 +33,18 @@ gm-stage (pdsm_gm)
    further 'igig' term of the model. Fix: pair 320/2 um (W*L 640 um^2) at 60 uA a
    device, folding sources 65 uA: 12.4 / 13.1 / 11.9 nV/rtHz (tt / ss / ff at 125 C).
 
-5. **Front-end phase spread above the 50 mdeg goal** (fe_ac, three corners). Cause: the
-   pair's input capacitance (1.1 to 2.0 pF differential) moves with its inversion level
-   over the corners, and the 20 kOhm source turns that into phase (the input pole is
-   -0.47 / -0.33 / -0.60 deg at tt / ss_cold / ff_hot); the folding-node conductance
-   against the boosters' finite bandwidth adds about 20 mdeg. Recorded design points:
-
-   a. pair 256/2 um at 30 uA: -0.463 / -0.455 / -0.550 deg, spread 87 mdeg; noise 15.1
-      nV/rtHz (row 14): rejected.
-   b. pair 320/2 um at 60 uA, chopped boosters, 2 pF compensation (the design now):
-      -0.561 / -0.443 / -0.708 deg, spread 147 mdeg (signoff run, CI).
-   c. pair 640/1 um at 60 uA (deeper weak inversion, same area): noise 10.4 / 10.9 / 9.9
-      nV/rtHz, but -0.296 / -0.135 / -0.516 deg, spread 220 mdeg: not kept.
-
-   Not fixed: the noise row and this goal pull the pair's area in opposite directions
-   (see the error budget); open, listed in signoff/pending.
+5. **Front-end phase spread above the 50 mdeg goal, measured against the wrong
+   reference.** The first fe_ac took the phase of the output current against node e, one
+   terminal of the thermopile, and printed -0.561 / -0.443 / -0.708 deg (tt / ss_cold /
+   ff_hot, spread 147 mdeg). Cause: vcmi, the other terminal, moves 2.7 to 5.7 mV per volt
+   of EMF at 42 kHz in quadrature, because the input's capacitive current returns through
+   it. Fix: fe_ac takes the phase against the EMF across the source's two terminals and
+   prints its parts (input node, gm-stage) and C_in. Against the EMF the first cut read
+   -0.790 / -0.767 / -0.860 deg, spread 70 mdeg: input pole -0.694 / -0.655 / -0.748 deg
+   (C_in 2.30 / 2.17 / 2.48 pF), gm-stage -0.095 / -0.112 / -0.112 deg. The three design
+   points recorded here before this fix (pair 256/2 um at 30 uA, 320/2 um at 60 uA,
+   640/1 um at 60 uA) were measured against node e and are withdrawn; see item 21 for
+   the attempts against the EMF.
 
 6. **Whole circuit stuck at phi0 at ss_cold** (pdsm_tran, ss_cold: mu_64 = 0, err -6.45 deg).
    Cause: the bias cell gives 0.6 of its typical current at ss_cold; the local
@@ -125,3 +122,38 @@ Comparator and CH2 (first cut)
 
 19. **comp_tran: the '1 mV' steps were 0.93 mV**: the inputs had 9 time constants to
     settle after a 300 mV step. Fix: 4 us per decision (13 time constants).
+
+Corners, crossings and the drawn core
+-------------------------------------
+
+20. **Folding sources out of saturation at 1.08 V and 125 C** (loops at ss and ff with
+    1.08 V and 125 C: fold_sat_mv 17 and -17 mV against the 50 mV row). The N-boosters'
+    5 uA sinks were in triode as well (-1 mV at ff, 1.08 V, 125 C) and the NMOS cascodes
+    kept only 9 to 20 mV. Cause: the bias cell's current rose 1.5x from 27 to 125 C
+    (rppd, +170 ppm/K, under a PTAT voltage), so every vbn sink's Vdsat grew while the
+    folding nodes sat at 0.33 vdd (0.36 V). Fix: the bias resistor in rsil, whose
+    +3100 ppm/K cancels most of U_T's rise (item 21b); every vbn sink at half the current
+    density (the unit diode and the folding sources twice as wide); the virtual ground
+    raised from 0.50 to 0.58 vdd, the room taken from the PMOS cascodes. Smallest margins
+    at the crossings after the fix: folding sources 66 mV, NMOS cascodes 66 mV, booster
+    sinks 67 mV (schematic, a copy of fe_ac with operating-point prints); the project row
+    fold_saturation_low_hot now holds the crossing.
+
+21. **Front-end phase spread against the EMF, 70 mdeg** (fe_ac, three corners; goal 50 mdeg
+    on the extracted core). Cause: the pair's input capacitance grows with its current,
+    and the bias current was 0.6x / 1x / 1.8x at ss_cold / tt / ff_hot. A run with the
+    gm-stage fed from a bench current held at 10 uA over the corners gave -0.790 / -0.806
+    / -0.795 deg (16 mdeg), so the spread follows the bias current. Attempts aimed at the
+    spread, each at tt / ss_cold / ff_hot (schematic):
+
+    a. The pair's geometry at the same area, bias unchanged: 640/1 um gave -0.670 / -0.657
+       / -0.760 deg (90 mdeg); 160/4 um gave -0.911 / -0.898 / -0.962 deg (51 mdeg) at
+       559 uS, which loses the noise row. Not kept.
+    b. The bias cell's resistor in rsil (+3100 ppm/K) instead of rppd: outputs 0.73x /
+       1x / 1.47x, -0.792 / -0.784 / -0.836 deg (44 mdeg); noise 13.9 nV/rtHz at ss and
+       125 C once combined with the changes of item 20.
+    c. b with the changes of item 20 and 15% more bias current (for the noise row):
+       -0.807 / -0.801 / -0.835 deg, spread 29 mdeg; input node -0.717 / -0.706 / -0.744
+       deg (C_in 2.37 / 2.33 / 2.46 pF), gm-stage -0.090 / -0.095 / -0.091 deg; noise
+       12.8 / 13.5 / 12.2 nV/rtHz (fe_ac and gm_noise through signoff sim, three corners).
+       Kept; the goal is judged on the extracted core.

@@ -38,17 +38,19 @@ XM2 nd2 ng ns vss sg13_lv_nmos w=160u l=4u ng=16 as=48p ad=48p ps=321u pd=321u
 * n*U_T*ln4 lower and M2 keeps Vds ~ 1.5*VR (~4 U_T) at every corner;
 * M2's drain no longer moves with vdd.
 XM2c pg ncas nd2 vss sg13_lv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
-* R: sets the current. 105 squares of rppd (~27 kOhm at 260 Ohm/sq):
-* I1 = 2.57 uA and 9.98 uA per output at tt.
-XR1 ns vss vss rppd w=1u l=105u
+* R: sets the current. 3400 squares of rsil (~24 kOhm at 7 Ohm/sq): its TC1
+* of +3100 ppm/K cancels most of U_T's, so the outputs stay near 12 uA from
+* -40 to 125 C (rppd, +170 ppm/K, gave 6 / 10 / 18 uA over the corners and
+* moved the front-end phase by 70 mdeg); +15% over 10 uA for the noise row
+XR1 ns vss vss rsil w=0.5u l=1700u
 
 * ---- Cascode bias: ncas = Vgs(Mcb) + I*Rc, Rc = 2R (two copies of R):
 * the output mirrors' bottom devices sit at Vds ~ 2*VR (0.11 V cold,
-* 0.18 V hot, PTAT like the 4 U_T that weak inversion needs), leaving
+* 0.18 V hot, PTAT like the 4 U_T that weak inversion needs; rsil like R), leaving
 * the output compliance at about 0.3 V.
 XMcb ncas ncas nrc vss sg13_lv_nmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XRc1 nrc nrc2 vss rppd w=1u l=105u
-XRc2 nrc2 vss vss rppd w=1u l=105u
+XRc1 nrc nrc2 vss rsil w=0.5u l=1700u
+XRc2 nrc2 vss vss rsil w=0.5u l=1700u
 
 * ---- Outputs: 4x the unit M1 (ratio 4: 2.5 uA -> 10 uA), cascoded by a
 * device at Mcb's current density (4x Mcb) so Vds(Mo) = I*Rc. Measured

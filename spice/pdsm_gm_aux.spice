@@ -7,12 +7,13 @@
 XMB0 vbp vbp vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 * 10 uA copy into the NMOS unit diode
 XMB1 vbn vbp vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-* NMOS unit diode: 10 uA, same L and density as the folding sources (gm/ID ~8)
-XMB2 vbn vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* NMOS unit diode: 10 uA, same L and density as the folding sources; half the
+* density of the first cut, so every vbn sink keeps 50 mV of Vds - Vdsat at 1.08 V, 125 C
+XMB2 vbn vbn vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u
 * 2 uA into the N-booster cascode-gate stack
 XMB3 vbnc vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * replica of the N-boosters' NMOS cascodes (4x their density: 35 mV more Vgs)
-XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * sets the boosters' folding nodes ~0.3 V above their 2 uA sinks' Vdsat
 XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * vdd - ypc = 2 uA x 150 kOhm = 0.30 V PTAT: the P-boosters' top sources' Vsd
@@ -20,18 +21,18 @@ XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XRB4 vdd ypc vss rppd w=0.5u l=288u
 * replica of the P-boosters' PMOS cascodes
 XMB7 vbpc vbpc ypc vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 2 uA sink for the P-booster stack
-XMB8 vbpc vbn vss vss sg13_lv_nmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* 2 uA sink for the P-booster stack (unit density)
+XMB8 vbpc vbn vss vss sg13_lv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u
 * Reference ladder, rhigh (ratios only: its TC and corner cancel), 300 kOhm, 4 uA at 1.2 V:
 *   vrefp = 0.78 vdd  the P-boosters' target: top sources' Vsd 0.24..0.29 V
-*   vcm   = 0.50 vdd  the virtual ground (integrator input CM): PMOS cascodes 0.30..0.37 V
-*   vrefn = 0.33 vdd  the N-boosters' target (folding nodes): NMOS cascodes 0.18..0.22 V,
-*                     folding sources 0.36..0.44 V
+*   vcm   = 0.58 vdd  the virtual ground (integrator input CM): PMOS cascodes 0.22..0.26 V
+*   vrefn = 0.33 vdd  the N-boosters' target (folding nodes): folding sources 0.36..0.44 V,
+*                     NMOS cascodes 0.22..0.27 V (the CMFB holds vgp 10 to 60 mV below vcm)
 * Fractions of vdd hold the stack at 1.08 V and at 1.32 V alike, and do not move with the
 * bias cell's current, which spreads 0.6x..1.8x over the corners.
 XRL1 vdd vrefp vss rhigh w=0.5u l=24.3u
-XRL2 vrefp vcm vss rhigh w=0.5u l=30.9u
-XRL3 vcm vrefn vss rhigh w=0.5u l=18.75u
+XRL2 vrefp vcm vss rhigh w=0.5u l=22.07u
+XRL3 vcm vrefn vss rhigh w=0.5u l=27.59u
 XRL4 vrefn vss vss rhigh w=0.5u l=36.4u
 XCB1 vrefn vss cap_cmim w=10u l=10u
 XCB2 vcm vss cap_cmim w=10u l=10u
@@ -40,10 +41,10 @@ XCB3 vdd vrefp cap_cmim w=10u l=10u
 * CMFB: differential difference pair senses outp/outn against vcm (0.50 vdd); the
 * reference side feeds the diode vtop that the top sources mirror. A low-gain stage,
 * so the CM loop is one integrating pole on C_int and one far pole here.
-* tail 5 uA (unit density: Vdsat 0.23 V)
-XMC0 t1 vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail 5 uA (unit density)
+XMC0 t1 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * tail 5 uA
-XMC1 t2 vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC1 t2 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * senses outp; weak inversion keeps t1 0.3 V up at ss_cold
 XMCA vdd outp t1 vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * reference side

@@ -21,19 +21,19 @@ XMNS4 gb c ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMNA fa ga bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 * pair 4 uA
 XMNB fb gb bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* sink 5 uA: one of the unit's 4 um fingers; 1 uA (20%) left for the cascode branch
-XMNKA fa vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* sink 5 uA: two of the unit's 4 um fingers; 1 uA (20%) left for the cascode branch
+XMNKA fa vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * sink 5 uA
-XMNKB fb vbn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNKB fb vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * folding-node chopper (~0.3 V: NMOS switches)
 XMNS5 fa cb ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS6 fb cb kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS7 fa c kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS8 fb c ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode 1 uA; W*L 32 um^2, because it sits after the folding-node chopper
+XMNCA da vbnc ka vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * cascode 1 uA
-XMNCA da vbnc ka vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* cascode 1 uA
-XMNCB out vbnc kb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNCB out vbnc kb vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * mirror 1 uA, chopped too (MNS9..MNS12 swap its drains between da and out with c):
 * its mismatch is modulated like the pair's, so it can be small and fast
 * mirror device a
@@ -46,16 +46,17 @@ XMNS10 mb c out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * ma-out, mb-da while c = 1
 XMNS11 ma cb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNS12 mb cb da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 pF: booster loop crossing ~2 MHz, below the cascode-source pole
-XCC out vss cap_cmim w=36u l=36u
+* 3 pF: booster loop crossing 2 to 4 MHz, below the cascode-source pole with the
+* extracted wiring (2 pF left 52 deg at ff_hot)
+XCC out vss cap_cmim w=45u l=45u
 .ends pdsm_gm_nbst
 
 * P-booster: NMOS-input folded cascode, single-ended, chopped by c/cb like the
 * N-booster (PMOS switches: its nodes sit near vdd - 0.25 V). Holds the PMOS cascode
 * source 'in' at 'ref' (vdd - 0.25 V); drives the PMOS cascode gate 'out'.
 .subckt pdsm_gm_pbst vdd vss in ref out c cb vbp vbn vbpc
-* tail 10 uA (one unit)
-XMP0 bt vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* tail 10 uA (one unit, four fingers)
+XMP0 bt vbn vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u
 * input chopper: ref to ga while c = 0
 XMPS1 ga c ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input chopper: in to gb while c = 0
@@ -121,18 +122,21 @@ XMT tail vbp vdd vdd sg13_lv_pmos w=180u l=2u ng=12 as=38.7p ad=34.2p ps=215.2u 
 XM1 fx inp tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
 * pair
 XM2 fy inn tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
-* folding source 65 uA: 13 fingers of the unit's 4 um, gm/ID ~7, W*L 416 um^2
-XMF1 fx vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
+* folding source 65 uA: 26 fingers of the unit's 4 um, W*L 832 um^2; Vdsat low
+* enough for 1.08 V at 125 C
+XMF1 fx vbn vss vss sg13_lv_nmos w=104u l=8u ng=26 as=20.96p ad=20.96p ps=122.48u pd=122.48u
 * folding source
-XMF2 fy vbn vss vss sg13_lv_nmos w=52u l=8u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
-* CH1n: fx-sna while ch1 = 0 (0.33 vdd, 5 uA: Ron ~2 kOhm at ss_cold)
-XMS1 fx cb sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF2 fy vbn vss vss sg13_lv_nmos w=104u l=8u ng=26 as=20.96p ad=20.96p ps=122.48u pd=122.48u
+* CH1n: fx-sna while ch1 = 0 (0.33 vdd, 5 uA). Ron ~0.5 kOhm: its mismatch times the
+* branch current moves fx differently in the two states, unchopped; 16 um keeps that
+* under 0.2 uV at the input
+XMS1 fx cb sna vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * CH1n: fy-snb while ch1 = 0
-XMS2 fy cb snb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS2 fy cb snb vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * CH1n: fx-snb while ch1 = 1
-XMS3 fx c snb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS3 fx c snb vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * CH1n: fy-sna while ch1 = 1
-XMS4 fy c sna vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS4 fy c sna vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * NMOS cascode 5 uA, gm/ID ~20, long for low Vt
 XMNCA outp gna sna vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * NMOS cascode
@@ -153,13 +157,6 @@ XMS8 tb cb spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMPCA outp gpa spa vdd sg13_lv_pmos w=19u l=1u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
 * PMOS cascode
 XMPCB outn gpb spb vdd sg13_lv_pmos w=19u l=1u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
-XCW1 fx vss cparasitic c=30f
-XCW2 fy vss cparasitic c=30f
-XCW3 outp vss cparasitic c=40f
-XCW4 outn vss cparasitic c=40f
-XCW5 tail vss cparasitic c=30f
-XCW6 c vss cparasitic c=60f
-XCW7 cb vss cparasitic c=60f
 
 * boosters: N at the folding side, P at the top side
 Xnba vdd vss sna vrefn gna c cb vbp vbn vbnc pdsm_gm_nbst

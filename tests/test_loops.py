@@ -67,9 +67,15 @@ def test_fold_devices_found_by_connection():
     assert "xmf2.nsg13_lv_nmos[gds]" not in text.split("gfold_us")[1]
 
 
-def test_fold_source_swapped_fails():
-    with pytest.raises(loops.BenchError):
-        loops.fold_devices(CORE.replace("XMF2 fy vbn vss vss", "XMF2 vss vbn fy vss"), "pdsm_gm_core")
+def test_fold_source_either_orientation():
+    sources, _ = loops.fold_devices(CORE.replace("XMF2 fy vbn vss vss", "XMF2 vss vbn fy vss"), "pdsm_gm_core")
+    assert [(s[0], s[2]) for s in sources] == [("xmf1", "fx"), ("xmf2", "fy")]
+
+
+def test_other_vbn_sinks_are_not_folding_sources():
+    text = CORE.replace("XMF2 fy vbn vss vss", "XMF2 fy vbn vss vss sg13_lv_nmos w=4u l=8u\nXMK fa vbn vss vss")
+    sources, _ = loops.fold_devices(text, "pdsm_gm_core")
+    assert [s[0] for s in sources] == ["xmf1", "xmf2"]
 
 
 def test_fold_node_missing_fails():
