@@ -8,11 +8,12 @@
 * 20 kOhm thermopile between inp and inn; inn is the bias cell's vcmi.
 * Noise: devices are silent in transient, so the thermopile's resistor noise
 * (4kTR at the temperature that the phase stands for) and the amplifier's, at its
-* 14 nV/rtHz limit, are one seeded trrandom source: sigma = e / sqrt(2*ts), white to
-* 1/(2*ts) = 5 MHz, far above the loop's bandwidth.
+* 14 nV/rtHz limit, are one seeded trrandom source held for steps of tsn:
+* sigma = e / sqrt(2*tsn) keeps the density e below 1/(2*tsn). noise scales it
+* (0: noise-free).
 * emf0 is the noise-free EMF, for the bench's ideal demodulation; vos is a DC input
 * offset that a bench may add (the headroom bench's 3-sigma gm-stage offset).
-.subckt bench_etf drive inp inn emf0 params: vdd=1.2 phi=-43.8 vos=0
+.subckt bench_etf drive inp inn emf0 params: vdd=1.2 phi=-43.8 vos=0 noise=1 tsn=100n
 .param f0 = 42e3
 .param w0 = {2*3.141592653589793*f0}
 .param tau = {tan(-phi*3.141592653589793/360)/w0}
@@ -26,8 +27,7 @@
 * temperature that the phase stands for (-60 deg at -40 C, -20 deg at 125 C)
 .param tk = {273.15 - 40 + (phi + 60)*165/40}
 .param en = {sqrt(4*1.380649e-23*tk*20e3 + 14e-9*14e-9)}
-.param tsn = 100n
-.param sig = {en/sqrt(2*tsn)}
+.param sig = {noise*en/sqrt(2*tsn)}
 Bheat h 0 V = 2*v(drive)/{vdd} - 1
 Rth1 h t1 1k
 Cth1 t1 0 {tau/1k}

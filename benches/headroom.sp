@@ -18,14 +18,21 @@ headroom: integrator outputs against the rails, whole circuit, +1.5 mV input off
 .include ../spice/pdsm_top.spice
 .include etf.inc
 
-.param vos_in=1.5m
+.param vos_in=1.5m noise_scale=1
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
 .include whole.inc
 
 .options method=gear reltol=1e-4
 .save v(xtop.vop) v(xtop.von) v(bs)
 
 .control
-tran 20n $&tstop 0 100n
+tran 20n $&tstop 0 1u
+
+* cost of the run
+let time_points = length(time)
+echo "time_points = $&time_points"
+rusage time tranpoints
+
 meas tran pmax max v(xtop.vop) from=$&tstart to=$&tend
 meas tran pmin min v(xtop.vop) from=$&tstart to=$&tend
 meas tran nmax max v(xtop.von) from=$&tstart to=$&tend

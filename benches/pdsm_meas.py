@@ -132,3 +132,58 @@ def tran_figures(path, vdd, n_bits=64):
         "err_deg": err_deg(mu, mu_star),
         "phase_deg": fundamental_phase_deg(t, emf0, drive, t_start, n_bits),
     }
+
+
+def ch2_figures(path, vdd, n_half=32):
+    """The pdsm_ch2 figures from its data file (wrdata of bs, d0, d1, intrst, ch2): the
+    bitstream of 2*n_half periods from the integrator's reset release, CH2 low in the
+    first n_half periods and high in the rest (read in the middle of every period), and
+    for each half its mean mu, mu* and err_deg, then their CH2 average.
+    While CH2 is high the drive is inverted, so the ideal integrals D0 and D1 change
+    sign: mu* of that half is taken from -d0 and -d1, and a half whose signs do not
+    fit its CH2 state fails in ideal_mu."""
+    t, (bs, d0, d1, intrst, ch2) = read_wrdata(path, 5)
+    t_start = falling_edge(t, intrst, vdd / 2)
+    n = 2 * n_half
+    bits = bitstream(t, bs, t_start, vdd, n=n)
+    states = bitstream(t, ch2, t_start, vdd, n=n)
+    if np.any(states[:n_half] != 0) or np.any(states[n_half:] != 1):
+        raise MeasureError(f"CH2 is not low in periods 0..{n_half - 1} and high in "
+                           f"periods {n_half}..{n - 1}")
+    fig = {"bits": bits}
+    for state, sign in ((0, 1.0), (1, -1.0)):
+        begin = t_start + state * n_half * T_PERIOD
+        mu = bitstream_mean(bits[state * n_half:(state + 1) * n_half])
+        try:
+            mu_star = ideal_mu(t, sign * d0, sign * d1, begin, begin + n_half * T_PERIOD)
+        except MeasureError as exc:
+            raise MeasureError(f"CH2 = {state} half, integrals times {sign:+.0f}: {exc}") from exc
+        fig[f"mu_ch2_{state}"] = mu
+        fig[f"mu_star_ch2_{state}"] = mu_star
+        fig[f"err_deg_ch2_{state}"] = err_deg(mu, mu_star)
+    fig["mu_avg"] = (fig["mu_ch2_0"] + fig["mu_ch2_1"]) / 2
+    fig["mu_star_avg"] = (fig["mu_star_ch2_0"] + fig["mu_star_ch2_1"]) / 2
+    fig["err_deg_avg"] = (fig["err_deg_ch2_0"] + fig["err_deg_ch2_1"]) / 2
+    return fig
+
+
+def read_figures(text, names):
+    """The figures printed as 'name = number' lines, one value each, for every name
+    asked for. Fails on a missing name, a name printed twice or a value that is not one
+    finite number."""
+    found = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition("=")
+        name = name.strip()
+        if sep and name in names:
+            if name in found:
+                raise MeasureError(f"{name} is printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError as exc:
+                raise MeasureError(f"{name} = {value.strip()} is not a number") from exc
+            if not math.isfinite(found[name]):
+                raise MeasureError(f"{name} = {value.strip()} is not finite")
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return found

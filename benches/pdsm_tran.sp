@@ -1,5 +1,5 @@
 pdsm_tran: the whole front end on transistors, 64 periods after reset, bench ETF with noise
-* Clock 1.344 MHz (32 ticks a 42 kHz period) with 1 ns edges; rst_n released at 2.5
+* Clock 1.344 MHz (32 ticks a 42 kHz period), a digital source; rst_n released at 2.5
 * ticks. The logic (rtl/pdsm_ctrl.sv) runs in ngspice through d_cosim (Icarus); its
 * bridge outputs have 2 ns edges and drive only the blocks' own inverters (ch1,
 * int_rst, ch2, cmp_clk) and the bench's heater (drive). The integrator reset releases
@@ -9,6 +9,7 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset, bench ETF
 * the same two references, and prints err_deg = 56.25 * (mu_64 - mu*) and the ETF
 * phase of the fundamental. This deck prints the power over the 64 periods (heater
 * excluded: it is a bench element) and the differential integrator state at release.
+* --at noise_scale=0 runs it noise-free.
 .param vdd=1.2 etf_deg=-43.8
 .param tck = {1/(42e3*32)}
 .param tstart = {34*tck}
@@ -23,14 +24,21 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset, bench ETF
 .include ../spice/pdsm_top.spice
 .include etf.inc
 
-.param vos_in=0
+.param vos_in=0 noise_scale=1
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
 .include whole.inc
 
 .options method=gear reltol=1e-4
 .save v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst) v(xtop.vop) v(xtop.von) i(vdd)
 
 .control
-tran 20n $&tstop 0 100n
+tran 20n $&tstop 0 1u
+
+* cost of the run
+let time_points = length(time)
+echo "time_points = $&time_points"
+rusage time tranpoints
+
 meas tran trel when v(intrst)=$&vhalf fall=1
 let vdiff = v(xtop.vop) - v(xtop.von)
 meas tran vrel find vdiff at=trel

@@ -1,15 +1,22 @@
-* Whole-circuit netlist shared by the pdsm_tran and headroom benches (bench side:
-* supply, clock, reset, the logic through d_cosim and its bridges, the bench ETF, the
-* ideal demodulation). Expects .param vdd, etf_deg, tck, vos_in.
+* Whole-circuit netlist shared by the pdsm_tran, headroom and pdsm_ch2 benches (bench
+* side: supply, clock, reset, the logic through d_cosim and its bridges, the bench ETF,
+* the ideal demodulation). Expects .param vdd, etf_deg, tck, vos_in, noise_scale and
+* the logic's build as .model ctl (a d_cosim).
 Vdd vdd 0 {vdd}
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n {tck/2-1n} {tck})
 Vrst rstn 0 PWL(0 0 {2.5*tck} 0 {2.5*tck+1n} {vdd})
 
+* bench clock: a digital source, rising at every tick boundary
+* The clock stays in the digital domain, because the edges of an analog clock would set
+* most of the run's time points; the blocks see only the logic's own edges.
+Vclkc clkc 0 1
+Aclk clkc dclk clkosc
+.model clkosc d_osc cntl_array=[0 2] freq_array=[{1/tck} {1/tck}] duty_cycle=0.5
++ init_phase=180 rise_delay=10p fall_delay=10p
+
 * logic: d_cosim takes its vectors most significant bit first
-Aadc [q rstn clk] [dq drst dclk] adcb
+Aadc [q rstn] [dq drst] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Actl [dq drst dclk] [dpend dbs dch2 dirst dcmp dch1 ddrive] ctl
-.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
 Adac [dpend dbs dch2 dirst dcmp dch1 ddrive] [pend bs ch2b intrstb cmpclkb ch1b drive] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
@@ -21,7 +28,9 @@ Rcmp cmpclkb cmpclk 500
 Xtop vdd 0 inp vcmi vcmi ch1 intrst ch2 cmpclk q pdsm_top
 * the comparator's output drives the bridge input and a short wire
 Cq q 0 5f
-Xetf drive inp vcmi emf0 bench_etf vdd={vdd} phi={etf_deg} vos={vos_in}
+* noise steps of one tick: CH1 switches only between steps
+Xetf drive inp vcmi emf0 bench_etf vdd={vdd} phi={etf_deg} vos={vos_in} noise={noise_scale}
++ tsn={tck}
 
 * ideal demodulation (bench): the two references, +1 while the ideal ch1 of
 * theta0 = 14 and theta1 = 9 ticks is high; tick 0 of every period starts at 2 ticks

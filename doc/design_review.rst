@@ -2,10 +2,11 @@ Design review
 =============
 
 The review of the plan (the design review document of the project, one round before
-any circuit) and a second review of the plan (the project's issue "Cases from a second
-review of the plan") found the cases below. Each line: the failing case, its severity,
+any circuit), a second review of the plan (the project's issue "Cases from a second
+review of the plan") and the review of the first landing (L1 to L7, measured on the
+landed schematic) found the cases below. Each line: the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Figures name their
-run (bench, corner; schematic netlists).
+run (bench, corner, and whether the gm-stage core was schematic or extracted).
 
 .. list-table::
    :header-rows: 1
@@ -63,3 +64,59 @@ run (bench, corner; schematic netlists).
        folding nodes and at its mirror), so its whole offset is modulated with the
        signal.
      - row gm_residual_sigma: 1.14 uV sigma (about 1.1 nA) at tt.
+   * - L1
+     - fe_ac took the phase against node e, not against the EMF across the thermopile;
+       vcmi moves 2.7 to 5.7 mV per volt of EMF at 42 kHz. Against the EMF the spread
+       was 70 mdeg.
+     - high
+     - fe_ac takes the phase against the EMF and prints the input node's phase, the
+       gm-stage's own phase and C_in. The bias resistor in rsil keeps the bias current
+       nearly flat, so C_in moves less (failure log, items 5 and 21).
+     - goal fe_phase_spread_mdeg in signoff/pdsm.toml and signoff/pdsm_gm.toml (fe_ac,
+       three corners, extracted core): 31 mdeg.
+   * - L2
+     - At 1.08 V and 125 C the folding sources left saturation (17 and -17 mV at ss and
+       ff); the N-boosters' sinks and the NMOS cascodes went near triode too.
+     - high
+     - Bias resistor in rsil, every vbn sink at half density, virtual ground at
+       0.58 vdd (failure log, item 20).
+     - project row fold_saturation_low_hot (loops at ss and ff with 1.08 V, 125 C):
+       101 and 69 mV, extracted core; crossings table (doc/crossings.rst).
+   * - L3
+     - The unchopped residual held only at tt: 2.39 and 2.56 uV sigma at ss_cold and
+       ff_hot against 1.7 uV; signoff samples mismatch at tt only.
+     - high
+     - The CH1n switches and the N-boosters' cascodes, its largest sources, enlarged
+       (failure log, item 22).
+     - row gm_residual_sigma at tt; ``make mismatch-corners`` (doc/mismatch.rst) at
+       ss_cold and ff_hot; ``make mismatch-whole`` (doc/whole_runs.rst).
+   * - L4
+     - The gm-stage runs at about 1.1 mS, not the specification's 600 uS, and no document
+       said so or scaled the loop's currents.
+     - medium
+     - The error budget and the datasheet state Gm, its definition and its reason, and
+       scale the loop margins and the residual budget.
+     - fe_ac prints gm_us at every corner.
+   * - L5
+     - Files open with summaries and comments run long.
+     - low
+     - The files written in this round open with a title only. The style pass over the
+       older files is not done yet; it is part of the documentation work that follows.
+     - not covered by a run (style is not checked in CI).
+   * - L6
+     - .ci/run ran one configuration and installed nothing that apt serves.
+     - low
+     - .ci/run installs the missing tools that apt serves and runs ``signoff run`` on
+       every configuration in signoff/.
+     - CI log (README).
+   * - L7
+     - On a fresh clone ``make test`` stopped with "No module named pytest".
+     - medium
+     - ``make test`` builds the pinned venv itself; .ci/run calls it.
+     - CI on a fresh clone with an empty HOME (README).
+   * - D1
+     - The booster phase margin fell to 52 deg at ff_hot once the core was extracted and
+       the booster cascodes grew.
+     - medium
+     - 3 pF on the N-boosters' outputs (failure log, item 23).
+     - row pm_boost (loops, three corners, extracted core): 60 deg or more.

@@ -157,3 +157,39 @@ Corners, crossings and the drawn core
        deg (C_in 2.37 / 2.33 / 2.46 pF), gm-stage -0.090 / -0.095 / -0.091 deg; noise
        12.8 / 13.5 / 12.2 nV/rtHz (fe_ac and gm_noise through signoff sim, three corners).
        Kept; the goal is judged on the extracted core.
+
+22. **Unchopped residual 2.06 uV sigma at tt** (gm_offset, 40 samples, schematic, after
+    items 20 and 21c; row 1.7 uV; the first cut read 2.39 and 2.56 uV at ss_cold and
+    ff_hot). Cause, found by shifting each device's threshold by 1 mV in turn and
+    weighting by its own sigma: the CH1n switches (4/0.13 um, 5.4 mV sigma), whose
+    on-resistance mismatch times the 5 uA branch current moves the folding node
+    differently in the two CH1 states, and the N-boosters' cascodes (8/1 um), which sit
+    after the boosters' folding-node chopper. Fix: CH1n switches 16/0.13 um, booster
+    cascodes (and their bias replica) 16/2 um. Now 0.53 / 0.85 / 0.98 uV at tt / ss_cold /
+    ff_hot (gm_offset, 40 samples, extracted core).
+
+23. **Booster phase margin 52 deg at ff_hot on the extracted core** (loops; 59 deg on the
+    schematic before the booster cascodes grew). Cause: the 16/2 um cascodes and the
+    core's wiring add capacitance at the N-boosters' internal nodes, which lowers their
+    second pole. Fix: 3 pF instead of 2 pF on the N-boosters' outputs: 60 / 63 / 60 deg
+    (tt / ss_cold / ff_hot, extracted). The gm-stage's own phase grows by 33 mdeg at
+    every corner and the spread stays at 31 mdeg.
+
+24. **First drawings of the core failed DRC** (KLayout deck through signoff). Minimum
+    area on Metal3 and Metal4 (M3.d, M4.d): single-channel spines and the capacitor via
+    pads were too small, so those spines were dropped and the pads enlarged. Spacing
+    (M3.b, V2.b): outer spines met risers at the ends of their first and last rows, so
+    spines now clear every row they touch. MIM spacing (M5.b): a 1.4 um item gap left
+    the capacitor plates 0.20 um apart, so capacitors get their own spacing. Metal2
+    minimum area (M2.d): a track with one riser was too short for a 5-finger pair, so
+    tracks have a minimum length.
+
+25. **A floating Metal2 track in the extracted core** (net_16_56_185_55_m2 in the
+    extraction; LVS still matched, because the track touched no device). Cause: the
+    map of twin nets in layout/gm_core.py was one-way, so one half drew a track that
+    nothing joined. Fix: the map is symmetric.
+
+26. **LVS refused the core while it held estimated wire loads**: the seven cparasitic
+    elements of the schematic are ideal and cannot be drawn. Fix: the drawn core loses
+    them; its extraction gives 2.4 pF of wiring (fx and fy 174 and 180 fF, tail 222 fF,
+    inp and inn 115 fF each, against 30 to 40 fF estimated).

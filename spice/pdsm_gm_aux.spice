@@ -16,9 +16,9 @@ XMB3 vbnc vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * sets the boosters' folding nodes ~0.3 V above their 2 uA sinks' Vdsat
 XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* vdd - ypc = 2 uA x 150 kOhm = 0.30 V PTAT: the P-boosters' top sources' Vsd
-* (0.21 V at ss_cold, 0.44 V at ff_hot with the bias cell's current)
-XRB4 vdd ypc vss rppd w=0.5u l=288u
+* vdd - ypc = 2.4 uA x 91 kOhm = 0.22 V: the P-boosters' top sources' Vsd, which
+* leaves their input pairs saturated at ff, 1.08 V, 125 C
+XRB4 vdd ypc vss rppd w=0.5u l=175u
 * replica of the P-boosters' PMOS cascodes
 XMB7 vbpc vbpc ypc vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 2 uA sink for the P-booster stack (unit density)

@@ -65,10 +65,11 @@ XMPS2 gb c in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMPS3 ga cb in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input chopper: ref to gb while c = 1
 XMPS4 gb cb ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pair 5 uA, gm/ID ~18 (offset chopped)
-XMPA ua ga bt vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* pair 5 uA (offset chopped); L = 1 um for its higher Vt, which keeps it saturated
+* at ff and 125 C, where a long pair's Vgs falls
+XMPA ua ga bt vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pair 5 uA
-XMPB ub gb bt vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMPB ub gb bt vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * top source 6 uA (chopped); 1 uA (17%) left for the cascode branch
 XMPKA ua vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 * top source 6 uA

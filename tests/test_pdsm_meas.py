@@ -187,3 +187,128 @@ def test_tran_figures_fails_without_release(tmp_path):
     write_wrdata(p, t, [flat, -t, t, flat, flat, flat + VDD])
     with pytest.raises(pm.MeasureError):
         pm.tran_figures(p, VDD)
+
+
+# ---------------------------------------------------------------- pdsm_ch2 record
+def ch2_record(bits, ch2_high_from, slopes_low, slopes_high, n_periods=70, t_rel=2.5 * T):
+    """A pdsm_ch2 record: reset released at t_rel, bits r_k, ch2 high from period
+    ch2_high_from on, and running integrals d0, d1 with one pair of slopes while ch2 is
+    low and another while it is high."""
+    t = np.arange(0, n_periods * T, T / 100)
+    intrst = VDD * np.clip(0.5 + (t_rel - t) / (T / 50), 0, 1)
+    k = np.floor((t - t_rel - 2e-9) / T).astype(int)
+    n = len(bits)
+    bs = np.where((k >= 0) & (k < n), np.take(bits, np.clip(k, 0, n - 1)), 0) * VDD
+    ch2 = np.where(k >= ch2_high_from, VDD, 0.0)
+    t_toggle = t_rel + ch2_high_from * T
+    low = np.minimum(t, t_toggle)
+    high = np.maximum(t - t_toggle, 0)
+    d0 = slopes_low[0] * low + slopes_high[0] * high
+    d1 = slopes_low[1] * low + slopes_high[1] * high
+    return t, [bs.astype(float), d0, d1, intrst, ch2]
+
+
+# first half: mu 8/32 and mu* 0.25; second half (drive inverted): mu 16/32 and mu* 0.4
+HALF_BITS = [1, 0, 0, 0] * 8 + [1, 0] * 16
+SLOPES_LOW = (-1.0, 3.0)      # D0 < 0 < D1, mu* = 1 / 4
+SLOPES_HIGH = (2.0, -3.0)     # D0 > 0 > D1, mu* = 2 / 5
+
+
+def test_ch2_figures_known_record(tmp_path):
+    p = tmp_path / "pdsm_ch2.dat"
+    t, vecs = ch2_record(HALF_BITS, 32, SLOPES_LOW, SLOPES_HIGH)
+    write_wrdata(p, t, vecs)
+    fig = pm.ch2_figures(p, VDD)
+    assert fig["mu_ch2_0"] == pytest.approx(0.25)
+    assert fig["mu_ch2_1"] == pytest.approx(0.5)
+    assert fig["mu_star_ch2_0"] == pytest.approx(0.25)
+    assert fig["mu_star_ch2_1"] == pytest.approx(0.4)
+    assert fig["err_deg_ch2_0"] == pytest.approx(0.0, abs=1e-9)
+    assert fig["err_deg_ch2_1"] == pytest.approx(56.25 * 0.1)
+    assert fig["mu_avg"] == pytest.approx(0.375)
+    assert fig["err_deg_avg"] == pytest.approx(56.25 * 0.05)
+
+
+def test_ch2_figures_halves_in_both_orders(tmp_path):
+    # the bits of the two halves exchanged: the figures follow their own half
+    p = tmp_path / "pdsm_ch2.dat"
+    t, vecs = ch2_record(HALF_BITS[32:] + HALF_BITS[:32], 32, SLOPES_LOW, SLOPES_HIGH)
+    write_wrdata(p, t, vecs)
+    fig = pm.ch2_figures(p, VDD)
+    assert fig["mu_ch2_0"] == pytest.approx(0.5)
+    assert fig["mu_ch2_1"] == pytest.approx(0.25)
+    assert fig["err_deg_ch2_0"] == pytest.approx(56.25 * 0.25)
+    assert fig["err_deg_ch2_1"] == pytest.approx(56.25 * -0.15)
+
+
+def test_ch2_figures_swapped_states_fail(tmp_path):
+    # CH2 high in the first half and low in the second
+    t, (bs, d0, d1, intrst, ch2) = ch2_record(HALF_BITS, 32, SLOPES_LOW, SLOPES_HIGH)
+    p = tmp_path / "pdsm_ch2.dat"
+    write_wrdata(p, t, [bs, d0, d1, intrst, np.where(intrst > 0, 0.0, VDD - ch2)])
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+
+
+def test_ch2_figures_toggle_one_period_late_fails(tmp_path):
+    p = tmp_path / "pdsm_ch2.dat"
+    t, vecs = ch2_record(HALF_BITS, 33, SLOPES_LOW, SLOPES_HIGH)
+    write_wrdata(p, t, vecs)
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+
+
+def test_ch2_figures_wrong_sign_fails(tmp_path):
+    # the ideal integrals keep their sign after the toggle (drive not inverted)
+    p = tmp_path / "pdsm_ch2.dat"
+    t, vecs = ch2_record(HALF_BITS, 32, SLOPES_LOW, SLOPES_LOW)
+    write_wrdata(p, t, vecs)
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+    # both halves inverted
+    t, vecs = ch2_record(HALF_BITS, 32, SLOPES_HIGH, SLOPES_LOW)
+    write_wrdata(p, t, vecs)
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+
+
+def test_ch2_figures_fails_on_missing_short_or_garbled(tmp_path):
+    p = tmp_path / "pdsm_ch2.dat"
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+    # 50 periods do not cover the second half
+    t, vecs = ch2_record(HALF_BITS, 32, SLOPES_LOW, SLOPES_HIGH, n_periods=50)
+    write_wrdata(p, t, vecs)
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+    # the pdsm_tran record's six vectors
+    t, vecs = ch2_record(HALF_BITS, 32, SLOPES_LOW, SLOPES_HIGH)
+    write_wrdata(p, t, vecs + [vecs[0]])
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+    # a mid-level CH2 sample
+    ch2 = vecs[4].copy()
+    ch2[(t > 42.7 * T) & (t < 43.3 * T)] = VDD / 2
+    write_wrdata(p, t, vecs[:4] + [ch2])
+    with pytest.raises(pm.MeasureError):
+        pm.ch2_figures(p, VDD)
+
+
+# ---------------------------------------------------------------- figures in a log
+def test_read_figures_known_and_other_lines():
+    text = "bits: 0101\nmu_avg = 0.375\nerr_deg_avg = -1.25\nother = 3\nnote: x = y\n"
+    got = pm.read_figures(text, ["mu_avg", "err_deg_avg"])
+    assert got == {"mu_avg": 0.375, "err_deg_avg": -1.25}
+
+
+def test_read_figures_fails_on_missing_twice_or_garbled():
+    with pytest.raises(pm.MeasureError):
+        pm.read_figures("mu_avg = 0.5\n", ["mu_avg", "err_deg_avg"])
+    with pytest.raises(pm.MeasureError):
+        pm.read_figures("mu_avg = 0.5\nmu_avg = 0.6\n", ["mu_avg"])
+    with pytest.raises(pm.MeasureError):
+        pm.read_figures("mu_avg = 0,5\n", ["mu_avg"])
+    with pytest.raises(pm.MeasureError):
+        pm.read_figures("mu_avg = nan\n", ["mu_avg"])
+    with pytest.raises(pm.MeasureError):
+        pm.read_figures("", ["mu_avg"])

@@ -1,0 +1,35 @@
+pdsm_ch2: the whole front end in both CH2 states, 32 periods each, bench ETF noise-free
+* As pdsm_tran (benches/whole.inc), with a build of the logic whose CH2 toggles every
+* 32 periods (CONV_LOG2 = 5): periods 0..31 run with ch2 = 0, periods 32..63 with
+* ch2 = 1 and the drive inverted. The post script (benches/pdsm_ch2_post.py) prints mu,
+* mu* and err_deg of each half and their CH2 average. Run with mismatch samples
+* (make mismatch-whole); noise_scale = 1 adds the bench noise.
+.param vdd=1.2 etf_deg=-43.8
+.param tck = {1/(42e3*32)}
+.param tstart = {34*tck}
+.param tend = {tstart + 64*32*tck}
+.param tstop = {tend + tck}
+.csparam tstop={tstop}
+.include ../spice/pdsm_gm.spice
+.include ../spice/pdsm_top.spice
+.include etf.inc
+
+.param vos_in=0 noise_scale=0
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim_ch2.vvp"]
+.include whole.inc
+
+.options method=gear reltol=1e-4
+.save v(bs) v(d0) v(d1) v(intrst) v(ch2)
+
+.control
+tran 20n $&tstop 0 1u
+
+* cost of the run
+let time_points = length(time)
+echo "time_points = $&time_points"
+rusage time tranpoints
+
+linearize v(bs) v(d0) v(d1) v(intrst) v(ch2)
+wrdata pdsm_ch2.dat v(bs) v(d0) v(d1) v(intrst) v(ch2)
+.endc
+.end
