@@ -9,6 +9,9 @@ gm_noise: gm-stage input-referred noise at 42 kHz, from .noise
 * transient, so this figure is the estimate from .noise that the bench ETF's
 * amplifier-noise source uses as its limit (14 nV/rtHz).
 .param vdd=1.2
+.include ../spice/pdsm_bias.spice
+.include ../spice/pdsm_gm_core.spice
+.include ../spice/pdsm_gm_aux.spice
 .include ../spice/pdsm_gm.spice
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias

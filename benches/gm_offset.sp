@@ -10,6 +10,9 @@ gm_offset: gm-stage input offset (static CH1) and its unchopped residual
 *   vres_uv = -(dI0 + dI1)/2 / gm0 in uV: the output current that keeps its sign
 *             when CH1 changes state (unchopped), referred to the input.
 .param vdd=1.2
+.include ../spice/pdsm_bias.spice
+.include ../spice/pdsm_gm_core.spice
+.include ../spice/pdsm_gm_aux.spice
 .include ../spice/pdsm_gm.spice
 .csparam vddv={vdd}
 Vdd vdd 0 {vdd}
