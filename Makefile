@@ -3,11 +3,13 @@
 #   make test      the project's tests (pytest)
 #   make signoff   signoff run on every configuration in signoff/
 #   make layout    the drawn gm-stage core, build/layout/pdsm_gm_core.gds
+#   make crossings, mismatch-corners, mismatch-whole   runs outside CI, recorded in doc/
 BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 VVP    := $(BUILD)/rtl/pdsm_ctrl_cosim.vvp
+VVP_CH2 := $(BUILD)/rtl/pdsm_ctrl_cosim_ch2.vvp
 RTL    := rtl/pdsm_ctrl.sv rtl/pdsm_ctrl_cosim.sv
 GM_GDS := $(BUILD)/layout/pdsm_gm_core.gds
 
@@ -21,10 +23,15 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-rtl: $(VVP)
+rtl: $(VVP) $(VVP_CH2)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pdsm_ctrl_cosim $(RTL)
+
+# CH2 toggling every 32 periods, for the pdsm_ch2 bench
+$(VVP_CH2): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s pdsm_ctrl_cosim -P pdsm_ctrl_cosim.CONV_LOG2=5 $(RTL)
 
 tran: rtl venv
 	signoff sim signoff/pdsm.toml pdsm_tran --corner tt
@@ -44,3 +51,62 @@ $(GM_GDS): layout/gm_core.py layout/pcell.py spice/pdsm_gm_core.spice
 
 clean:
 	rm -rf $(BUILD)
+
+# Crossings of the specified ranges and mismatch at the extreme corners, outside CI:
+#   make crossings           doc/crossings.rst
+#   make mismatch-corners    doc/mismatch.rst
+SIM_JOBS ?= 4
+CROSSING_BENCHES := fe_ac gm_offset gm_noise opamp_ac loops startup comp_tran
+CROSSINGS := ss_low_hot ff_low_hot ff_high_cold ss_cold_bcs ff_hot_wcs
+crossing_tt := signoff/pdsm.toml --corner tt
+crossing_ss_low_hot := signoff/pdsm.toml --corner ss_cold --at vdd=1.08 --at temp=125
+crossing_ff_low_hot := signoff/pdsm.toml --corner ff_hot --at vdd=1.08
+crossing_ff_high_cold := signoff/pdsm.toml --corner ff_hot --at temp=-40
+crossing_ss_cold_bcs := sweeps/pdsm_crossings.toml --corner ss_cold_bcs
+crossing_ff_hot_wcs := sweeps/pdsm_crossings.toml --corner ff_hot_wcs
+# gm_noise's row runs it at 125 C, where ff at 1.32 V is the locked ff_hot
+CROSSING_LOGS := build/crossings/fe_ac.tt.log $(filter-out build/crossings/gm_noise.ff_high_cold.log, \
+  $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(crossing).log)))
+MISMATCH_CORNERS := tt ss_cold ff_hot
+EDITED := , with uncommitted edits in spice/, benches/ or signoff/*.toml
+CIRCUIT = commit $(shell git log -1 --format=%h 2>/dev/null)$(if $(shell git status --porcelain -- spice benches 'signoff/*.toml' 2>/dev/null),$(EDITED))
+
+.PHONY: crossings mismatch-corners $(CROSSING_LOGS)
+
+crossings: venv layout
+	rm -rf build/crossings
+	$(MAKE) -j$(SIM_JOBS) $(CROSSING_LOGS)
+	$(PYTHON) sweeps/tables.py crossings doc/crossings.rst "$(CIRCUIT)" $(CROSSING_LOGS)
+
+# Keep going past a failing run: its log and exit status go into the table.
+$(CROSSING_LOGS): build/crossings/%.log:
+	@mkdir -p build/crossings
+	@echo "crossings: $(word 1,$(subst ., ,$*)) at $(word 2,$(subst ., ,$*))"
+	@signoff sim $(crossing_$(word 2,$(subst ., ,$*))) $(word 1,$(subst ., ,$*)) --samples 0 -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1; echo "signoff exit status $$?" >> $@.part
+	@mv $@.part $@
+
+mismatch-corners: venv layout
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+	  echo "mismatch: gm_offset at $$corner, 40 samples"; \
+	  signoff sim signoff/pdsm.toml gm_offset --corner $$corner --samples 40 -j $(SIM_JOBS) \
+	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
+	  echo "signoff exit status $$?" >> build/mismatch/$$corner.log; \
+	done
+	$(PYTHON) sweeps/tables.py mismatch doc/mismatch.rst "$(CIRCUIT)" $(MISMATCH_CORNERS:%=build/mismatch/%.log)
+
+# Whole-circuit mismatch runs in both CH2 states, outside CI: doc/whole_runs.rst.
+# Ten runs, four at once; the table records failed runs too.
+MISMATCH_WHOLE_OUT := build/mismatch_whole
+
+.PHONY: mismatch-whole
+
+mismatch-whole: rtl venv
+	status=0; \
+	signoff sim sweeps/pdsm_mismatch.toml pdsm_ch2 --corner ss_cold,ff_hot --samples 5 -j 4 \
+	  --out $(MISMATCH_WHOLE_OUT) || status=$$?; \
+	$(PYTHON) benches/mismatch_table.py $(MISMATCH_WHOLE_OUT) doc/whole_runs.rst \
+	  --corners ss_cold,ff_hot --samples 5 || status=1; \
+	exit $$status

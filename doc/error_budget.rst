@@ -55,19 +55,19 @@ attempts that led here are items 5 and 21 of the failure log.
 Residual (unchopped) offset
 ---------------------------
 
-gm_offset, 40 seeded samples, extracted core: input offset sigma before chopping 0.175 /
-0.179 / 0.168 mV (row gm_offset_sigma, limit 0.5 mV; signoff judges tt, the other
+gm_offset, 40 seeded samples, extracted core: input offset sigma before chopping 0.193 /
+0.196 / 0.189 mV (row gm_offset_sigma, limit 0.5 mV; signoff judges tt, the other
 corners are from ``make mismatch-corners``). The part that keeps its sign when CH1
-changes state, referred to the input, has a sigma of 0.53 / 0.85 / 0.98 uV (project row
+changes state, referred to the input, has a sigma of 0.52 / 0.71 / 0.70 uV (project row
 gm_residual_sigma, limit 1.7 uV at every corner). Its largest sources, found by
 shifting each device's threshold by 1 mV in turn, are the CH1n switches (their
 on-resistance mismatch times the 5 uA branch current moves the folding node
 differently in the two states) and the N-boosters' cascodes, which sit after their own
 folding-node chopper. Both were enlarged (item 22 of the failure log).
 
-At 3 sigma and the worst corner the residual is 2.9 uV, 25% of the 12 uV loop margin
-at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.9 uV / 104 uV of a
-count range, 1.6 deg (6.5 C) at 3 sigma; the sinc-squared window over both CH2 states
+At 3 sigma and the worst corner the residual is 2.1 uV, 18% of the 12 uV loop margin
+at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.1 uV / 104 uV of a
+count range, 1.1 deg (4.7 C) at 3 sigma; the sinc-squared window over both CH2 states
 cancels it.
 
 Noise

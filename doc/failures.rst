@@ -165,8 +165,8 @@ Corners, crossings and the drawn core
     on-resistance mismatch times the 5 uA branch current moves the folding node
     differently in the two CH1 states, and the N-boosters' cascodes (8/1 um), which sit
     after the boosters' folding-node chopper. Fix: CH1n switches 16/0.13 um, booster
-    cascodes (and their bias replica) 16/2 um. Now 0.53 / 0.85 / 0.98 uV at tt / ss_cold /
-    ff_hot (gm_offset, 40 samples, extracted core).
+    cascodes (and their bias replica) 16/2 um. Now 0.52 / 0.71 / 0.70 uV at tt / ss_cold /
+    ff_hot (make mismatch-corners, 40 samples, extracted core, doc/mismatch.rst).
 
 23. **Booster phase margin 52 deg at ff_hot on the extracted core** (loops; 59 deg on the
     schematic before the booster cascodes grew). Cause: the 16/2 um cascodes and the
