@@ -58,6 +58,7 @@ clean:
 SIM_JOBS ?= 4
 CROSSING_BENCHES := fe_ac gm_offset gm_noise opamp_ac loops startup comp_tran
 CROSSINGS := ss_low_hot ff_low_hot ff_high_cold ss_cold_bcs ff_hot_wcs
+# fe_ac also runs at tt, the reference of its phase
 crossing_tt := signoff/pdsm.toml --corner tt
 crossing_ss_low_hot := signoff/pdsm.toml --corner ss_cold --at vdd=1.08 --at temp=125
 crossing_ff_low_hot := signoff/pdsm.toml --corner ff_hot --at vdd=1.08

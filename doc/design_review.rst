@@ -120,3 +120,23 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
      - medium
      - 3 pF on the N-boosters' outputs (failure log, item 23).
      - row pm_boost (loops, three corners, extracted core): 60 deg or more.
+   * - D2
+     - The P-boosters' NMOS input pair was in triode at ff and 125 C (-158 mV), leaving
+       those loops 20 to 26 dB of DC gain.
+     - low
+     - Pair 4/1 um (higher Vt) and a 0.22 V drop for the top sources (failure log,
+       item 27). At ff, 1.08 V and 125 C the margin is only 8 to 15 mV; no row depends
+       on it.
+     - loops prints each booster's DC loop gain (command.log of each run); crossings
+       table.
+   * - D3
+     - The recorded whole-circuit mismatch runs have 32 periods a CH2 state, and the
+       integrator state carried over the toggle makes a half's bit count uncertain by up
+       to two counts of 32, so the runs cannot resolve a residual of a few uV.
+     - medium
+     - None yet. A half's mean can be corrected with the integrator's differential state
+       at its first and last period boundaries (mu = (sum of r + (U_end - U_start) / b)
+       / N, with b the state's step between the two references); the bench would then
+       save vop - von.
+     - make mismatch-whole (doc/whole_runs.rst): it shows that no die sticks at one
+       reference.

@@ -193,3 +193,15 @@ Corners, crossings and the drawn core
     elements of the schematic are ideal and cannot be drawn. Fix: the drawn core loses
     them; its extraction gives 2.4 pF of wiring (fx and fy 174 and 180 fF, tail 222 fF,
     inp and inn 115 fF each, against 30 to 40 fF estimated).
+
+27. **P-boosters' input pair in triode at ff and 125 C** (a copy of fe_ac with
+    operating-point prints: Vds - Vdsat of the P-booster pair -158 mV at ff_hot, 37 mV at
+    tt; loops gave the P-boosters 20 to 26 dB of DC loop gain at ff and 125 C, against
+    43 dB at ss_cold). Cause: the pair's source sits at 0.78 vdd minus its Vgs, which
+    falls at ff and 125 C, while the top sources' I*R drop (2 uA through 150 kOhm of
+    rppd) left their folding nodes 0.39 to 0.47 V below vdd there. Fix: the pair 4/1 um
+    instead of 16/4 um (same W/L, a higher Vt), and the drop cut to 91 kOhm (0.22 V at
+    tt). Margins now 8 to 15 mV at ff, 1.08 V, 125 C and at least 53 mV elsewhere; the
+    top sources keep at least 52 mV. No row and no front-end phase moved (fe_ac equal in
+    its fourth digit), because the P-boosters' gain reaches the phase only through the
+    PMOS cascodes' output resistance.
