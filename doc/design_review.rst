@@ -140,3 +140,26 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
        save vop - von.
      - make mismatch-whole (doc/whole_runs.rst): it shows that no die sticks at one
        reference.
+   * - D4
+     - At the crossing ff, 1.08 V, 125 C the front-end phase is 60 mdeg from typical, over
+       the 50 mdeg goal that binds the locked corners; the gm-stage's own phase grows
+       with the folding-node conductance there.
+     - medium
+     - None yet; listed in signoff/pending.
+     - make crossings (doc/crossings.rst).
+   * - D5
+     - The remaining residual (0.5 to 0.7 uV sigma) still comes from the CH1n switches'
+       drop and the N-boosters' cascodes after their folding-node chopper.
+     - low
+     - Not applied: a sense quad that feeds the N-boosters from the folding nodes
+       directly, and each booster's swap moved to its cascode drains, gave 0.20 / 0.33 /
+       0.22 uV on the schematic of a copy (40 samples); it needs a new drawing.
+     - make mismatch-corners (doc/mismatch.rst).
+   * - D6
+     - At etf -20 deg the bitstream row reads -1.575 deg (limit 1.5) at tt and ff_hot: the
+       quantisation of 64 samples from reset (up to 0.82 count low at that end) and the
+       0.84 to 0.87 deg front-end lag leave no room for the bench noise's draw.
+     - high
+     - None yet; needs about 0.4 deg less front-end lag (failure log, item 28). Listed in
+       signoff/pending.
+     - rows bitstream and bitstream_tt (pdsm_tran).

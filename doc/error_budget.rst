@@ -87,10 +87,14 @@ mean.
 Bitstream error over 64 periods
 -------------------------------
 
-Quantisation of the mean of r_0..r_63 at most 0.78 deg at the range ends, noise about
-0.23 deg rms, the front-end phase 0.83 to 0.87 deg (a lag, so err_deg reads low by
-it), and in the recorded mismatch runs the residual of one CH2 state (above). Limit
-1.5 deg.
+The mean of r_0..r_63 from reset reads up to 0.78 deg off at the range ends, always low
+at the -20 deg end (up to 0.82 count of 64 there). The front-end lag against the EMF,
+0.84 to 0.87 deg, adds about one count low at every phase, and the bench noise about
+0.23 deg rms. At -20 deg these leave no room: pdsm_tran at tt and ff_hot with etf -20
+deg counts 52 of 64, -1.575 deg against the 1.5 deg limit, and the same tt run
+noise-free counts 53, -0.70 deg (failure log, item 28). The budget needs about 0.4 deg
+less lag; the rows bitstream and bitstream_tt stand in signoff/pending until then. In
+the recorded mismatch runs the residual of one CH2 state adds to this (above).
 
 Integrating capacitor
 ---------------------

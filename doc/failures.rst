@@ -205,3 +205,16 @@ Corners, crossings and the drawn core
     top sources keep at least 52 mV. No row and no front-end phase moved (fe_ac equal in
     its fourth digit), because the P-boosters' gain reaches the phase only through the
     PMOS cascodes' output resistance.
+
+28. **Bitstream error -1.575 deg at etf -20 deg** (pdsm_tran at tt with etf -20 deg and at
+    ff_hot, CI run of this round; limit 1.5 deg; the first landing read -0.68 deg). Both
+    runs count 52 of 64 against mu* = 0.8405. The same bench at tt noise-free counts 53
+    (-0.70 deg), and the first landing's circuit with this round's bench counts 52 too
+    (-1.575 deg), so the seeded noise draw, which changed with the noise source's step,
+    moves the count. Cause underneath: at this end of the range the mean of r_0..r_63
+    from reset can read up to 0.82 count low, and the front-end lag against the EMF
+    (0.84 to 0.87 deg, about one count, where the first landing's budget held 0.44 to
+    0.71 deg measured against the wrong reference) takes another count, so a noise
+    excursion of a fraction of a count crosses the limit. Not fixed: it needs about
+    0.4 deg less lag, mostly the input pole of the pair's capacitance, which the noise
+    row holds up. Listed in signoff/pending.
