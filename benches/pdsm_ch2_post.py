@@ -10,11 +10,7 @@ import pdsm_meas as pm  # noqa: E402
 N_HALF = 32
 
 
-def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    if "SIGNOFF_VDD" not in os.environ:
-        raise pm.MeasureError("SIGNOFF_VDD is not set")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run_dir, vdd):
     fig = pm.ch2_figures(os.path.join(run_dir, "pdsm_ch2.dat"), vdd, n_half=N_HALF)
     bits = "".join(str(b) for b in fig["bits"])
     print(f"bits: {bits[:N_HALF]} {bits[N_HALF:]}")
@@ -28,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (pm.MeasureError, ValueError) as exc:
-        print(f"pdsm_ch2_post: {exc}", file=sys.stderr)
-        sys.exit(1)
+    pm.post_run("pdsm_ch2_post", main)

@@ -5,6 +5,8 @@ Every function raises MeasureError when its input is missing, garbled or does no
 cover what it is asked for: a measurement that cannot be made is never a number.
 """
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -187,3 +189,15 @@ def read_figures(text, names):
     if missing := [name for name in names if name not in found]:
         raise MeasureError(f"no value for {', '.join(missing)}")
     return found
+
+
+def post_run(name, main):
+    """Call main(run_dir, vdd) of a bench's post script with signoff's environment
+    (SIGNOFF_DIR, SIGNOFF_VDD); a figure that cannot be measured ends it with exit 1."""
+    try:
+        if "SIGNOFF_VDD" not in os.environ:
+            raise MeasureError("SIGNOFF_VDD is not set")
+        main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ["SIGNOFF_VDD"]))
+    except (MeasureError, ValueError) as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        sys.exit(1)

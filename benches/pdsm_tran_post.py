@@ -10,11 +10,7 @@ import pdsm_meas as pm  # noqa: E402
 N_BITS = 64
 
 
-def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    if "SIGNOFF_VDD" not in os.environ:
-        raise pm.MeasureError("SIGNOFF_VDD is not set")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run_dir, vdd):
     fig = pm.tran_figures(os.path.join(run_dir, "pdsm_tran.dat"), vdd, n_bits=N_BITS)
     print("bits: " + "".join(str(b) for b in fig["bits"]))
     print(f"mu_64 = {fig['mu']:.6f}")
@@ -24,8 +20,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (pm.MeasureError, ValueError) as exc:
-        print(f"pdsm_tran_post: {exc}", file=sys.stderr)
-        sys.exit(1)
+    pm.post_run("pdsm_tran_post", main)

@@ -12,7 +12,8 @@ XMB1 vbn vbp vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=3
 XMB2 vbn vbn vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u
 * 2 uA into the N-booster cascode-gate stack
 XMB3 vbnc vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* replica of the N-boosters' NMOS cascodes (4x their density: 35 mV more Vgs)
+* replica of the N-boosters' NMOS cascodes, same size at twice their current:
+* about 25 mV more Vgs
 XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * sets the boosters' folding nodes ~0.3 V above their 2 uA sinks' Vdsat
 XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

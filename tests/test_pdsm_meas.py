@@ -312,3 +312,34 @@ def test_read_figures_fails_on_missing_twice_or_garbled():
         pm.read_figures("mu_avg = nan\n", ["mu_avg"])
     with pytest.raises(pm.MeasureError):
         pm.read_figures("", ["mu_avg"])
+
+
+def test_post_run_passes_the_environment(monkeypatch, tmp_path):
+    print("post_run with a run folder and a supply")
+    seen = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    pm.post_run("test", lambda run_dir, vdd: seen.append((run_dir, vdd)))
+    assert seen == [(str(tmp_path), 1.08)]
+
+
+@pytest.mark.parametrize("vdd", [None, "garbled"])
+def test_post_run_without_a_supply_fails(monkeypatch, vdd):
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(SystemExit) as exit_info:
+        pm.post_run("test", lambda run_dir, supply: None)
+    assert exit_info.value.code == 1
+
+
+def test_post_run_measure_error_exits_1(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+    def fails(run_dir, vdd):
+        raise pm.MeasureError("no record")
+
+    with pytest.raises(SystemExit) as exit_info:
+        pm.post_run("test", fails)
+    assert exit_info.value.code == 1
