@@ -3,6 +3,7 @@
 #   make test      the project's tests (pytest)
 #   make signoff   signoff run on every configuration in signoff/
 #   make layout    the drawn gm-stage core, build/layout/pdsm_gm_core.gds
+#   make logic     the logic's testbench around the model; make flow: pdsm_digital through ORFS
 #   make crossings, mismatch-corners, mismatch-whole   runs outside CI, recorded in doc/
 BUILD  := build
 VENV   := $(BUILD)/venv
@@ -33,8 +34,49 @@ $(VVP_CH2): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pdsm_ctrl_cosim -P pdsm_ctrl_cosim.CONV_LOG2=5 $(RTL)
 
+# real-number model with the logic: Icarus and Verilator builds of model/pdsm_run.sv
+MODEL_SRC := model/pdsm_model_pkg.sv rtl/pdsm_ctrl.sv rtl/pdsm_sinc2.sv rtl/pdsm_digital.sv \
+  model/pdsm_etf_model.sv model/pdsm_gm_model.sv model/pdsm_integ_model.sv \
+  model/pdsm_ch2_model.sv model/pdsm_comp_model.sv model/pdsm_model.sv model/pdsm_run.sv
+MODEL_VVP := $(BUILD)/model/pdsm_run.vvp
+MODEL_BIN := $(BUILD)/model/verilator/pdsm_run
+
+.PHONY: model
+model: $(MODEL_VVP) $(MODEL_BIN)
+$(MODEL_VVP): $(MODEL_SRC)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s pdsm_run $(MODEL_SRC)
+$(MODEL_BIN): $(MODEL_SRC)
+	verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style -j 1 \
+	  --top-module pdsm_run --Mdir $(dir $@) -o pdsm_run $(MODEL_SRC)
+
 tran: rtl venv
 	signoff sim signoff/pdsm.toml pdsm_tran --corner tt
+
+# the logic around the model in Icarus, and pdsm_digital through the ORFS flow
+.PHONY: logic flow
+logic:
+	signoff sim signoff/pdsm.toml logic --out $(BUILD)/logic
+
+flow:
+	signoff sim signoff/pdsm.toml flow --out $(BUILD)/flow
+
+# The datasheet's PNGs: the model runs on fresh tt parameters (model_swing), and the
+# transistor points are read from the pdsm_tran runs of an earlier signoff run.
+CURVES := $(BUILD)/curves
+CURVES_TRAN ?= $(BUILD)/signoff/pdsm/spec/pdsm_tran
+
+.PHONY: curves
+curves: venv layout
+	$(PYTHON) doc/plots.py noise doc/noise.png
+	rm -rf $(CURVES)/params_tt
+	signoff sim signoff/pdsm.toml model_swing --corner tt --out $(CURVES)/params_tt
+	$(PYTHON) doc/plots.py bitstream doc/bitstream.png --params $(CURVES)/params_tt \
+	  "$(CURVES_TRAN)/tt_etf_deg_-60.0:tt, -60 deg" "$(CURVES_TRAN)/tt:tt, -43.8 deg" \
+	  "$(CURVES_TRAN)/tt_etf_deg_-20.0:tt, -20 deg" "$(CURVES_TRAN)/ss_cold:ss_cold, -60 deg@1.08" \
+	  "$(CURVES_TRAN)/ff_hot:ff_hot, -20 deg@1.32"
+	$(PYTHON) doc/plots.py reading doc/reading.png --params $(CURVES)/params_tt
+	$(PYTHON) layout/gm_core.py $(GM_GDS) --png doc/gm_core.png
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests

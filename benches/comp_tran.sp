@@ -1,32 +1,13 @@
-comp_tran: CH2 swap quad + dynamic comparator, decisions at +-1 mV and +-300 mV in both CH2 states
-* Chain: two integrator-output models (source, 10 kOhm, 24 pF) at vdd/2 ->
-* pdsm_ch2 -> wire (20 fF) -> pdsm_comp -> q loaded by an adc_bridge input (5 fF).
-* clk and ch2 model d_cosim bridge outputs: 5 ns edges behind 500 Ohm.
-* Period 4 us (the product's is 23.8 us; the inputs step at the period
-* start and settle for 3.2 us = 13 time constants of 10 kOhm x 24 pF, to
-* within a few uV), clk rises at +3.2 us and stays high 744 ns (50 % to 50 %).
-* Period 0 sets q = 0 and is not judged; periods 1..8, expected q:
-*   k  ch2  v(ap)-v(an)  comparator sees  q
-*   1   0    +300 mV       +300 mV        1
-*   2   0      -1 mV         -1 mV        0   (after +300 mV: memory)
-*   3   0      +1 mV         +1 mV        1
-*   4   0    -300 mV       -300 mV        0
-*   5   1      -1 mV         +1 mV        1   (after -300 mV: memory)
-*   6   1    +300 mV       -300 mV        0
-*   7   1    -300 mV       +300 mV        1
-*   8   1      +1 mV         -1 mV        0
-* q alternates, so every decision has a q edge to time.
-* Prints: errors (wrong q 250 ns after the rising edge or just before the
-* next one, i.e. at the end of the hold), t_dec_ns (worst delay from clk at
-* 50 % to q at vdd/2), i_static_na (mean supply current of both cells over
-* the last 2.7 us of a clk-low phase with steady inputs).
+comp_tran: CH2 swap quad and comparator, decisions at +-1 mV and +-300 mV
 
 .param vdd=1.2
 .param vcm={vdd/2}
 
 vsup vdd 0 {vdd}
 
-* differential input (V) and the two integrator-output models
+* Integrator-output models, 10 kOhm and 24 pF a side
+* periods 1..8 (4 us each): +300, -1, +1, -300 mV with ch2 = 0, then -1, +300, -300,
+* +1 mV with ch2 = 1; period 0 sets q = 0 and is not judged
 vdif dif 0 pwl(0 -0.3  4u -0.3  4.01u 0.3  8u 0.3  8.01u -1m  12u -1m  12.01u 1m
 + 16u 1m  16.01u -0.3  20u -0.3  20.01u -1m  24u -1m  24.01u 0.3  28u 0.3  28.01u -0.3
 + 32u -0.3  32.01u 1m)
@@ -37,7 +18,8 @@ ran san an 10k
 cap ap 0 24p
 can an 0 24p
 
-* bridge outputs: ch2 (0 in periods 0..4, 1 from 20 us) and clk
+* Bridge outputs, 5 ns edges behind 500 Ohm
+* clk rises 3.2 us into each period (13 time constants of settling) and stays high 744 ns
 vch2 sch2 0 pwl(0 0 20u 0 20.005u {vdd})
 rch2 sch2 ch2 500
 vclk sclk 0 pulse(0 {vdd} 3.2u 5n 5n 739n 4u)
@@ -47,6 +29,7 @@ XCH2 vdd 0 ap an bp bn ch2 pdsm_ch2
 XCWP bp 0 cparasitic c=20f
 XCWN bn 0 cparasitic c=20f
 XCMP vdd 0 bp bn clk q pdsm_comp
+* adc_bridge input
 cq q 0 5f
 
 .options method=gear reltol=1e-4
@@ -57,7 +40,8 @@ cq q 0 5f
 run
 meas tran vdd_v find v(vdd) at=100n
 let vh = vdd_v/2
-* expected q of periods 1..8
+* Count wrong decisions
+* q 250 ns after the clk edge and at the end of the hold; expected q of periods 1..8
 let qexp = vector(8)
 let qexp[0] = 1
 let qexp[1] = 0
@@ -86,8 +70,8 @@ while k <= 8
   let k = k + 1
 end
 echo "errors = $&nerr"
-* decision times: only defined when every decision is right (then q has
-* an edge inside each evaluation); otherwise t_dec_ns is not printed.
+* Worst decision time
+* defined only when every decision is right, so that q has an edge in each evaluation
 if nerr = 0
   let tworst = 0
   let nbad = 0
@@ -119,7 +103,7 @@ if nerr = 0
 else
   echo "t_dec_ns not measured: wrong decisions"
 end
-* static current: clk low from 35.944 us; inputs steady since 32 us
+* Static current, clk low and inputs steady
 meas tran isup avg i(vsup) from=36.45u to=39.15u
 let ina = -isup*1e9
 echo "i_static_na = $&ina"

@@ -1,13 +1,4 @@
 gm_noise: gm-stage input-referred noise at 42 kHz, from .noise
-* The gm-stage with its bias cell (the bias cell's noise is included), CH1 static in
-* state 0 through the cell's own inverters. The input source drives inp directly
-* (the 20 kOhm thermopile's own noise is not counted: source noiseless); inn on vcmi.
-* The outputs sit at an ideal virtual ground (the integrator), two 0 V ammeters on one
-* node whose common mode the CMFB sets; the bench turns the differential output
-* current into a voltage (bench B-source, 10 kOhm) for .noise.
-* The sign-off row runs it at 125 C (at = {temp = 125}). ngspice devices are silent in
-* transient, so this figure is the estimate from .noise that the bench ETF's
-* amplifier-noise source uses as its limit (14 nV/rtHz).
 .param vdd=1.2
 .include ../spice/pdsm_bias.spice
 .include ../spice/pdsm_gm_core.spice
@@ -16,13 +7,17 @@ gm_noise: gm-stage input-referred noise at 42 kHz, from .noise
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 XMLI ib_int ib_int vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* source noiseless: the thermopile's own noise is not counted
 Vin inp vcmi dc 0 ac 1
 Xgm vdd 0 inp vcmi outp outn ch1 ib_gm pdsm_gm
+* ideal virtual ground, the CMFB setting its common mode
 Vop outp vx 0
 Von outn vx 0
 Cx vx 0 48p
+* CH1 static in state 0
 Vch chs 0 dc 0
 Rch chs ch1 1k
+* differential output current as a voltage for .noise
 Bout o 0 V = 1e4 * (i(Von) - i(Vop))
 .control
 * three points, the middle one at 42 kHz (meas does not read noise plots)

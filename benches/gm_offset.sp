@@ -1,14 +1,4 @@
-gm_offset: gm-stage input offset (static CH1) and its unchopped residual
-* The gm-stage with its bias cell; the thermopile input shorted through its 20 kOhm
-* to vcmi. The outputs sit at an ideal virtual ground (the integrator at DC): both
-* through 0 V ammeters on one node vx, whose common mode the gm-stage's CMFB sets.
-* CH1 is held static by a bench source through the cell's own inverters, in state 0
-* then state 1. In each state the differential output current dI (into outn minus
-* into outp, the sign that a positive input gives in state 0) and the
-* transconductance (from a 1 mV step) are found by .op.
-*   vos_mv  = dI(state 0) / gm(state 0): the input-referred offset before chopping.
-*   vres_uv = -(dI0 + dI1)/2 / gm0 in uV: the output current that keeps its sign
-*             when CH1 changes state (unchopped), referred to the input.
+gm_offset: gm-stage input offset and its unchopped residual
 .param vdd=1.2
 .include ../spice/pdsm_bias.spice
 .include ../spice/pdsm_gm_core.spice
@@ -19,16 +9,21 @@ Vdd vdd 0 {vdd}
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 * the integrator's bias input (a diode on ib_int) loads the bias cell as in use
 XMLI ib_int ib_int vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* thermopile input shorted through its 20 kOhm
 Vin vs vcmi dc 0
 Rtp vs inp 20k
 Xgm vdd 0 inp vcmi outp outn ch1 ib_gm pdsm_gm
+* ideal virtual ground, the CMFB setting its common mode
 Vop outp vx 0
 Von outn vx 0
 Cx vx 0 48p
+* CH1 static, state 0 then state 1
 Vch chs 0 dc 0
 Rch chs ch1 1k
 .options method=gear reltol=1e-4
 .control
+* Measure both CH1 states
+* output current into outn minus into outp, and gm from a 1 mV step
 op
 let di00 = i(Von) - i(Vop)
 alter Vin dc = 1e-3

@@ -1,11 +1,8 @@
-headroom: integrator outputs against the rails, whole circuit, +1.5 mV input offset
-* The whole circuit as in pdsm_tran (benches/whole.inc), run by the sign-off at ss_cold
-* (1.08 V, -40 C, etf_deg = -60), with a bench DC offset of +1.5 mV (the gm-stage's
-* 3-sigma input offset) in series with the thermopile. The chopped offset current and
-* the signal ripple swing the integrator outputs; margin_mv is the smallest distance
-* of vop or von from either rail over 32 periods after reset release (the offset
-* ripple repeats every period; 32 periods hold many of the loop's limit cycles).
+headroom: integrator outputs against the rails, +1.5 mV input offset
 .param vdd=1.2 etf_deg=-43.8
+* Timing
+* bench clock of 32 ticks a period; the integrator reset releases at tstart, and period k
+* of the bitstream starts 32 k ticks later
 .param tck = {1/(42e3*32)}
 .param tstart = {34*tck}
 .param tend = {tstart + 32*32*tck}
@@ -18,6 +15,7 @@ headroom: integrator outputs against the rails, whole circuit, +1.5 mV input off
 .include ../spice/pdsm_top.spice
 .include etf.inc
 
+* 3-sigma gm-stage offset in series with the thermopile
 .param vos_in=1.5m noise_scale=1
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
 .include whole.inc
@@ -33,6 +31,8 @@ let time_points = length(time)
 echo "time_points = $&time_points"
 rusage time tranpoints
 
+* Smallest distance from a rail
+* over 32 periods after reset release, which hold many of the loop's limit cycles
 meas tran pmax max v(xtop.vop) from=$&tstart to=$&tend
 meas tran pmin min v(xtop.vop) from=$&tstart to=$&tend
 meas tran nmax max v(xtop.von) from=$&tstart to=$&tend

@@ -1,4 +1,4 @@
-"""loops bench: booster loops opened in the core netlist"""
+"""loops bench"""
 import os
 import subprocess
 import sys
@@ -78,10 +78,10 @@ def open_loops(text, subckt, nets):
 
 
 def fold_devices(text, subckt):
-    """Folding sources (NMOS, gate vbn, between a folding node and vss) and pair devices
-    (PMOS, gate inp or inn, on a folding node), in either orientation: PSP reports its
-    operating point in the device's own orientation, so an extracted finger with drain
-    and source swapped reads the same."""
+    """Folding sources and pair devices, found by their connections.
+
+    Either orientation is taken, because an extracted finger may have drain and source
+    swapped and PSP reports its operating point in the device's own orientation."""
     lines = logical_lines(text)
     start, end = subckt_span(lines, subckt)
     sources, pair = [], []

@@ -1,7 +1,5 @@
-loops: loop gains by Tian's method (integrator, four boosters, two CM loops)
-* The cells come from loops_cells.spice, written by benches/loops.py: the gm-stage
-* core with its four booster loops opened between the booster outputs and
-* the cascode gates, so that the probes below can sit in them.
+loops: loop gains by Tian's method
+* cells with the booster loops opened, written by benches/loops.py
 .include loops_cells.spice
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias

@@ -1,15 +1,4 @@
-opamp_ac: open-loop gain of the integrator opamp, loaded as in use
-* The opamp is wired from the sub-blocks of pdsm_integ (spice/pdsm_integ.spice) exactly as in the cell
-* (bias, core, CMFB, reset switches), with the loop opened: each output drives its C_int
-* (4 x 6 pF cap_cmim) to the virtual ground, here the bench's 0.55*vdd source (an AC ground,
-* as the virtual ground is to the output in use), plus CH2 (10 fF) and a StrongARM input
-* device (W 4 um, L 0.5 um, about 20 fF), and the cell's wire loads.
-* Operating point, set outside the block: each input sits at 0.55*vdd (where the gm-stage's
-* CMFB holds the virtual ground) through a 1 GH bench
-* inductor from a divider (1 GOhm from its own output, 1 MOhm to 0.55*vdd): DC feedback of
-* 1/1000 holds the differential output at its balance, and moves the input CM by < 0.1 mV.
-* Above 0.01 Hz the inductors are open and 1 F bench capacitors tie the inputs to the
-* differential AC source, so A = -(v(vop) - v(von)) / (v(vgp) - v(vgn)) is the open loop.
+opamp_ac: open-loop gain of the integrator op-amp, loaded as in use
 .include ../spice/pdsm_integ.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -29,12 +18,15 @@ XCWGP vgp vss cparasitic c=20f
 XCWGN vgn vss cparasitic c=20f
 XCWOP vop vss cparasitic c=120f
 XCWON von vss cparasitic c=120f
-* loads: CH2 and the comparator input
+* loads: CH2 and a StrongARM input device
 XCH2P vop vss cparasitic c=10f
 XCH2N von vss cparasitic c=10f
 XMLP vss vop vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMLN vss von vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* input CM, AC drive and the DC feedback
+* Input CM, AC drive and DC feedback
+* A 1 GH inductor from a 1/1000 divider of each output holds the balance at DC and moves
+* the input CM by < 0.1 mV; above 0.01 Hz it is open and 1 F ties each input to the
+* source, so A = -(v(vop) - v(von)) / (v(vgp) - v(vgn)) is the open loop.
 Vcm vcm 0 {0.55*vdd}
 Vacp acp vcm DC 0 AC 0.5
 Vacn acn vcm DC 0 AC 0.5 180

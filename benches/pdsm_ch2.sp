@@ -1,10 +1,8 @@
-pdsm_ch2: the whole front end in both CH2 states, 32 periods each, bench ETF noise-free
-* As pdsm_tran (benches/whole.inc), with a build of the logic whose CH2 toggles every
-* 32 periods (CONV_LOG2 = 5): periods 0..31 run with ch2 = 0, periods 32..63 with
-* ch2 = 1 and the drive inverted. The post script (benches/pdsm_ch2_post.py) prints mu,
-* mu* and err_deg of each half and their CH2 average. Run with mismatch samples
-* (make mismatch-whole); noise_scale = 1 adds the bench noise.
+pdsm_ch2: the whole front end in both CH2 states, 32 periods each
 .param vdd=1.2 etf_deg=-43.8
+* Timing
+* bench clock of 32 ticks a period; the integrator reset releases at tstart, and period k
+* of the bitstream starts 32 k ticks later
 .param tck = {1/(42e3*32)}
 .param tstart = {34*tck}
 .param tend = {tstart + 64*32*tck}
@@ -15,6 +13,7 @@ pdsm_ch2: the whole front end in both CH2 states, 32 periods each, bench ETF noi
 .include etf.inc
 
 .param vos_in=0 noise_scale=0
+* logic build with CH2 toggling every 32 periods
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim_ch2.vvp"]
 .include whole.inc
 
@@ -29,6 +28,7 @@ let time_points = length(time)
 echo "time_points = $&time_points"
 rusage time tranpoints
 
+* Record for benches/pdsm_ch2_post.py
 linearize v(bs) v(d0) v(d1) v(intrst) v(ch2)
 wrdata pdsm_ch2.dat v(bs) v(d0) v(d1) v(intrst) v(ch2)
 .endc

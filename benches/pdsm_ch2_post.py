@@ -1,6 +1,4 @@
-"""Post script of the pdsm_ch2 bench: reads pdsm_ch2.dat from $SIGNOFF_DIR and prints
-mu, mu* and err_deg in each CH2 state and their CH2 average (benches/pdsm_meas.py).
-Exits non-zero when a figure cannot be measured."""
+"""pdsm_ch2 post script"""
 import os
 import sys
 

@@ -1,9 +1,4 @@
-"""Measurements of the nunatak-phase transistor benches (product code, tested in
-tests/test_pdsm_meas.py).
-
-Every function raises MeasureError when its input is missing, garbled or does not
-cover what it is asked for: a measurement that cannot be made is never a number.
-"""
+"""Measurements of the transistor benches"""
 import math
 import os
 import sys
@@ -18,13 +13,11 @@ DEG_PER_MU = PHI1_DEG - PHI0_DEG   # 56.25 deg: linear decode phi = phi0 + 56.25
 
 
 class MeasureError(ValueError):
-    """The input cannot give the figure asked for."""
+    """Raised wherever an input is missing, garbled or too short: never a number."""
 
 
 def read_wrdata(path, nvec):
-    """Read an ngspice wrdata file of nvec vectors (x, y pairs); return time and a
-    list of nvec arrays. Fails on a missing file, a wrong column count, too few rows,
-    non-numeric entries or vectors whose time columns disagree."""
+    """Time and nvec arrays of an ngspice wrdata file, checked."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as exc:
@@ -55,9 +48,7 @@ def falling_edge(t, v, level):
 
 
 def bitstream(t, v, t_start, vdd, n=64, period=T_PERIOD):
-    """Bits r_0..r_(n-1): the logic level of v in the middle of each period
-    [t_start + k*period, t_start + (k+1)*period). Fails if the record does not cover
-    the last middle or a sample is not a clean logic level (between 20% and 80%)."""
+    """Bits r_0..r_(n-1), each read in the middle of its period."""
     times = t_start + (np.arange(n) + 0.5) * period
     if times[0] < t[0] or times[-1] > t[-1]:
         raise MeasureError("the record does not cover the bitstream window")
@@ -79,9 +70,7 @@ def bitstream_mean(bits):
 
 
 def ideal_mu(t, d0, d1, t_start, t_end):
-    """mu* = D0 / (D0 - D1) from the bench's running integrals d0, d1 of the noise-free
-    EMF times the two references (+-1): D = its increase over [t_start, t_end].
-    Fails outside the record or where D0 and D1 do not straddle zero (no balance)."""
+    """mu* = D0 / (D0 - D1) from the bench's ideal demodulation integrals d0 and d1."""
     if t_start < t[0] or t_end > t[-1] or t_end <= t_start:
         raise MeasureError("the window is outside the record")
     big_d0 = np.interp(t_end, t, d0) - np.interp(t_start, t, d0)
@@ -100,10 +89,7 @@ def err_deg(mu, mu_star):
 
 
 def fundamental_phase_deg(t, x, ref, t_start, n_periods, f=F_DRIVE):
-    """Phase of the fundamental of x relative to the fundamental of ref, in degrees,
-    in (-180, 180], over n_periods whole periods from t_start: the Fourier integrals
-    of the piecewise-linear records (trapezoids on the record's own points).
-    Negative: x lags ref."""
+    """Phase of x's fundamental against ref's, in degrees, negative when x lags."""
     t_end = t_start + n_periods / f
     if n_periods < 1 or t_start < t[0] or t_end > t[-1]:
         raise MeasureError("the window is outside the record")
@@ -119,9 +105,7 @@ def fundamental_phase_deg(t, x, ref, t_start, n_periods, f=F_DRIVE):
 
 
 def tran_figures(path, vdd, n_bits=64):
-    """The pdsm_tran figures from its data file (wrdata of bs, d0, d1, emf0, drive,
-    intrst): the bitstream r_0..r_(n_bits-1) from the integrator's reset release, its
-    mean mu, mu*, err_deg and the ETF phase of the fundamental over the same window."""
+    """The pdsm_tran figures, from the integrator's reset release."""
     t, (bs, d0, d1, emf0, drive, intrst) = read_wrdata(path, 6)
     t_start = falling_edge(t, intrst, vdd / 2)
     bits = bitstream(t, bs, t_start, vdd, n=n_bits)
@@ -137,13 +121,10 @@ def tran_figures(path, vdd, n_bits=64):
 
 
 def ch2_figures(path, vdd, n_half=32):
-    """The pdsm_ch2 figures from its data file (wrdata of bs, d0, d1, intrst, ch2): the
-    bitstream of 2*n_half periods from the integrator's reset release, CH2 low in the
-    first n_half periods and high in the rest (read in the middle of every period), and
-    for each half its mean mu, mu* and err_deg, then their CH2 average.
-    While CH2 is high the drive is inverted, so the ideal integrals D0 and D1 change
-    sign: mu* of that half is taken from -d0 and -d1, and a half whose signs do not
-    fit its CH2 state fails in ideal_mu."""
+    """The pdsm_ch2 figures of each CH2 half and their average.
+
+    While CH2 is high the drive is inverted, so mu* of that half is taken from -d0 and
+    -d1; a half whose signs do not fit its CH2 state fails in ideal_mu."""
     t, (bs, d0, d1, intrst, ch2) = read_wrdata(path, 5)
     t_start = falling_edge(t, intrst, vdd / 2)
     n = 2 * n_half
@@ -170,9 +151,7 @@ def ch2_figures(path, vdd, n_half=32):
 
 
 def read_figures(text, names):
-    """The figures printed as 'name = number' lines, one value each, for every name
-    asked for. Fails on a missing name, a name printed twice or a value that is not one
-    finite number."""
+    """The figures printed as 'name = number', each exactly once."""
     found = {}
     for line in text.splitlines():
         name, sep, value = line.partition("=")
@@ -192,8 +171,7 @@ def read_figures(text, names):
 
 
 def post_run(name, main):
-    """Call main(run_dir, vdd) of a bench's post script with signoff's environment
-    (SIGNOFF_DIR, SIGNOFF_VDD); a figure that cannot be measured ends it with exit 1."""
+    """Run a post script's main(run_dir, vdd), exiting 1 when a figure cannot be measured."""
     try:
         if "SIGNOFF_VDD" not in os.environ:
             raise MeasureError("SIGNOFF_VDD is not set")

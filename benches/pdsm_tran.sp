@@ -1,16 +1,8 @@
-pdsm_tran: the whole front end on transistors, 64 periods after reset, bench ETF with noise
-* Clock 1.344 MHz (32 ticks a 42 kHz period), a digital source; rst_n released at 2.5
-* ticks. The logic (rtl/pdsm_ctrl.sv) runs in ngspice through d_cosim (Icarus); its
-* bridge outputs have 2 ns edges and drive only the blocks' own inverters (ch1,
-* int_rst, ch2, cmp_clk) and the bench's heater (drive). The integrator reset releases
-* at 34 ticks (tstart); period k of the bitstream spans tstart + 32*k ticks.
-* The post script (benches/pdsm_tran_post.py) takes the bitstream r_0..r_63 at each
-* period's middle, mu* from the bench's ideal demodulation of the noise-free EMF with
-* the same two references, and prints err_deg = 56.25 * (mu_64 - mu*) and the ETF
-* phase of the fundamental. This deck prints the power over the 64 periods (heater
-* excluded: it is a bench element) and the differential integrator state at release.
-* --at noise_scale=0 runs it noise-free.
+pdsm_tran: the whole front end on transistors, 64 periods after reset
 .param vdd=1.2 etf_deg=-43.8
+* Timing
+* bench clock of 32 ticks a period; the integrator reset releases at tstart, and period k
+* of the bitstream starts 32 k ticks later
 .param tck = {1/(42e3*32)}
 .param tstart = {34*tck}
 .param tend = {tstart + 64*32*tck}
@@ -24,6 +16,7 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset, bench ETF
 .include ../spice/pdsm_top.spice
 .include etf.inc
 
+* bench noise on; noise_scale = 0 runs it noise-free
 .param vos_in=0 noise_scale=1
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
 .include whole.inc
@@ -39,6 +32,8 @@ let time_points = length(time)
 echo "time_points = $&time_points"
 rusage time tranpoints
 
+* Reset state and power
+* power over the 64 periods, the bench's heater excluded
 meas tran trel when v(intrst)=$&vhalf fall=1
 let vdiff = v(xtop.vop) - v(xtop.von)
 meas tran vrel find vdiff at=trel
@@ -47,6 +42,7 @@ let reset_diff_mv = vrel * 1000
 let power_mw = -iavg * vddv * 1000
 echo "reset_diff_mv = $&reset_diff_mv"
 echo "power_mw = $&power_mw"
+* Record for benches/pdsm_tran_post.py
 linearize v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst)
 wrdata pdsm_tran.dat v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst)
 .endc

@@ -1,6 +1,4 @@
-"""Post script of the pdsm_tran bench: reads pdsm_tran.dat from $SIGNOFF_DIR and prints
-mu_64, mu_star, err_deg, etf_phase_deg (measurements in benches/pdsm_meas.py).
-Exits non-zero when a figure cannot be measured."""
+"""pdsm_tran post script"""
 import os
 import sys
 

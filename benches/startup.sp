@@ -1,17 +1,10 @@
-pdsm_bias start-up under a supply ramp
-* The supply ramps from 0 to {vdd} in ramp_us (sign-off: 1 and 1000 us)
-* after a 1 us delay, through 1 Ohm of source resistance. Each output sinks
-* from a consumer-like diode-connected sg13_lv_pmos (W = 10 um, L = 2 um) on
-* the ramped supply; vcmi drives 1 pF of cap_cmim through 20 kOhm (the
-* thermopile). Figures: t_on_us (time from the supply's 95% point to the last
-* upward crossing of 90% of the final ib_gm current, 0 if already up), final
-* i_gm_ua, i_int_ua, vcmi_v, i_total_ua (cell's own vdd current, outputs
-* excluded), i_start_na (start-up devices: pull-up plus injector).
+startup: pdsm_bias start-up under a supply ramp
 
 .param ramp_us=1
 .csparam ramp_us={ramp_us}
 .csparam vddv={vdd}
 
+* Supply ramp after 1 us, 1 Ohm source
 Vsup vsrc 0 PWL(0 0 1u 0 {1u+ramp_us*1u} {vdd})
 Rsup vsrc vramp 1
 * ammeters: the cell's own supply pin, and each load
@@ -21,6 +14,7 @@ Vmi vramp vl_int 0
 
 Xdut vdd_c 0 ib_gm ib_int vcmi pdsm_bias
 
+* consumer-like loads on the ramped supply, the thermopile on vcmi
 XMLg ib_gm ib_gm vl_gm vl_gm sg13_lv_pmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XMLi ib_int ib_int vl_int vl_int sg13_lv_pmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 Rtp vcmi vg 20k
@@ -42,6 +36,7 @@ let igf = ig[last]
 let iif = ii[last]
 let thr = 0.9 * igf
 let vth95 = 0.95 * vddv
+* Time from 95% supply to 90% of the final ib_gm
 * first time the supply reaches 95%
 let t95 = -1
 let k = 0
@@ -81,6 +76,7 @@ end
 if t95 < 0
   let ton = time[last] * 1e6
 end
+* Final currents and vcmi
 let i_gm_ua = igf * 1e6
 let i_int_ua = iif * 1e6
 let vcmi_v = v(vcmi)[last]

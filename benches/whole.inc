@@ -1,13 +1,13 @@
-* Whole-circuit netlist shared by the pdsm_tran, headroom and pdsm_ch2 benches (bench
-* side: supply, clock, reset, the logic through d_cosim and its bridges, the bench ETF,
-* the ideal demodulation). Expects .param vdd, etf_deg, tck, vos_in, noise_scale and
-* the logic's build as .model ctl (a d_cosim).
+* Whole-circuit bench of pdsm_tran, headroom and pdsm_ch2
+
+* The including deck sets vdd, etf_deg, tck, vos_in and noise_scale, and the logic as .model ctl.
 Vdd vdd 0 {vdd}
+* rst_n released at 2.5 ticks
 Vrst rstn 0 PWL(0 0 {2.5*tck} 0 {2.5*tck+1n} {vdd})
 
-* bench clock: a digital source, rising at every tick boundary
-* The clock stays in the digital domain, because the edges of an analog clock would set
-* most of the run's time points; the blocks see only the logic's own edges.
+* Bench clock, rising at every tick boundary
+* The clock stays digital, because an analog clock's edges would set most of the run's
+* time points; the blocks see only the logic's own edges.
 Vclkc clkc 0 1
 Aclk clkc dclk clkosc
 .model clkosc d_osc cntl_array=[0 2] freq_array=[{1/tck} {1/tck}] duty_cycle=0.5

@@ -1,28 +1,67 @@
 nunatak-phase datasheet
 =======================
 
-Phase-domain delta-sigma front end for an electrothermal-filter temperature sensor,
-IHP SG13G2, sg13_lv devices. Every figure below is from a transistor-level simulation
-(ngspice 45, the kit's models) by the bench and corner named. The gm-stage core
-(pdsm_gm_core) is simulated from its extracted layout (capacitance only) and the other
-blocks from their schematics; no figure comes from the model yet. Corners: tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, -40 C, res/cap wcs), ff_hot (ff, 1.32 V, 125 C, bcs).
+nunatak-phase is a phase-domain delta-sigma front end for an electrothermal-filter
+(ETF) temperature sensor on IHP SG13G2, built from sg13_lv devices. It drives the
+ETF's heater at 42 kHz, demodulates the thermopile's EMF with two phase references,
+and gives one bit a drive period. The mean of the bitstream is the ETF's phase, which
+moves from about -60 deg at -40 C to about -20 deg at 125 C. The logic counts the
+periods and a sinc-squared decimator turns the bitstream into a reading every 2^17
+periods.
+
+Every figure below names the bench that made it and the netlist it ran on. The
+gm-stage core (pdsm_gm_core) is simulated from its extracted layout (capacitance
+only) and the other blocks from their schematics. Rows marked "model" come from the
+real-number model and rows marked "logic" from the decimator's bench. Neither has
+been measured yet, and their cells say so.
 
 Function
 --------
 
-* Drive 42 kHz (bench clock 1.344 MHz, 32 ticks a period); one bit a period.
-* References -67.5 deg (r = 0) and -11.25 deg (r = 1); linear decode
-  phi = -67.5 deg + 56.25 deg * mu; one count of 64 is 0.879 deg.
-* CH1 high for 16 ticks from tick 14 (r = 0) or 9 (r = 1); comparator strobe in tick 31;
-  integrator reset released at a period boundary; CH2 toggles once per 2^17 periods.
-* The gm-stage's transconductance Gm is the differential output current over the
-  differential input voltage at 42 kHz. It is about 1.1 mS rather than 600 uS, because
-  the input noise row needs the pair's drain noise that low; the loop's currents scale
-  with it (error budget).
+The gm-stage turns the thermopile's EMF into a current, and the demodulating chopper
+CH1 sits at the virtual grounds of its boosting amplifiers. In period k CH1 is high
+for 16 of the 32 ticks, from tick 14 when the bit r_k is 0 (reference phi0 = -67.5 deg)
+or from tick 9 when it is 1 (phi1 = -11.25 deg). The integrator sums the demodulated
+current, and at the end of each period the comparator sets the next bit from the sign
+of the integral. The loop drives the integral towards zero, so the
+bitstream mean mu gives the ETF's phase as
 
-Ports of the front end (spice/pdsm_top.spice)
----------------------------------------------
+    phi = -67.5 deg + 56.25 deg * mu
+
+One count of 64 periods is 0.879 deg. The slow chopper CH2 swaps the integrator's
+outputs at the comparator and inverts the heater drive once every 2^17 periods, so
+that the decimator's window weighs both CH2 states equally and the comparator's
+offset and the gm-stage's unchopped residual cancel.
+
+The gm-stage's transconductance is about 1.1 mS at 42 kHz, higher than a first
+estimate of 600 uS, because the input noise row needs the pair's drain noise that
+low. The loop's currents scale with it (doc/error_budget.rst).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 125 C
+   * - bench clock
+     - 1.344 MHz, 32 ticks a 42 kHz period
+   * - thermopile
+     - 20 kOhm, about 400 uVpp EMF
+
+The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and
+ff_hot (ff, 1.32 V, 125 C, passives bcs). Each corner's bench ETF has the phase of its
+temperature, -43.8, -60 and -20 deg.
+
+Ports
+-----
+
+The analog front end is spice/pdsm_top.spice.
 
 .. list-table::
    :header-rows: 1
@@ -35,22 +74,86 @@ Ports of the front end (spice/pdsm_top.spice)
      - 1.08 to 1.32 V
    * - inp, inn
      - analog in
-     - thermopile, inn on vcmi
+     - thermopile, with inn on vcmi
    * - vcmi
      - analog out
      - thermopile common mode, 6/19 of vdd (0.38 V at 1.2 V)
    * - ch1, int_rst, ch2, cmp_clk
      - logic in
-     - each into a local inverter of its block
+     - CH1, integrator reset, CH2 and comparator strobe, each into a local inverter
    * - q
      - logic out
-     - comparator decision, into the logic
+     - comparator decision
+
+The logic is pdsm_digital (rtl/pdsm_digital.sv), which holds the controller
+pdsm_ctrl and the decimator pdsm_sinc2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - in
+     - bench clock, 1.344 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - cmp_q
+     - in
+     - the front end's q
+   * - drive
+     - out
+     - heater drive, 42 kHz, inverted while ch2 is high
+   * - ch1, cmp_clk, int_rst, ch2
+     - out
+     - the front end's controls
+   * - bitstream, period_end
+     - out
+     - one bit a period, and a one-clock strobe at the end of each period
+   * - reading[34:0]
+     - out
+     - sinc-squared sum of 2^17 periods, full scale 2^34
+   * - reading_ready
+     - out
+     - one clock wide when reading changes
+   * - valid
+     - out
+     - low until the first full window after reset
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - time
+   * - drive period
+     - 32 ticks (23.8 us), 11.25 deg a tick
+   * - CH1 high, r = 0
+     - 16 ticks from tick 14
+   * - CH1 high, r = 1
+     - 16 ticks from tick 9
+   * - comparator strobe
+     - tick 31
+   * - integrator reset release
+     - at a period boundary (tick 34 of the benches' runs)
+   * - CH2 toggle
+     - every 2^17 periods (3.1 s)
+   * - reading
+     - every 2^17 periods, aligned to the CH2 toggles
+
+You must discard readings until valid is high. The first reading after reset holds
+only half a window, all in one CH2 state, and at tt it decodes about 49 C low.
 
 Characteristics
 ---------------
 
-From the CI's ``signoff run`` of this tree (README), unless the run column names
-another.
+The figures are from the CI's ``signoff run`` of this tree (README), unless the run
+column names another. "Extracted" means the extracted gm-stage core with the other
+blocks as schematics, and "schematic" a bench that uses no drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -60,107 +163,171 @@ another.
      - ss_cold
      - ff_hot
      - run
-   * - bitstream error over 64 periods (err_deg)
-     - -0.30 (etf -60), -0.30 (-43.8), -1.575 (-20) deg; -20 unmet
-     - -0.30 deg (etf -60)
-     - -1.575 deg (etf -20), unmet
-     - pdsm_tran
+   * - bitstream error over 64 periods, err_deg (limit 1.5 deg)
+     - -0.304 deg (etf -60), -0.301 deg (etf -43.8), -1.575 deg (etf -20, unmet)
+     - -0.305 deg (etf -60)
+     - -1.575 deg (etf -20, unmet)
+     - pdsm_tran, extracted
    * - supply power, heater excluded
      - 0.435 mW
      - 0.286 mW
      - 0.700 mW
-     - pdsm_tran
+     - pdsm_tran, extracted
+   * - reset state at release, differential
+     - 0.002 mV
+     - -0.196 mV
+     - 0.001 mV
+     - pdsm_tran, extracted
+   * - integrator headroom, +1.5 mV input offset
+     -
+     - 196 mV
+     -
+     - headroom, extracted
    * - gm-stage transconductance at 42 kHz
      - 1089 uS
      - 1046 uS
      - 1160 uS
-     - fe_ac
+     - fe_ac, extracted
    * - front-end phase at 42 kHz against the EMF, 20 kOhm source
      - -0.840 deg
      - -0.832 deg
      - -0.871 deg
-     - fe_ac (spread 31 mdeg)
+     - fe_ac, extracted (spread 31 mdeg)
    * - input capacitance, differential
      - 2.37 pF
      - 2.31 pF
      - 2.46 pF
-     - fe_ac
-   * - input noise at 42 kHz, 125 C, source noiseless
+     - fe_ac, extracted
+   * - input noise at 42 kHz and 125 C, source noiseless
      - 12.8 nV/rtHz
      - 13.5 nV/rtHz
      - 12.2 nV/rtHz
-     - gm_noise
-   * - input offset sigma before chopping (40 samples)
+     - gm_noise, extracted, .noise estimate
+   * - input offset sigma before chopping, 40 samples
      - 0.193 mV
      - 0.196 mV
      - 0.189 mV
-     - gm_offset (ss_cold, ff_hot: make mismatch-corners)
-   * - unchopped residual sigma, input-referred (40 samples)
+     - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
+   * - unchopped residual sigma, input-referred, 40 samples
      - 0.52 uV
      - 0.71 uV
      - 0.70 uV
-     - gm_offset (ss_cold, ff_hot: make mismatch-corners)
+     - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
    * - op-amp DC gain
      - 74.8 dB
      - 76.6 dB
      - 70.1 dB
-     - opamp_ac
-   * - phase margins: integrator / boosters (worst) / CM (worst)
+     - opamp_ac, schematic
+   * - phase margins, integrator / boosters / CM loops (worst)
      - 99 / 61 / 79 deg
      - 100 / 63 / 81 deg
      - 99 / 60 / 73 deg
-     - loops
-   * - folding sources' Vds - Vdsat (at 1.08 V, 125 C)
+     - loops, extracted
+   * - folding sources' Vds - Vdsat (at 1.08 V and 125 C)
      - 199 mV
      - 209 (101) mV
      - 147 (69) mV
-     - loops
-   * - integrator headroom, +1.5 mV offset
-     -
-     - 196 mV
-     -
-     - headroom
-   * - bias start-up after the supply (1 us ramp)
+     - loops, extracted
+   * - bias start-up after the supply, 1 us ramp
      - 0.41 us
      - 0.55 us
      - 0 us
-     - startup
-   * - bias outputs (ib_gm, ib_int)
+     - startup, schematic
+   * - bias outputs, ib_gm and ib_int
      - 12.1 uA
      - 9.0 uA
      - 17.5 uA
-     - startup
-   * - comparator decision time (1 mV, through CH2)
+     - startup, schematic
+   * - comparator decision time, 1 mV through CH2
      - 1.14 ns
      - 2.42 ns
      - 0.77 ns
-     - comp_tran
+     - comp_tran, schematic
+   * - model against transistors, mean of 64 samples
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model_agree, model and extracted
+   * - integrator headroom over a conversion, 1.5 mV offset
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model_swing, model
+   * - resolution in 0.16 Hz
+     - not yet measured
+     -
+     -
+     - model_res, model
+   * - logic bench failures and unknown outputs after reset
+     - not yet measured
+     -
+     -
+     - logic, RTL
+   * - setup and hold slack, routing violations
+     - not yet measured
+     -
+     -
+     - flow, OpenROAD
 
-At the crossings of the specified ranges (ss and ff at 1.08 V and 125 C, ff at 1.32 V
-and -40 C, the passives' corners against the devices') every row holds; the figures
-are in doc/crossings.rst. At ff, 1.08 V and 125 C the front-end phase is 60 mdeg from
-typical, which the 50 mdeg goal does not cover there.
+Every row of the specification holds at the crossings of the ranges (ss and ff at
+1.08 V and 125 C, ff at 1.32 V and -40 C, the passives' corners against the devices').
+The figures are in doc/crossings.rst. At ff, 1.08 V and 125 C the front-end phase is
+60 mdeg from typical, outside the 50 mdeg goal that binds the locked corners.
+
+At etf -20 deg the bitstream error misses its 1.5 deg limit at tt and ff_hot with the
+bench noise (-1.575 deg, one count). The same tt run reads -0.70 deg noise-free. The
+front end's lag of about one count and the quantisation of 64 samples leave no room
+for the noise there (doc/failures.rst, item 28).
 
 Curves
 ------
 
+.. image:: noise.png
+
+Input-referred noise of the gm-stage against frequency at tt, ss_cold and ff_hot, all
+at 125 C as in the input noise row, from .noise with the source noiseless. ngspice's
+devices are silent in transient, so this is the estimate for a clocked circuit. It is
+made by ``python doc/plots.py noise doc/noise.png``, which runs the bench
+gm_noise_curve of sweeps/pdsm_curves.toml on the extracted core. The generator needs
+matplotlib (doc/requirements.txt).
+
 .. image:: bitstream.png
 
-Bitstream mean of the whole-circuit runs against the bench ETF's phase (left; the line
-is the ideal demodulation of the same ETF) and err_deg of each run (right; limits
-+-1.5 deg). Made by doc/plots.py from the pdsm_tran runs of the first landing
-(schematic gm-stage); not yet remade for this circuit.
+Bitstream mean against the bench ETF's phase (left) and its error 56.25 deg * (mu -
+mu*) against the ideal demodulation mu* of the same ETF (right, limits 1.5 deg). The
+model's curves are 21 runs from -60 to -20 deg, each noise-free from reset, with the
+mean of the first 64 periods (crosses) and of 4096 periods (dashed line). The model
+takes the parameters that ``signoff sim signoff/pdsm.toml model_swing --corner tt``
+writes to its run folder (model.params, on the extracted core), less the 1.5 mV
+input offset that model_swing adds. Its 4096-period error is -0.60 to -0.55 deg over
+the range, which is the front end's lag in those parameters (-0.56 deg), and its
+64-period error is -1.00 to +0.12 deg. The points are the five pdsm_tran runs of
+``signoff run signoff/pdsm.toml`` on the extracted core, with the bench noise, at tt
+(-60, -43.8 and -20 deg), ss_cold (-60 deg) and ff_hot (-20 deg). It is made by
+``python doc/plots.py bitstream doc/bitstream.png --params PARAMS RUN...``, where
+PARAMS is the model_swing folder and each RUN a pdsm_tran folder.
+
+.. image:: reading.png
+
+Decoded temperature error of the model's reading against the temperature of the
+bench ETF, whose phase moves on the line from -60 deg at -40 C to -20 deg at 125 C.
+Each of the 12 points is the first valid sinc-squared reading of a noise-free run,
+made by the real pdsm_digital around the model (Verilator) with the same tt
+parameters as the bitstream curves. The reading is decoded as mu = reading / 2^34,
+phi = -67.5 deg + 56.25 deg * mu and the ETF's line back to temperature. The model
+reads 3.1 to 6.7 C low. The black line is the same decode of the ideal demodulation
+mu*, which reads 0.8 to 4.1 C low, because the ETF's EMF is not a sine and the
+decode is linear. The rest, 2.3 to 2.5 C, is the front end's lag of 0.56 deg. It is
+made by ``python doc/plots.py reading doc/reading.png --params PARAMS``.
+
+``make curves`` makes every PNG of this section. It runs model_swing at tt afresh and
+reads the pdsm_tran runs from build/signoff/pdsm (``CURVES_TRAN=`` names another
+signoff run's pdsm_tran folder).
 
 .. image:: gm_core.png
 
-The drawn gm-stage core, 190 x 352 um: the input pair as a two-row common centroid at
-the bottom, the interdigitated folding sources above it, then the CH1 quads and
-cascodes beside their boosters, the four MIM compensation capacitors at the top.
-Made by ``python layout/gm_core.py build/layout/pdsm_gm_core.gds --png doc/gm_core.png``.
-
-Not covered yet
----------------
-
-The behavioural model, the sinc-squared decimator, the logic's bench and flow, the
-planted faults and the style pass over the older files are not built; they stand in
-signoff/pending.
+The drawn gm-stage core, 200 x 365 um. The tail is at the bottom, with the input pair
+above it as a two-row common centroid and the interdigitated folding sources above
+that. The CH1 quads and cascodes sit beside their boosters, and the four MIM
+compensation capacitors are at the top. It is made by ``python layout/gm_core.py
+build/layout/pdsm_gm_core.gds --png doc/gm_core.png``.

@@ -1,6 +1,6 @@
-# One IHP PCell variant to GDS
+# One IHP PCell to GDS
 
-# Run by KLayout: klayout -zz -rd pcell=nmos -rd params=w=2u,l=1u,ng=1 -rd output=F.gds -r pcell.py
+# klayout -zz -rd pcell=nmos -rd params=w=2u,l=1u,ng=1 -rd output=F.gds -r pcell.py
 import pya
 
 layout = pya.Layout()

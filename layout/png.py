@@ -1,6 +1,6 @@
 # Layout picture to PNG
 
-# Run by KLayout: klayout -zz -rd gds=F.gds -rd png=F.png -rd lyp=sg13g2.lyp -r png.py
+# klayout -zz -rd gds=F.gds -rd png=F.png -rd lyp=sg13g2.lyp -r png.py
 import pya
 
 view = pya.LayoutView()

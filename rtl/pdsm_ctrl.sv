@@ -25,7 +25,8 @@ module pdsm_ctrl #(
     output logic int_rst,
     output logic ch2,
     output logic bitstream,
-    output logic period_end  // one tick wide, in tick 31: a new bitstream sample follows
+    output logic period_end, // one tick wide, in tick 31: a new bitstream sample follows
+    output logic conv_end    // with the period_end that ends a conversion; ch2 toggles after it
 );
     localparam logic [4:0] THETA0 = 5'd14;
     localparam logic [4:0] THETA1 = 5'd9;
@@ -69,5 +70,6 @@ module pdsm_ctrl #(
         ch2        = ch2_q;
         bitstream  = ref_sel;
         period_end = running && (tick == 5'd31);
+        conv_end   = period_end && (&period_cnt);
     end
 endmodule

@@ -1,6 +1,5 @@
-* pdsm_gm: gm-stage, the drawn core and its schematic aux
+* pdsm_gm: gm-stage
 
-* ch1 = 0: fx-sna, fy-snb, ta-spa, tb-spb; ch1 = 1: fx-snb, fy-sna, ta-spb, tb-spa.
 * With ch1 = 0 a rising inp draws less current out of outp.
 .subckt pdsm_gm vdd vss inp inn outp outn ch1 ib
 Xcore vdd vss inp inn outp outn ch1 ib vbn vbnc vbpc vrefn vrefp vtop pdsm_gm_core

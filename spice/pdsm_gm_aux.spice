@@ -2,7 +2,7 @@
 
 .subckt pdsm_gm_aux vdd vss vbp vbn vbnc vbpc vrefn vrefp vtop outp outn
 
-* booster bias stacks and reference ladder
+* Booster bias
 * PMOS unit diode: 10 uA at gm/ID ~10, L = 2 um for mirror accuracy
 XMB0 vbp vbp vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 * 10 uA copy into the NMOS unit diode
@@ -24,24 +24,25 @@ XRB4 vdd ypc vss rppd w=0.5u l=175u
 XMB7 vbpc vbpc ypc vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 2 uA sink for the P-booster stack (unit density)
 XMB8 vbpc vbn vss vss sg13_lv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u
-* Reference ladder, rhigh (ratios only: its TC and corner cancel), 300 kOhm, 4 uA at 1.2 V:
-*   vrefp = 0.78 vdd  the P-boosters' target: top sources' Vsd 0.24..0.29 V
-*   vcm   = 0.58 vdd  the virtual ground (integrator input CM): PMOS cascodes 0.22..0.26 V
-*   vrefn = 0.33 vdd  the N-boosters' target (folding nodes): folding sources 0.36..0.44 V,
-*                     NMOS cascodes 0.22..0.27 V (the CMFB holds vgp 10 to 60 mV below vcm)
-* Fractions of vdd hold the stack at 1.08 V and at 1.32 V alike, and do not move with the
-* bias cell's current, which spreads 0.6x..1.8x over the corners.
+* Reference ladder
+* rhigh ratios, 300 kOhm, 4 uA at 1.2 V; fractions of vdd hold the stack at 1.08 V and
+* 1.32 V alike and ignore the bias current's 0.6x..1.8x spread over the corners
+* vrefp 0.78 vdd, the P-boosters' target: top sources' Vsd 0.24..0.29 V
 XRL1 vdd vrefp vss rhigh w=0.5u l=24.3u
+* vcm 0.58 vdd, the virtual ground: PMOS cascodes 0.22..0.26 V
 XRL2 vrefp vcm vss rhigh w=0.5u l=22.07u
+* vrefn 0.33 vdd, the N-boosters' target: folding sources 0.36..0.44 V, NMOS cascodes
+* 0.22..0.27 V (the CMFB holds vgp 10 to 60 mV below vcm)
 XRL3 vcm vrefn vss rhigh w=0.5u l=27.59u
 XRL4 vrefn vss vss rhigh w=0.5u l=36.4u
+* decoupling
 XCB1 vrefn vss cap_cmim w=10u l=10u
 XCB2 vcm vss cap_cmim w=10u l=10u
 XCB3 vdd vrefp cap_cmim w=10u l=10u
 
-* CMFB: differential difference pair senses outp/outn against vcm (0.50 vdd); the
-* reference side feeds the diode vtop that the top sources mirror. A low-gain stage,
-* so the CM loop is one integrating pole on C_int and one far pole here.
+* CMFB
+* a low-gain differential difference pair, so the CM loop has one integrating pole on
+* C_int and one far pole here
 * tail 5 uA (unit density)
 XMC0 t1 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * tail 5 uA

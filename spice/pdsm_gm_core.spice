@@ -46,9 +46,9 @@ XMNS10 mb c out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * ma-out, mb-da while c = 1
 XMNS11 ma cb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNS12 mb cb da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 3 pF: booster loop crossing 2 to 4 MHz, below the cascode-source pole with the
-* extracted wiring (2 pF left 52 deg at ff_hot)
-XCC out vss cap_cmim w=45u l=45u
+* 3.7 pF: booster loop crossing 2 to 3 MHz, below the cascode-source pole with the
+* extracted wiring and the pair's drains (3 pF left 55.6 deg at ff_hot)
+XCC out vss cap_cmim w=50u l=50u
 .ends pdsm_gm_nbst
 
 * P-booster: NMOS-input folded cascode, single-ended, chopped by c/cb like the
@@ -119,10 +119,11 @@ Xdrv vdd vss ch1 c cb pdsm_gm_chdrv
 * pair, folding sources, CH1n, NMOS cascodes, top sources, CH1p, PMOS cascodes
 * tail 120 uA: 12 units of the ib diode, same L for an accurate copy
 XMT tail vbp vdd vdd sg13_lv_pmos w=180u l=2u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
-* pair: 60 uA, gm ~0.9 mS; W*L 640 um^2 for 1/f (5.7 nV/rtHz at 42 kHz, 125 C)
-XM1 fx inp tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
+* pair: 60 uA, deep weak inversion (gm/ID ~24, Gm ~1.4 mS) for thermal noise; W*L 400 um^2
+* sets C_in ~1.35 pF, an input lag of 0.41 deg with the 20 kOhm source
+XM1 fx inp tail tail sg13_lv_pmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
 * pair
-XM2 fy inn tail tail sg13_lv_pmos w=320u l=2u ng=20 as=65.6p ad=60.8p ps=360.2u pd=327.6u
+XM2 fy inn tail tail sg13_lv_pmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
 * folding source 65 uA: 26 fingers of the unit's 4 um, W*L 832 um^2; Vdsat low
 * enough for 1.08 V at 125 C
 XMF1 fx vbn vss vss sg13_lv_nmos w=104u l=8u ng=26 as=20.96p ad=20.96p ps=122.48u pd=122.48u

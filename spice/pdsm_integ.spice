@@ -1,40 +1,25 @@
-* pdsm_integ: two-stage Miller integrator of the phase-domain delta-sigma loop.
-* Ports: vdd vss vgp vgn vop von int_rst ib
-*   vgp, vgn  virtual grounds (gm-stage outputs, held at vdd/2 by the gm-stage CMFB)
-*   vop, von  integrator outputs, common mode vdd/2; a current INTO vgp makes vop FALL
-*   int_rst   reset, digital (0 / vdd, high = reset): differential shorts vop-von, vgp-vgn
-*             (and, inside the core, of the stage-1 outputs, so the opamp does not hold the state)
-*   ib        bias input: the bias cell sinks 10 uA from this node (PMOS diode here)
-* C_int = 24 pF per side (4 x 6 pF cap_cmim; the PCell allows at most 8 pF a unit),
-* top plate on the virtual ground, bottom plate (larger substrate parasitic) on the output.
-* Sub-blocks (wired by benches that break loops):
-*   pdsm_integ_bias vdd vss ib bn                 bias distribution
-*   pdsm_integ_ota  vdd vss vgp vgn vop von cmc bp bn rst rstb   opamp core, vop = -A (vgp - vgn)
-*   pdsm_integ_cmfb vdd vss vop von cmc bn        output CM sense + CM amplifier, drives cmc
-*   pdsm_integ_rst  vdd vss int_rst vgp vgn vop von rst rstb   local inverters + TG shorts
-* Current at tt: ib diode 10, bn branch 5, cascode bias 2.5, tail 10, stage 2 2 x 20,
-* CMFB 5, reference divider 1.2: about 74 uA nominal (76.4 uA simulated at tt, 80.3 at ff_hot).
+* pdsm_integ: two-stage Miller integrator
 
 .subckt pdsm_integ vdd vss vgp vgn vop von int_rst ib
+* sub-blocks, which the loop benches wire apart
 xbias vdd vss ib bn pdsm_integ_bias
 xota  vdd vss vgp vgn vop von cmc ib bn rst rstb pdsm_integ_ota
 xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
 xrst  vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
-* C_int, 24 pF per side (pdsm_integ_cint)
+* C_int, 36 pF a side: a current into vgp makes vop fall
 xcp vgp vop pdsm_integ_cint
 xcn vgn von pdsm_integ_cint
-* wire loads: array routing on the virtual grounds; bottom plates (16000 um^2 of Metal5) on the outputs
-XCWGP vgp vss cparasitic c=20f
-XCWGN vgn vss cparasitic c=20f
-XCWOP vop vss cparasitic c=120f
-XCWON von vss cparasitic c=120f
+* wire loads: array routing on the virtual grounds, the Metal5 bottom plates on the outputs
+XCWGP vgp vss cparasitic c=30f
+XCWGN vgn vss cparasitic c=30f
+XCWOP vop vss cparasitic c=180f
+XCWON von vss cparasitic c=180f
 .ends pdsm_integ
 
-* ---------------------------------------------------------------------------
-* Bias: PMOS diode on ib (the bias cell sinks 10 uA), NMOS gate bias bn.
-* NMOS current sources are units of 2.5 uA: W = 5.2 um, L = 4 um (gm/ID ~ 15, Vdsat ~ 0.13 V,
-* so tail and output sinks stay saturated at 0.15 V; L = 4 for output resistance).
-* PMOS mirrors: 4 um / 2 um per 2.5 uA (gm/ID ~ 10).
+* Bias
+* NMOS sources in units of 2.5 uA, 5.2 um / 4 um: gm/ID ~15 and Vdsat ~0.13 V keep the tail
+* and output sinks saturated at 0.15 V, L = 4 um for output resistance
+* PMOS mirrors: 4 um / 2 um per 2.5 uA (gm/ID ~10)
 .subckt pdsm_integ_bias vdd vss ib bn
 XMPB ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   $ diode, 10 uA from the bias cell
 XMPN bn ib vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ 5 uA into the NMOS diode
@@ -42,11 +27,8 @@ XMNB bn bn vss vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.12p ad=3.12p ps=21.4u pd=
 XCWBN bn vss cparasitic c=20f
 .ends pdsm_integ_bias
 
-* ---------------------------------------------------------------------------
-* Opamp core. Stage 1: NMOS pair (long L, input CM vdd/2: 0.54..0.66 V) with NMOS cascodes and PMOS
-* loads whose gates (cmc) come from the CMFB. Stage 2: PMOS common source, NMOS sink.
-* vgp -> x1a -> von (non-inverting), so vop = -A (vgp - vgn). Miller Cc + Rz from each
-* output to the stage-1 node that drives it.
+* Op-amp core, vop = -A (vgp - vgn)
+* stage 1: cascoded NMOS pair, PMOS loads on the CMFB's cmc; stage 2: PMOS common source
 .subckt pdsm_integ_ota vdd vss vgp vgn vop von cmc bp bn rst rstb
 XMT   tail bn vss vss sg13_lv_nmos w=20.8u l=4u ng=4 as=6.24p ad=6.24p ps=42.2u pd=42.2u   $ 4 units, 10 uA: 7.5 pair + 2.5 cascode bias
 XM1A  c1a vgp tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u     $ 3.75 uA, gm/ID ~ 20: gm1 ~ 75 uS, low Vgs for the tail's headroom
@@ -63,14 +45,13 @@ XM2A  von x1a vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=7.2p ad=7.2p ps=48.6u pd
 XM2B  vop x1b vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=7.2p ad=7.2p ps=48.6u pd=48.6u
 XM4A  von bn vss vss sg13_lv_nmos w=41.6u l=4u ng=8 as=12.5p ad=12.5p ps=84u pd=84u        $ 8 units, 20 uA: sinks up to 20 uA of input current
 XM4B  vop bn vss vss sg13_lv_nmos w=41.6u l=4u ng=8 as=12.5p ad=12.5p ps=84u pd=84u
-* Miller compensation: GBW = gm1 / (2 pi Cc) ~ 3 MHz; Rz > 1/gm2 moves the zero to the left half plane
+* Miller Cc and Rz: GBW = gm1 / (2 pi Cc) ~3 MHz; Rz > 1/gm2 puts the zero in the left half plane
 XRZA  x1a nza vss rppd w=1u l=20u
 XRZB  x1b nzb vss rppd w=1u l=20u
 XCCA  nza von cap_cmim w=49u l=49u
 XCCB  nzb vop cap_cmim w=49u l=49u
-* reset: stage-1 outputs shorted, so stage 2 stops driving the outputs apart against the
-* output short (without it the opamp held ~25 mV = 22 uA x Ron across the short, and with it
-* the C_int charge, as it keeps vgp = vgn). Only needs Ron << 4 MOhm: small devices.
+* Reset also shorts the stage-1 outputs: without it stage 2 held ~25 mV (22 uA x Ron) across
+* the output short, and with it the C_int charge. Ron << 4 MOhm is enough: small devices.
 XMSXN x1a rst x1b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMSXP x1a rstb x1b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XCWX1A x1a vss cparasitic c=10f
@@ -78,18 +59,18 @@ XCWX1B x1b vss cparasitic c=10f
 XCWCMC cmc vss cparasitic c=10f
 .ends pdsm_integ_ota
 
-* ---------------------------------------------------------------------------
-* CMFB: rhigh averaging of vop/von (2 MOhm each, 20x the stage-2 output resistance, so
-* the DM gain loses < 0.5 dB), 150 fF across each resistor against the sense pole;
-* vdd/2 reference from two equal rhigh resistors; NMOS pair and PMOS diodes. Output CM
-* high -> Mc1 current up -> cmc down -> stage-1 loads up -> x1 up -> outputs down.
+* CMFB
 .subckt pdsm_integ_cmfb vdd vss vop von cmc bn
+* sense: 2 MOhm each, 20x the stage-2 output resistance, so the DM gain loses < 0.5 dB;
+* 150 fF across each against the sense pole
 XRS1 vop vs vss rhigh w=0.5u l=676u
 XRS2 von vs vss rhigh w=0.5u l=676u
 XCS1 vop vs cap_cmim w=10u l=10u
 XCS2 von vs cap_cmim w=10u l=10u
+* vdd/2 reference
 XRR1 vdd vr vss rhigh w=0.5u l=169u   $ 500 kOhm: 1.2 uA at 1.2 V
 XRR2 vr vss vss rhigh w=0.5u l=169u
+* error amplifier: a high output CM pulls cmc down, which pulls the outputs down
 XMCT ct bn vss vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.12p ad=3.12p ps=21.4u pd=21.4u   $ 2 units, 5 uA
 XMC1 cmc vs ct vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMC2 cd2 vr ct vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -98,18 +79,17 @@ XMCD2 cd2 cd2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6
 XCWVS vs vss cparasitic c=10f
 .ends pdsm_integ_cmfb
 
-* ---------------------------------------------------------------------------
-* Reset: int_rst drives only the first local inverter. Transmission gates short vop-von
-* and vgp-vgn (no reference): the loop C_int - switch - C_int - switch discharges the
-* differential state with tau = (Ron,o + Ron,g) * 12 pF. At ss_cold (1.08 V) mid-rail both
-* switch devices sit near threshold (with body effect), so they are wide: W 32 um NMOS,
-* 64 um PMOS, minimum L (16 / 32 um left 35 mV at ss_cold); 0.8 V of state must fall below 10 mV inside 744 ns.
-* Both switches are symmetric, so their injection is common mode.
+* Reset, int_rst high
 .subckt pdsm_integ_rst vdd vss int_rst vgp vgn vop von rst rstb
+* local inverters
 XMI1N rstb int_rst vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMI1P rstb int_rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 XMI2N rst rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMI2P rst rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* Differential shorts of vop-von and vgp-vgn, symmetric so that their injection is common
+* mode. 0.8 V of state must fall below 10 mV in 744 ns with tau = (Ron,o + Ron,g) x 12 pF,
+* and at ss_cold mid-rail both devices sit near threshold: hence 32 / 64 um (16 / 32 um
+* left 35 mV at ss_cold).
 XMSON vop rst von vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMSOP vop rstb von vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 XMSGN vgp rst vgn vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
@@ -118,11 +98,14 @@ XCWR rst vss cparasitic c=15f
 XCWRB rstb vss cparasitic c=15f
 .ends pdsm_integ_rst
 
-* C_int of one side: 4 units of 63.2 um x 63.2 um cap_cmim (6.0 pF each; the PCell
-* allows at most 8 pF a unit), top plate on the virtual ground.
+* C_int of one side
+* six 6 pF units, because the PCell allows at most 8 pF a unit; 36 pF keeps the swing
+* 150 mV from the rails at Gm = 1.5 mS (ff_hot); top plate on the virtual ground
 .subckt pdsm_integ_cint vg vo
 XC1 vg vo cap_cmim w=63.2u l=63.2u
 XC2 vg vo cap_cmim w=63.2u l=63.2u
 XC3 vg vo cap_cmim w=63.2u l=63.2u
 XC4 vg vo cap_cmim w=63.2u l=63.2u
+XC5 vg vo cap_cmim w=63.2u l=63.2u
+XC6 vg vo cap_cmim w=63.2u l=63.2u
 .ends pdsm_integ_cint

@@ -1,4 +1,4 @@
-"""Tests of the loops bench's netlist surgery"""
+"""Tests of benches/loops.py"""
 import os
 import sys
 

@@ -1,5 +1,4 @@
-"""Tests of the bench measurements (benches/pdsm_meas.py): known answers, both orders
-where a worst or a sign is picked, and missing or garbled inputs, which must fail."""
+"""Tests of benches/pdsm_meas.py"""
 import math
 import os
 import sys
@@ -31,7 +30,7 @@ def write_wrdata(path, t, vecs):
     np.savetxt(path, np.column_stack(cols))
 
 
-# ---------------------------------------------------------------- bitstream
+# bitstream
 def test_bitstream_reads_each_period():
     bits = [0, 1, 1, 0, 1, 0, 0, 0] * 8
     t, v = square_bits(bits, t_start=3 * T)
@@ -75,7 +74,7 @@ def test_bitstream_mean_fails_on_empty_or_garbled():
         pm.bitstream_mean([0, 1, 2])
 
 
-# ---------------------------------------------------------------- mu*, err_deg
+# mu*, err_deg
 def ramps(rate0, rate1, t):
     return rate0 * t, rate1 * t
 
@@ -111,7 +110,7 @@ def test_err_deg_sign_and_scale():
         pm.err_deg(1.5, 0.2)
 
 
-# ---------------------------------------------------------------- phase
+# phase
 def test_fundamental_phase_lag_and_lead():
     t = np.linspace(0, 20 * T, 20001)
     # a square wave with steep, symmetric edges on the zero crossings of the sine
@@ -129,7 +128,7 @@ def test_fundamental_phase_fails_outside_record():
         pm.fundamental_phase_deg(t, x, x, 0, 4)
 
 
-# ---------------------------------------------------------------- files and edges
+# files and edges
 def test_read_wrdata_round_trip(tmp_path):
     t = np.linspace(0, 1e-6, 50)
     p = tmp_path / "a.dat"
@@ -159,7 +158,7 @@ def test_falling_edge_finds_first_fall_not_rise():
         pm.falling_edge(t, np.zeros_like(t), 0.5)
 
 
-# ---------------------------------------------------------------- whole pdsm_tran record
+# whole pdsm_tran record
 def test_tran_figures_known_record(tmp_path):
     # reset released at 2.5 periods; bits 1 in every fourth period; an EMF lagging the
     # drive by 43.8 deg; running integrals whose slopes give mu* = 0.25
@@ -189,7 +188,7 @@ def test_tran_figures_fails_without_release(tmp_path):
         pm.tran_figures(p, VDD)
 
 
-# ---------------------------------------------------------------- pdsm_ch2 record
+# pdsm_ch2 record
 def ch2_record(bits, ch2_high_from, slopes_low, slopes_high, n_periods=70, t_rel=2.5 * T):
     """A pdsm_ch2 record: reset released at t_rel, bits r_k, ch2 high from period
     ch2_high_from on, and running integrals d0, d1 with one pair of slopes while ch2 is
@@ -294,7 +293,7 @@ def test_ch2_figures_fails_on_missing_short_or_garbled(tmp_path):
         pm.ch2_figures(p, VDD)
 
 
-# ---------------------------------------------------------------- figures in a log
+# figures in a log
 def test_read_figures_known_and_other_lines():
     text = "bits: 0101\nmu_avg = 0.375\nerr_deg_avg = -1.25\nother = 3\nnote: x = y\n"
     got = pm.read_figures(text, ["mu_avg", "err_deg_avg"])

@@ -1,4 +1,4 @@
-"""Tests of the crossing and mismatch tables (sweeps/tables.py)"""
+"""Tests of sweeps/tables.py"""
 import os
 import shutil
 import sys

@@ -1,0 +1,95 @@
+// Model run: pdsm_digital around pdsm_model
+`timescale 1ns / 1ps
+module pdsm_run;
+    import pdsm_model_pkg::*;
+
+    localparam int CONV_LOG2 = 17;
+    localparam realtime HALF_TICK = T_TICK * 1.0e9 / 2.0;
+
+    logic clk = 1'b1;
+    logic rst_n = 1'b0;
+    logic cmp_q, drive, ch1, cmp_clk, int_rst, ch2, bitstream, period_end;
+    logic [2*CONV_LOG2:0] reading;
+    logic reading_ready, valid;
+    real vop, von;
+
+    longint periods, ones, max_periods, bits_shown, readings, max_readings, valid_readings;
+    real vop_min, vop_max, von_min, von_max;
+    string bits;
+
+    pdsm_digital #(.CONV_LOG2(CONV_LOG2)) u_digital (
+        .clk, .rst_n, .cmp_q,
+        .drive, .ch1, .cmp_clk, .int_rst, .ch2, .bitstream, .period_end,
+        .reading, .reading_ready, .valid
+    );
+
+    pdsm_model u_model (
+        .clk, .drive, .ch1, .int_rst, .ch2, .cmp_clk, .cmp_q, .vop, .von
+    );
+
+    // Clock rising at every tick boundary, reset released at 2.5 ticks
+    always #(HALF_TICK) clk = ~clk;
+
+    initial begin
+        if (!$value$plusargs("periods=%d", max_periods)) max_periods = 64;
+        if (!$value$plusargs("readings=%d", max_readings)) max_readings = 0;
+        if (!$value$plusargs("bits=%d", bits_shown)) bits_shown = 0;
+        periods = 0;
+        ones = 0;
+        readings = 0;
+        valid_readings = 0;
+        bits = "";
+        vop_min = 1.0e9;
+        vop_max = -1.0e9;
+        von_min = 1.0e9;
+        von_max = -1.0e9;
+        #(5.0 * HALF_TICK) rst_n = 1'b1;
+    end
+
+    // Count the bitstream r_k at the end of every period
+    always @(posedge clk) begin
+        if (period_end) begin
+            if (periods < bits_shown) bits = {bits, bitstream ? "1" : "0"};
+            periods <= periods + 1;
+            ones <= ones + bitstream;
+            if ((periods + 1) % (64'd1 << CONV_LOG2) == 0)
+                $display("run: %0d periods, mu %.6f", periods + 1, real'(ones + bitstream) / real'(periods + 1));
+        end
+    end
+
+    // Track the integrator outputs once the reset has released
+    always @(posedge clk) begin
+        if (!int_rst) begin
+            if (vop < vop_min) vop_min = vop;
+            if (vop > vop_max) vop_max = vop;
+            if (von < von_min) von_min = von;
+            if (von > von_max) von_max = von;
+        end
+    end
+
+    // Log every reading
+    always @(posedge clk) begin
+        if (reading_ready) begin
+            $display("reading %0d = %0d valid %0d", readings, reading, valid);
+            readings <= readings + 1;
+            if (valid) valid_readings <= valid_readings + 1;
+        end
+    end
+
+    // Stop after the periods or the valid readings asked for
+    always @(negedge clk) begin
+        if ((max_readings == 0 && periods >= max_periods)
+            || (max_readings > 0 && valid_readings >= max_readings)) begin
+            if (bits_shown > 0) $display("bits: %s", bits);
+            $display("periods = %0d", periods);
+            $display("ones = %0d", ones);
+            $display("mu = %.9f", real'(ones) / real'(periods));
+            $display("vop_min = %.6f", vop_min);
+            $display("vop_max = %.6f", vop_max);
+            $display("von_min = %.6f", von_min);
+            $display("von_max = %.6f", von_max);
+            $display("valid_readings = %0d", valid_readings);
+            $finish;
+        end
+    end
+endmodule

@@ -1,0 +1,147 @@
+"""Tests of benches/model_params.py"""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model_params as mp  # noqa: E402
+
+VDD = 1.2
+
+
+# offset and residual of the gm-stage
+def test_chopped_offset_known():
+    print("gm 1 mS, vos +100 uV chopped, ires +2 nA unchopped")
+    gm, vos, ires = 1e-3, 100e-6, 2e-9
+    i0 = gm * vos + ires
+    i1 = -gm * vos + ires
+    got = mp.chopped_offset(i0, i1, i0 + gm * 1e-3)
+    assert got[0] == pytest.approx(gm, rel=1e-9)
+    assert got[1] == pytest.approx(vos, rel=1e-9)
+    assert got[2] == pytest.approx(ires, rel=1e-9)
+
+
+def test_chopped_offset_swapped_states_flip_vos_only():
+    gm, vos, ires = 1e-3, 100e-6, 2e-9
+    i0, i1 = gm * vos + ires, -gm * vos + ires
+    _, vos_swapped, ires_swapped = mp.chopped_offset(i1, i0, i1 + gm * 1e-3)
+    assert vos_swapped == pytest.approx(-vos, rel=1e-9)
+    assert ires_swapped == pytest.approx(ires, rel=1e-9)
+
+
+def test_chopped_offset_needs_positive_gm():
+    with pytest.raises(mp.BenchError):
+        mp.chopped_offset(1e-9, 0.0, 1e-9)
+    with pytest.raises(mp.BenchError):
+        mp.chopped_offset(1e-9, 0.0, -1e-6)
+
+
+# output limits
+def test_output_limits_pick_both_ends_in_either_order():
+    print("limits 0.03 / 1.18 from either polarity")
+    assert mp.output_limits(0.03, 1.15, 1.18, 0.05, 0.6) == (0.03, 1.18)
+    assert mp.output_limits(0.05, 1.18, 1.15, 0.03, 0.6) == (0.03, 1.18)
+
+
+def test_output_limits_fail_when_not_driven_apart():
+    with pytest.raises(mp.BenchError):
+        mp.output_limits(0.61, 0.62, 0.63, 0.59, 0.6)
+    with pytest.raises(mp.BenchError):
+        # polarities swapped: the bench's sign is wrong
+        mp.output_limits(1.15, 0.03, 0.05, 1.18, 0.6)
+    with pytest.raises(mp.BenchError):
+        mp.output_limits(0.03, 1.15, 0.05, 1.18, 0.6)
+
+
+# comparator
+def clocked(levels, decide, vdd=VDD, period=1e-6, dt=10e-9):
+    """Clock rising at 0.5 us + k us; input levels[k] at edge k; q from decide(level)
+    from 20 ns after the edge until the next."""
+    n = len(levels)
+    t = np.arange(0, n * period + 0.5e-6, dt)
+    phase = (t - 0.5e-6) / period
+    k = np.floor(phase).astype(int)
+    clk = np.where((phase - k < 0.5) & (k >= 0), vdd, 0.0)
+    vin = np.array([levels[min(max(j, 0), n - 1)] for j in k])
+    q = np.zeros_like(t)
+    for j in range(n):
+        after = (t >= 0.5e-6 + j * period + 20e-9)
+        q[after] = vdd if decide(levels[j]) else 0.0
+    return t, clk, q, vin
+
+
+def test_trip_point_known():
+    print("ramp -2..+2 mV in 0.1 mV, comparator offset +0.43 mV")
+    levels = [(k - 20) * 0.1e-3 for k in range(41)]
+    t, clk, q, vin = clocked(levels, lambda v: v > 0.43e-3)
+    pairs = mp.decisions(t, clk, q, vin, VDD)
+    assert len(pairs) >= 40
+    assert mp.trip_point(pairs) == pytest.approx(0.45e-3, abs=1e-9)
+
+
+def test_trip_point_sign():
+    levels = [(k - 20) * 0.1e-3 for k in range(41)]
+    t, clk, q, vin = clocked(levels, lambda v: v > -0.43e-3)
+    assert mp.trip_point(mp.decisions(t, clk, q, vin, VDD)) == pytest.approx(-0.45e-3, abs=1e-9)
+
+
+def test_trip_point_fails_on_bad_decisions():
+    with pytest.raises(mp.BenchError):
+        mp.trip_point([(-1e-3, False), (0.0, True), (1e-3, False)])
+    with pytest.raises(mp.BenchError):
+        mp.trip_point([(-1e-3, False), (1e-3, False)])
+    with pytest.raises(mp.BenchError):
+        mp.trip_point([])
+
+
+def test_decisions_fail_without_clock_or_on_midlevel_q():
+    levels = [(k - 20) * 0.1e-3 for k in range(41)]
+    t, clk, q, vin = clocked(levels, lambda v: v > 0)
+    with pytest.raises(mp.BenchError):
+        mp.decisions(t, np.zeros_like(t), q, vin, VDD)
+    with pytest.raises(mp.BenchError):
+        mp.decisions(t, clk, np.full_like(t, VDD / 2), vin, VDD)
+
+
+# figures and environment
+def test_figures_missing_or_garbled_fail():
+    assert mp.figures("gm_us = 1089.5\nphase_deg = -0.84\n", ["gm_us", "phase_deg"]) == \
+        {"gm_us": 1089.5, "phase_deg": -0.84}
+    with pytest.raises(mp.BenchError):
+        mp.figures("gm_us = 1089.5\n", ["gm_us", "phase_deg"])
+    with pytest.raises(mp.BenchError):
+        mp.figures("gm_us = 10x9\n", ["gm_us"])
+
+
+def test_environment_missing_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(mp.BenchError):
+        mp.environment()
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_ETF_DEG", "nokit")
+    with pytest.raises(mp.BenchError):
+        mp.environment()
+
+
+def test_prepare_needs_every_cell(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("".join(f".subckt {c} a b\n.ends {c}\n" for c in mp.CELLS[:-1]))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(mp.BenchError):
+        mp.prepare(str(tmp_path))
+    netlist.write_text("".join(f".subckt {c} a b\n.ends {c}\n" for c in mp.CELLS))
+    mp.prepare(str(tmp_path))
+    assert ".subckt pdsm_comp" in (tmp_path / "cells.spice").read_text()
+
+
+def test_write_parameters_round_trip(tmp_path, capsys):
+    mp.write_parameters(str(tmp_path), {"gm_us": 1088.8, "phase_deg": -0.84})
+    assert (tmp_path / "model.params").read_text() == "+gm_us=1088.8\n+phase_deg=-0.84\n"
+    assert "gm_us = 1088.8" in capsys.readouterr().out
