@@ -215,6 +215,79 @@ Corners, crossings and the drawn core
     from reset can read up to 0.82 count low, and the front-end lag against the EMF
     (0.84 to 0.87 deg, about one count, where the first landing's budget held 0.44 to
     0.71 deg measured against the wrong reference) takes another count, so a noise
-    excursion of a fraction of a count crosses the limit. Not fixed: it needs about
-    0.4 deg less lag, mostly the input pole of the pair's capacitance, which the noise
-    row holds up. Listed in signoff/pending.
+    excursion of a fraction of a count crosses the limit. Fixed in item 29.
+
+Input pair, model and logic
+---------------------------
+
+29. **Front-end lag against the bitstream row, three attempts** (item 28). The lag is
+    mostly the input pole, 20 kOhm times the pair's 2.35 pF, and the noise row (14
+    nV/rtHz at 125 C) holds the pair's area up. A noise breakdown of gm_noise (each
+    device's share of .noise, ss_cold at 125 C) gave the pair 46%, the folding sources
+    24%, the N-boosters 17% and the top sources 11%, so most of the noise is referred
+    through Gm and falls as Gm rises. Attempts, fe_ac and gm_noise on the schematic,
+    tt / ss_cold / ff_hot:
+
+    - pair 160/2 um (area halved, Gm 843 uS): lag -0.50 / -0.50 / -0.51 deg, noise 16.9
+      / 17.7 / 16.3 nV/rtHz. The noise row fails.
+    - pair 320/1 um (area halved, Gm 1360 uS): lag -0.46 deg, noise 13.8 / 14.4 / 13.2.
+      The noise row fails at ss_cold.
+    - pair 400/1 um (area 400 um^2, deep weak inversion, Gm 1435 uS): lag -0.53 / -0.53
+      / -0.56 deg, noise 12.7 / 13.3 / 12.0. With C_int 30 pF the whole circuit at tt
+      and ff_hot, etf -20 deg, counts 53 of 64 with the bench noise (-0.70 deg), and
+      headroom at ss_cold reads 175 mV (extracted core).
+
+    Fix: the pair 400/1 um, with C_int and the N-boosters' compensation changed as in
+    items 30 and 31. On the extracted core the front end reads -0.555 / -0.549 / -0.586
+    deg and the spread 30 mdeg.
+
+30. **N-booster phase margin 55.6 deg at ff_hot** with the wider pair (loops, extracted
+    core; 59.7 deg before). Cause: the pair's drains add capacitance on the folding
+    node, which sets the booster loop's second pole. Fix: 3.7 pF instead of 3 pF on the
+    N-boosters' outputs (60.8 deg). Its cost is a slower booster, which raises the
+    gm-stage's own phase at hot corners (item 32).
+
+31. **Integrator swing at ff_hot 142.8 mV from the rail** (headroom deck at ff_hot,
+    extracted core, C_int 24 pF; the model's model_swing read 146.7 mV). It was found
+    by the model, because the locked headroom row runs at ss_cold only. Cause: Gm 1160
+    uS against C_int 21.6 pF (cap bcs) takes 61 mV a tick from the 1.5 mV offset, and
+    the output common mode sits 20 mV above vdd/2. With the new pair (Gm 1528 uS at
+    ff_hot) it would have been worse. Fix: C_int 36 pF a side (six 6 pF units). The
+    model then reads 209 mV at ff_hot and 239 mV at ss_cold, and the headroom deck 235
+    mV at ss_cold.
+
+32. **Front-end phase at ff, 1.08 V, 125 C** (a crossing outside the locked corners):
+    69 mdeg from typical with the new pair and 3.7 pF (-0.624 against -0.555 deg), 60
+    mdeg with the new pair and 3 pF, 60 mdeg with the old pair. Cause: the gm-stage's
+    own phase is about the folding-node conductance over the boosted cascode's
+    admittance, and both the conductance (34 against 25 uS) and the booster's slower
+    crossing act there. Not mended. A larger cascode current would lower it, but by
+    estimate (not simulated) the top sources' share of the noise, 11%, would grow with
+    it and take the noise row past 14 nV/rtHz at ss_cold. Listed in signoff/pending.
+
+33. **Model too slow in Icarus** (8,000 ticks a second, about 9 minutes a conversion).
+    Cause: the noise generator ran every tick even when off, and the ETF's areas were
+    function calls in continuous assignments. Fix: noise drawn only when on, and the
+    ETF areas as linear weights computed once; 4096 periods take 4.4 s.
+
+34. **Model mu 0.381 against 0.412 at tt.** Cause: a start-up race, where an
+    ``always @(delay)`` block missed the delay set at time 0. Fix: ``always_comb`` with
+    every input passed as an argument.
+
+35. **Constant noise in Verilator.** A package function with an ``inout`` argument did
+    not write its state back, and Icarus rejects such ports. Fix: pure functions on the
+    generator's state.
+
+36. **Model test reference flipped a decision.** A Python reference of the loop at 64
+    steps a tick flipped one marginal decision. Fix: 256 steps a tick agree bit for bit.
+
+37. **225 hold buffers in the first flow run.** Cause: the 0.2 ns clock uncertainty
+    applied to hold as well as setup, and rst_n's removal checks. Fix: uncertainty 0.2
+    ns for setup and 0.05 ns for hold, and a two-flop reset synchroniser in
+    pdsm_digital: 3 hold buffers.
+
+38. **Logic testbench slow in Icarus** (824 CPU-s for one full-ratio run). Cause:
+    automatic function calls on every tick, and the model's arithmetic. Fix: static
+    tasks and one vector comparison a tick; the full-ratio runs use Verilator (44 s),
+    and the Icarus runs use a ratio of 2^8.
+

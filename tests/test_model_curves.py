@@ -1,0 +1,167 @@
+"""Tests of benches/model_curves.py"""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model_curves as mc  # noqa: E402
+import model_sim as ms  # noqa: E402
+
+FULL = ms.FULL_SCALE
+
+
+def reading_of_phase(phase_deg):
+    return round(FULL * (phase_deg - ms.PHI0_DEG) / ms.DEG_PER_MU)
+
+
+def stepped_demodulation(etf_deg, steps=2048, periods=40):
+    """D0 and D1 of the bench ETF from an exact step of both poles, independent of the
+    harmonic sum."""
+    tau = math.tan(math.radians(-etf_deg) / 2) / (2 * math.pi * 42e3)
+    dt = 1 / 42e3 / steps
+    decay = math.exp(-dt / tau)
+    tick = np.arange(steps) * 32 // steps
+    heat = np.where(tick < 16, 1.0, -1.0)
+    x1 = x2 = 0.0
+    for _ in range(periods):
+        emf = np.empty(steps)
+        for i in range(steps):
+            start = x2
+            x2 = heat[i] + ((x2 - heat[i]) + (x1 - heat[i]) * dt / tau) * decay
+            x1 = heat[i] + (x1 - heat[i]) * decay
+            emf[i] = (start + x2) / 2
+    return [float(np.mean(emf * np.where((tick - theta) % 32 < 16, 1.0, -1.0))) for theta in (14, 9)]
+
+
+# ETF line
+def test_etf_phase_line():
+    print("etf line: -40 C is -60 deg, 125 C is -20 deg, 27 C is -43.76 deg")
+    assert mc.etf_phase_deg(-40) == pytest.approx(-60.0)
+    assert mc.etf_phase_deg(125) == pytest.approx(-20.0)
+    assert mc.etf_phase_deg(27) == pytest.approx(-43.7576, abs=1e-4)
+    with pytest.raises(ms.ModelError):
+        mc.etf_phase_deg(float("nan"))
+
+
+def test_etf_line_inverts_the_decode():
+    for temp in (-40.0, 0.0, 27.0, 125.0):
+        value = reading_of_phase(mc.etf_phase_deg(temp))
+        assert ms.reading_temperature(value) == pytest.approx(temp, abs=1e-6)
+
+
+# ideal demodulation
+def test_demodulated_square_limit():
+    print("a fast ETF passes the square: its correlation with a reference is a triangle")
+    assert mc.demodulated(-1e-6, 14) == pytest.approx(1 - 2 * 14 / 16, abs=1e-5)
+    assert mc.demodulated(-1e-6, 9) == pytest.approx(1 - 2 * 9 / 16, abs=1e-5)
+    assert mc.demodulated(-1e-6, 0) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("etf_deg", [-60.0, -20.0])
+def test_demodulated_against_steps(etf_deg):
+    print(f"harmonic sum against exact steps at {etf_deg} deg")
+    d0, d1 = stepped_demodulation(etf_deg)
+    assert mc.demodulated(etf_deg, 14) == pytest.approx(d0, rel=1e-4)
+    assert mc.demodulated(etf_deg, 9) == pytest.approx(d1, rel=1e-4)
+    assert mc.ideal_mu(etf_deg) == pytest.approx(d0 / (d0 - d1), abs=1e-6)
+
+
+def test_ideal_mu_known_and_ordered():
+    assert mc.ideal_mu(-60.0) == pytest.approx(0.115451, abs=1e-5)
+    assert mc.ideal_mu(-43.8) == pytest.approx(0.412208, abs=1e-5)
+    assert mc.ideal_mu(-20.0) == pytest.approx(0.840951, abs=1e-5)
+
+
+def test_ideal_mu_outside_fails():
+    for etf_deg in (20.0, 0.0, -1.0, -180.0, float("nan")):
+        with pytest.raises(ms.ModelError):
+            mc.ideal_mu(etf_deg)
+
+
+# parameter file
+def write_params(folder, bench, corner, text):
+    path = folder / "spec" / bench / corner
+    path.mkdir(parents=True)
+    (path / "model.params").write_text(text)
+
+
+def test_model_parameters_of_model_swing(tmp_path):
+    write_params(tmp_path, "model_swing", "tt", "+gm_us=1088.8\n+vos_mv=1.7\n+etf_deg=-43.8\n")
+    plusargs, bench, corner = mc.model_parameters(str(tmp_path))
+    assert (bench, corner) == ("model_swing", "tt")
+    assert plusargs[0] == "+gm_us=1088.8"
+    assert float(plusargs[1].split("=")[1]) == pytest.approx(0.2)
+    assert len(plusargs) == 2
+
+
+def test_model_parameters_of_another_bench_kept(tmp_path):
+    write_params(tmp_path, "model_res", "ss_cold", "+vos_mv=1.7\n+noise_nv=21\n")
+    plusargs, bench, corner = mc.model_parameters(str(tmp_path))
+    assert (bench, corner) == ("model_res", "ss_cold")
+    assert plusargs == ["+vos_mv=1.7", "+noise_nv=21"]
+
+
+def test_model_parameters_missing_doubled_or_garbled_fail(tmp_path):
+    with pytest.raises(ms.ModelError):
+        mc.model_parameters(str(tmp_path))
+    write_params(tmp_path, "model_swing", "tt", "+gm_us=1088.8\n")
+    with pytest.raises(ms.ModelError):
+        mc.model_parameters(str(tmp_path))
+    write_params(tmp_path, "model_swing", "ff_hot", "+vos_mv=1.7\n")
+    with pytest.raises(ms.ModelError):
+        mc.model_parameters(str(tmp_path))
+    other = tmp_path / "other"
+    write_params(other, "model_swing", "tt", "+vos_mv=high\n")
+    with pytest.raises(ms.ModelError):
+        mc.model_parameters(str(other))
+
+
+# model run output
+RUN = """run: 4 periods
+bits: 0111
+periods = 8
+ones = 2
+mu = 0.25
+vop_min = 0.5
+vop_max = 0.7
+von_min = 0.5
+von_max = 0.7
+valid_readings = 0
+"""
+
+
+def test_point_figures():
+    assert mc.point_figures(RUN, 8, 4) == (0.75, 0.25)
+
+
+def test_point_figures_short_or_garbled_fail():
+    with pytest.raises(ms.ModelError):
+        mc.point_figures(RUN, 16, 4)
+    with pytest.raises(ms.ModelError):
+        mc.point_figures(RUN, 8, 64)
+    with pytest.raises(ms.ModelError):
+        mc.point_figures(RUN.replace("mu = 0.25\n", ""), 8, 4)
+    with pytest.raises(ms.ModelError):
+        mc.point_figures(RUN.replace("bits: 0111\n", ""), 8, 4)
+
+
+def test_first_valid_reading():
+    text = "reading 0 = 100 valid 0\nreading 1 = 200 valid 1\nreading 2 = 300 valid 1\n"
+    assert mc.first_valid_reading(text) == 200
+    with pytest.raises(ms.ModelError):
+        mc.first_valid_reading("reading 0 = 100 valid 0\n")
+    with pytest.raises(ms.ModelError):
+        mc.first_valid_reading("reading 0 = 1x0 valid 1\n")
+
+
+def test_reading_error_sign_and_scale():
+    print("0.1 deg of phase above the line is +412.5 mK, below it -412.5 mK")
+    phase = mc.etf_phase_deg(27.0)
+    assert mc.reading_error_mk(reading_of_phase(phase), 27.0) == pytest.approx(0.0, abs=0.01)
+    assert mc.reading_error_mk(reading_of_phase(phase + 0.1), 27.0) == pytest.approx(412.5, abs=0.01)
+    assert mc.reading_error_mk(reading_of_phase(phase - 0.1), 27.0) == pytest.approx(-412.5, abs=0.01)
+    with pytest.raises(ms.ModelError):
+        mc.reading_error_mk(FULL + 1, 27.0)
