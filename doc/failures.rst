@@ -256,14 +256,17 @@ Input pair, model and logic
     model then reads 209 mV at ff_hot and 239 mV at ss_cold, and the headroom deck 235
     mV at ss_cold.
 
-32. **Front-end phase at ff, 1.08 V, 125 C** (a crossing outside the locked corners):
-    69 mdeg from typical with the new pair and 3.7 pF (-0.624 against -0.555 deg), 60
-    mdeg with the new pair and 3 pF, 60 mdeg with the old pair. Cause: the gm-stage's
-    own phase is about the folding-node conductance over the boosted cascode's
-    admittance, and both the conductance (34 against 25 uS) and the booster's slower
-    crossing act there. Not mended. A larger cascode current would lower it, but by
-    estimate (not simulated) the top sources' share of the noise, 11%, would grow with
-    it and take the noise row past 14 nV/rtHz at ss_cold. Listed in signoff/pending.
+32. **Front-end phase at ff, 1.08 V, 125 C** (a crossing outside the locked corners, fe_ac
+    on the extracted core): 69 mdeg from typical with the new pair and 3.7 pF (-0.624
+    against -0.555 deg), 60 mdeg with the new pair and 3 pF, 60 mdeg with the old pair.
+    Cause: the gm-stage's own phase is about the folding-node conductance over the
+    boosted cascode's admittance, and both the conductance (34 against 25 uS) and the
+    booster's slower crossing act there. Attempts on the NMOS cascodes (fe_ac on the
+    schematic, tt and ff at 1.08 V, 125 C): 16/1 um 59 mdeg, 32/1 um 54 mdeg, 16/0.5 um
+    51 mdeg, 32/0.5 um 48 mdeg. Fix: the NMOS cascodes 32/0.5 um (gm/ID about 25). On
+    the extracted core the crossing reads 48 mdeg (-0.558 against -0.510 deg), the
+    locked corners' spread 20 mdeg, and the booster margins rise to 62 deg or more,
+    because the cascode's larger gm also moves the booster loop's second pole up.
 
 33. **Model too slow in Icarus** (8,000 ticks a second, about 9 minutes a conversion).
     Cause: the noise generator ran every tick even when off, and the ETF's areas were

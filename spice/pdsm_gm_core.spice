@@ -139,10 +139,11 @@ XMS2 fy cb snb vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u p
 XMS3 fx c snb vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * CH1n: fy-sna while ch1 = 1
 XMS4 fy c sna vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* NMOS cascode 5 uA, gm/ID ~20, long for low Vt
-XMNCA outp gna sna vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* NMOS cascode 5 uA, gm/ID ~25: its boosted admittance against the folding-node
+* conductance sets the gm-stage's own phase, so W/L 64 keeps it flat at hot corners
+XMNCA outp gna sna vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * NMOS cascode
-XMNCB outn gnb snb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNCB outn gnb snb vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * top source 5 uA, gm/ID ~17: Vdsat ~0.1 V inside the 0.2 V left at ss_cold; W*L 192 for 1/f
 XMTA ta vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 * top source
