@@ -98,7 +98,7 @@ clean:
 #   make crossings           doc/crossings.rst
 #   make mismatch-corners    doc/mismatch.rst
 SIM_JOBS ?= 4
-CROSSING_BENCHES := fe_ac gm_offset gm_noise opamp_ac loops startup comp_tran
+CROSSING_BENCHES := fe_ac gm_offset gm_noise opamp_ac loops startup comp_tran model_swing
 CROSSINGS := ss_low_hot ff_low_hot ff_high_cold ss_cold_bcs ff_hot_wcs
 # fe_ac also runs at tt, the reference of its phase
 crossing_tt := signoff/pdsm.toml --corner tt

@@ -6,14 +6,14 @@ xbias vdd vss ib bn pdsm_integ_bias
 xota  vdd vss vgp vgn vop von cmc ib bn rst rstb pdsm_integ_ota
 xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
 xrst  vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
-* C_int, 36 pF a side: a current into vgp makes vop fall
+* C_int, 48 pF a side: a current into vgp makes vop fall
 xcp vgp vop pdsm_integ_cint
 xcn vgn von pdsm_integ_cint
 * wire loads: array routing on the virtual grounds, the Metal5 bottom plates on the outputs
-XCWGP vgp vss cparasitic c=30f
-XCWGN vgn vss cparasitic c=30f
-XCWOP vop vss cparasitic c=180f
-XCWON von vss cparasitic c=180f
+XCWGP vgp vss cparasitic c=40f
+XCWGN vgn vss cparasitic c=40f
+XCWOP vop vss cparasitic c=240f
+XCWON von vss cparasitic c=240f
 .ends pdsm_integ
 
 * Bias
@@ -99,8 +99,9 @@ XCWRB rstb vss cparasitic c=15f
 .ends pdsm_integ_rst
 
 * C_int of one side
-* six 6 pF units, because the PCell allows at most 8 pF a unit; 36 pF keeps the swing
-* 150 mV from the rails at Gm = 1.5 mS (ff_hot); top plate on the virtual ground
+* eight 6 pF units, because the PCell allows at most 8 pF a unit; 48 pF keeps the swing
+* 150 mV from the rails where Gm over C_int peaks (1.75 mS and 32 pF at ss, 1.08 V,
+* -40 C with the passives at bcs); top plate on the virtual ground
 .subckt pdsm_integ_cint vg vo
 XC1 vg vo cap_cmim w=63.2u l=63.2u
 XC2 vg vo cap_cmim w=63.2u l=63.2u
@@ -108,4 +109,6 @@ XC3 vg vo cap_cmim w=63.2u l=63.2u
 XC4 vg vo cap_cmim w=63.2u l=63.2u
 XC5 vg vo cap_cmim w=63.2u l=63.2u
 XC6 vg vo cap_cmim w=63.2u l=63.2u
+XC7 vg vo cap_cmim w=63.2u l=63.2u
+XC8 vg vo cap_cmim w=63.2u l=63.2u
 .ends pdsm_integ_cint
