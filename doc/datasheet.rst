@@ -12,8 +12,8 @@ periods.
 Every figure below names the bench that made it and the netlist it ran on. The
 gm-stage core (pdsm_gm_core) is simulated from its extracted layout (capacitance
 only) and the other blocks from their schematics. Rows marked "model" come from the
-real-number model and rows marked "logic" from the decimator's bench. Neither has
-been measured yet, and their cells say so.
+real-number model (model/), with its parameters taken from block simulations of the
+same corner, and rows marked "RTL" from the logic's testbench and flow.
 
 Function
 --------
@@ -24,18 +24,24 @@ for 16 of the 32 ticks, from tick 14 when the bit r_k is 0 (reference phi0 = -67
 or from tick 9 when it is 1 (phi1 = -11.25 deg). The integrator sums the demodulated
 current, and at the end of each period the comparator sets the next bit from the sign
 of the integral. The loop drives the integral towards zero, so the
-bitstream mean mu gives the ETF's phase as
+bitstream mean mu gives the ETF's phase. For a sinusoidal EMF the relation is linear,
 
     phi = -67.5 deg + 56.25 deg * mu
 
-One count of 64 periods is 0.879 deg. The slow chopper CH2 swaps the integrator's
+and one count of 64 periods is 0.879 deg. The bench ETF's EMF (two equal thermal poles
+driven by a square wave) carries harmonics, so its ideal mean mu*(phi), from an ideal
+demodulation with the same two references, departs from the line by up to 1 deg. You
+should decode mu through mu*(phi) of your ETF, as the bitstream rows do, and subtract
+the front end's lag (about 0.52 deg, constant within 20 mdeg over the corners). The slow chopper CH2 swaps the integrator's
 outputs at the comparator and inverts the heater drive once every 2^17 periods, so
 that the decimator's window weighs both CH2 states equally and the comparator's
 offset and the gm-stage's unchopped residual cancel.
 
-The gm-stage's transconductance is about 1.1 mS at 42 kHz, higher than a first
-estimate of 600 uS, because the input noise row needs the pair's drain noise that
-low. The loop's currents scale with it (doc/error_budget.rst).
+The gm-stage's transconductance is about 1.4 mS at 42 kHz, higher than a first
+estimate of 600 uS. The input pair runs in deep weak inversion so that its small
+gate area (a low input capacitance, hence a small lag with the 20 kOhm source) still
+meets the input noise row. The loop's currents and C_int scale with it
+(doc/error_budget.rst).
 
 Operating conditions
 --------------------
@@ -151,8 +157,8 @@ only half a window, all in one CH2 state, and at tt it decodes about 49 C low.
 Characteristics
 ---------------
 
-The figures are from the CI's ``signoff run`` of this tree (README), unless the run
-column names another. "Extracted" means the extracted gm-stage core with the other
+The figures are from the CI's ``signoff run`` of commit 1ccd4f0 (README), unless the
+run column names another. "Extracted" means the extracted gm-stage core with the other
 blocks as schematics, and "schematic" a bench that uses no drawn block.
 
 .. list-table::
@@ -164,9 +170,9 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - ff_hot
      - run
    * - bitstream error over 64 periods, err_deg (limit 1.5 deg)
-     - -0.304 deg (etf -60), -0.301 deg (etf -43.8), -1.575 deg (etf -20, unmet)
-     - -0.305 deg (etf -60)
-     - -1.575 deg (etf -20, unmet)
+     - -0.305 deg (etf -60), -0.302 deg (etf -43.8), -0.696 deg (etf -20)
+     - -0.304 deg (etf -60)
+     - -0.696 deg (etf -20)
      - pdsm_tran, extracted
    * - supply power, heater excluded
      - 0.435 mW
@@ -174,59 +180,79 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - 0.700 mW
      - pdsm_tran, extracted
    * - reset state at release, differential
+     - 0.003 mV
+     - -0.242 mV
      - 0.002 mV
-     - -0.196 mV
-     - 0.001 mV
      - pdsm_tran, extracted
-   * - integrator headroom, +1.5 mV input offset
+   * - integrator headroom, +1.5 mV input offset, 32 periods
      -
-     - 196 mV
+     - 308 mV
      -
      - headroom, extracted
+   * - integrator headroom over a conversion, +1.5 mV input offset
+     - 331 mV
+     - 313 mV
+     - 317 mV
+     - model_swing, model
+   * - model against transistors, mean of 64 samples, noise-free
+     - 0 counts
+     - 0 counts
+     - 0 counts
+     - model_agree, model and extracted
+   * - resolution in 0.16 Hz, noise from .noise (estimate)
+     - 13.3 mK rms
+     - 14.8 mK rms
+     - 11.8 mK rms
+     - model_res, model
    * - gm-stage transconductance at 42 kHz
-     - 1089 uS
-     - 1046 uS
-     - 1160 uS
+     - 1436 uS
+     - 1386 uS
+     - 1528 uS
      - fe_ac, extracted
    * - front-end phase at 42 kHz against the EMF, 20 kOhm source
-     - -0.840 deg
-     - -0.832 deg
-     - -0.871 deg
-     - fe_ac, extracted (spread 31 mdeg)
+     - -0.509 deg
+     - -0.510 deg
+     - -0.529 deg
+     - fe_ac, extracted (spread 19.7 mdeg)
    * - input capacitance, differential
-     - 2.37 pF
-     - 2.31 pF
-     - 2.46 pF
+     - 1.34 pF
+     - 1.31 pF
+     - 1.40 pF
      - fe_ac, extracted
    * - input noise at 42 kHz and 125 C, source noiseless
-     - 12.8 nV/rtHz
-     - 13.5 nV/rtHz
-     - 12.2 nV/rtHz
+     - 12.7 nV/rtHz
+     - 13.3 nV/rtHz
+     - 12.0 nV/rtHz
      - gm_noise, extracted, .noise estimate
    * - input offset sigma before chopping, 40 samples
-     - 0.193 mV
-     - 0.196 mV
-     - 0.189 mV
+     - OFF_TT
+     - OFF_SS
+     - OFF_FF
      - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
    * - unchopped residual sigma, input-referred, 40 samples
-     - 0.52 uV
-     - 0.71 uV
-     - 0.70 uV
+     - RES_TT
+     - RES_SS
+     - RES_FF
      - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
+   * - C_int a side, measured at the corner
+     - 48.0 pF
+     - 52.8 pF
+     - 43.2 pF
+     - model_agree block runs, schematic
    * - op-amp DC gain
      - 74.8 dB
      - 76.6 dB
      - 70.1 dB
      - opamp_ac, schematic
    * - phase margins, integrator / boosters / CM loops (worst)
-     - 99 / 61 / 79 deg
-     - 100 / 63 / 81 deg
-     - 99 / 60 / 73 deg
+     - 99 / 63 / 81 deg
+     - 100 / 65 / 82 deg
+     - 98 / 62 / 75 deg
      - loops, extracted
    * - folding sources' Vds - Vdsat (at 1.08 V and 125 C)
      - 199 mV
      - 209 (101) mV
-     - 147 (69) mV
+     - 147 (70) mV
      - loops, extracted
    * - bias start-up after the supply, 1 us ramp
      - 0.41 us
@@ -243,41 +269,23 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - 2.42 ns
      - 0.77 ns
      - comp_tran, schematic
-   * - model against transistors, mean of 64 samples
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - model_agree, model and extracted
-   * - integrator headroom over a conversion, 1.5 mV offset
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - model_swing, model
-   * - resolution in 0.16 Hz
-     - not yet measured
-     -
-     -
-     - model_res, model
    * - logic bench failures and unknown outputs after reset
-     - not yet measured
+     - 0 and 0
      -
      -
-     - logic, RTL
-   * - setup and hold slack, routing violations
-     - not yet measured
+     - logic, RTL (Icarus and Verilator)
+   * - setup and hold slack (slow and fast corners, 5% derate), routing violations
+     - 591.3 ns, 0.123 ns, 0 violations
      -
      -
      - flow, OpenROAD
 
-Every row of the specification holds at the crossings of the ranges (ss and ff at
-1.08 V and 125 C, ff at 1.32 V and -40 C, the passives' corners against the devices').
-The figures are in doc/crossings.rst. At ff, 1.08 V and 125 C the front-end phase is
-60 mdeg from typical, outside the 50 mdeg goal that binds the locked corners.
-
-At etf -20 deg the bitstream error misses its 1.5 deg limit at tt and ff_hot with the
-bench noise (-1.575 deg, one count). The same tt run reads -0.70 deg noise-free. The
-front end's lag of about one count and the quantisation of 64 samples leave no room
-for the noise there (doc/failures.rst, item 28).
+Every row of the specification holds at the crossings of the ranges (ss and ff at 1.08
+V and 125 C, ff at 1.32 V and -40 C, the passives' corners against the devices'), and
+the front-end phase stays within 48 mdeg of typical there (doc/crossings.rst). The
+integrator stays at least 191 mV from the rails over a whole conversion there
+(model_swing at ss, 1.08 V, -40 C with the passives at bcs, where Gm over C_int
+peaks).
 
 Curves
 ------
@@ -299,10 +307,10 @@ model's curves are 21 runs from -60 to -20 deg, each noise-free from reset, with
 mean of the first 64 periods (crosses) and of 4096 periods (dashed line). The model
 takes the parameters that ``signoff sim signoff/pdsm.toml model_swing --corner tt``
 writes to its run folder (model.params, on the extracted core), less the 1.5 mV
-input offset that model_swing adds. Its 4096-period error is -0.60 to -0.55 deg over
-the range, which is the front end's lag in those parameters (-0.56 deg), and its
+input offset that model_swing adds. Its 4096-period error is -0.56 to -0.50 deg over
+the range, which is the front end's lag in those parameters (-0.51 deg), and its
 64-period error is -1.00 to +0.12 deg. The points are the five pdsm_tran runs of
-``signoff run signoff/pdsm.toml`` on the extracted core, with the bench noise, at tt
+the CI's ``signoff run signoff/pdsm.toml`` of commit 1ccd4f0 on the extracted core, with the bench noise, at tt
 (-60, -43.8 and -20 deg), ss_cold (-60 deg) and ff_hot (-20 deg). It is made by
 ``python doc/plots.py bitstream doc/bitstream.png --params PARAMS RUN...``, where
 PARAMS is the model_swing folder and each RUN a pdsm_tran folder.
@@ -315,9 +323,9 @@ Each of the 12 points is the first valid sinc-squared reading of a noise-free ru
 made by the real pdsm_digital around the model (Verilator) with the same tt
 parameters as the bitstream curves. The reading is decoded as mu = reading / 2^34,
 phi = -67.5 deg + 56.25 deg * mu and the ETF's line back to temperature. The model
-reads 3.1 to 6.7 C low. The black line is the same decode of the ideal demodulation
+reads 2.9 to 6.5 C low. The black line is the same decode of the ideal demodulation
 mu*, which reads 0.8 to 4.1 C low, because the ETF's EMF is not a sine and the
-decode is linear. The rest, 2.3 to 2.5 C, is the front end's lag of 0.56 deg. It is
+decode is linear. The rest, about 2.1 C, is the front end's lag of 0.51 deg. It is
 made by ``python doc/plots.py reading doc/reading.png --params PARAMS``.
 
 ``make curves`` makes every PNG of this section. It runs model_swing at tt afresh and

@@ -3,8 +3,9 @@ Design review
 
 The review of the plan (the design review document of the project, one round before
 any circuit), a second review of the plan (the project's issue "Cases from a second
-review of the plan") and the review of the first landing (L1 to L7, measured on the
-landed schematic) found the cases below. Each line: the failing case, its severity,
+review of the plan"), the review of the first landing (L1 to L7, measured on the
+landed schematic), the cases met while the core was drawn (D1 to D6) and the review of
+the revised plan for the model, the logic and CI (P1 to P4) found the cases below. Each line: the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Figures name their
 run (bench, corner, and whether the gm-stage core was schematic or extracted).
 
@@ -24,7 +25,7 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
      - CH1 is two quads on one ch1: CH1n at the N-boosters' virtual ground, CH1p at the
        P-boosters'; top sources and CMFB sit ahead of CH1p; cascode branch 5 uA.
      - row gm_residual_sigma (gm_offset.vres_uv, 40 samples): 1.14 uV sigma at tt
-       (limit 1.7). The recorded whole-circuit mismatch runs are not built yet (pending).
+       (limit 1.7); whole-circuit mismatch runs in both CH2 states in doc/whole_runs.rst.
    * - R2
      - Folding nodes at 0.15 V leave the folding sources in triode.
      - high
@@ -100,8 +101,11 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
    * - L5
      - Files open with summaries and comments run long.
      - low
-     - The files written in this round open with a title only. The style pass over the
-       older files is not done yet; it is part of the documentation work that follows.
+     - A style pass over every older file: titles only at the top, short label
+       comments, sizing reasons beside the devices, documents as a user guide. Only
+       comments changed: the netlists without comments and the Python syntax trees
+       without docstrings were compared equal before and after, and fe_ac, opamp_ac and
+       comp_tran at tt printed the same figures.
      - not covered by a run (style is not checked in CI).
    * - L6
      - .ci/run ran one configuration and installed nothing that apt serves.
@@ -118,8 +122,9 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
      - The booster phase margin fell to 52 deg at ff_hot once the core was extracted and
        the booster cascodes grew.
      - medium
-     - 3 pF on the N-boosters' outputs (failure log, item 23).
-     - row pm_boost (loops, three corners, extracted core): 60 deg or more.
+     - 3 pF on the N-boosters' outputs (failure log, item 23); 3.7 pF once the wider
+       pair came (item 30), and NMOS cascodes 32/0.5 um (item 32).
+     - row pm_boost (loops, three corners, extracted core): 62 deg or more.
    * - D2
      - The P-boosters' NMOS input pair was in triode at ff and 125 C (-158 mV), leaving
        those loops 20 to 26 dB of DC gain.
@@ -141,11 +146,12 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
      - make mismatch-whole (doc/whole_runs.rst): it shows that no die sticks at one
        reference.
    * - D4
-     - At the crossing ff, 1.08 V, 125 C the front-end phase is 60 mdeg from typical, over
+     - At the crossing ff, 1.08 V, 125 C the front-end phase was 60 mdeg from typical, over
        the 50 mdeg goal that binds the locked corners; the gm-stage's own phase grows
        with the folding-node conductance there.
      - medium
-     - None yet; listed in signoff/pending.
+     - NMOS cascodes 32/0.5 um, so the boosted cascode's admittance outweighs the
+       folding-node conductance (failure log, item 32): 48 mdeg.
      - make crossings (doc/crossings.rst).
    * - D5
      - The remaining residual (0.5 to 0.7 uV sigma) still comes from the CH1n switches'
@@ -156,10 +162,45 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
        0.22 uV on the schematic of a copy (40 samples); it needs a new drawing.
      - make mismatch-corners (doc/mismatch.rst).
    * - D6
-     - At etf -20 deg the bitstream row reads -1.575 deg (limit 1.5) at tt and ff_hot: the
+     - At etf -20 deg the bitstream row read -1.575 deg (limit 1.5) at tt and ff_hot: the
        quantisation of 64 samples from reset (up to 0.82 count low at that end) and the
-       0.84 to 0.87 deg front-end lag leave no room for the bench noise's draw.
+       0.84 to 0.87 deg front-end lag left no room for the bench noise's draw.
      - high
-     - None yet; needs about 0.4 deg less front-end lag (failure log, item 28). Listed in
-       signoff/pending.
-     - rows bitstream and bitstream_tt (pdsm_tran).
+     - Input pair 400/1 um in deep weak inversion: C_in 1.35 pF and the lag 0.51 to
+       0.53 deg, with the noise row still met because Gm rose to 1.4 mS; C_int 48 pF
+       for the larger Gm (failure log, items 29 to 31 and 39).
+     - rows bitstream and bitstream_tt (pdsm_tran): -0.70 deg at etf -20 deg.
+   * - P1
+     - No gating check caught a circuit fault through the model: a first-order loop
+       decides on the sign of the integrator state, so a slip that scales Gm T / C_int
+       leaves the bitstream and diff_counts unchanged.
+     - high
+     - The command bench model_swing runs the block simulations and then the model over
+       a whole conversion (2^17 periods) with a 1.5 mV input offset, and prints the
+       smallest distance of either integrator output from a rail. The planted fault
+       integ_half_cint (C_int of four units instead of eight) fails the row. The row
+       found two real misses first: 142.8 mV at ff_hot on the transistors with 24 pF,
+       and 75.5 mV at a crossing with 36 pF (failure log, items 31 and 39).
+     - project row model_headroom (model_swing, three corners); [[fault]]
+       integ_half_cint.
+   * - P2
+     - CI cannot stay near 30 minutes with nine whole-circuit runs and the faults'
+       reruns.
+     - medium
+     - No fault is aimed at a whole-circuit bench (opamp_ac, lvs, model_swing, logic).
+       .ci/run prints each bench's run time (benches/run_times.py: the wall time of
+       every single-thread run, from its folder's first to last file).
+     - CI log (README, section CI).
+   * - P3
+     - The first sinc-squared reading after reset holds half a window in one CH2 state
+       (about 49 C low at tt).
+     - medium
+     - pdsm_sinc2 holds valid low until the second reading, the first full window.
+     - rows logic_bench and logic_reset (logic: the first reading after reset and the
+       first valid one checked in every run); [[fault]] sinc2_early_valid.
+   * - P4
+     - As L3: the residual's sigma at the extreme corners, where signoff samples mismatch
+       at tt only.
+     - medium
+     - As L3; the error budget takes the measured sigma of every corner.
+     - make mismatch-corners (doc/mismatch.rst); error budget, section Residual.

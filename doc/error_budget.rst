@@ -13,96 +13,99 @@ Transconductance of the gm-stage
 
 The gm-stage's transconductance Gm is the differential output current (into outn
 minus into outp, CH1 in state 0) over the differential input voltage (inp - inn), at
-42 kHz. fe_ac prints it as gm_us: 1089 / 1046 / 1160 uS at tt / ss_cold / ff_hot.
+42 kHz. fe_ac prints it as gm_us: 1436 / 1386 / 1528 uS at tt / ss_cold / ff_hot. At
+the crossings it spans 1078 uS (ss, 1.08 V, 125 C) to 1928 uS (ff, 1.32 V, -40 C),
+because the pair runs in deep weak inversion, where gm follows the bias current over
+the temperature.
 
-The specification names 600 uS. The circuit runs at about 1.1 mS because the input
-noise row sets it: the pair's drain thermal noise at 125 C falls with its gm, and at
-600 uS it alone would use most of the 14 nV/rtHz. Every current-domain figure of the
-loop scales with Gm, so the plan's numbers at 600 uS are scaled here by Gm / 600 uS
-(1.81 at tt). Input-referred figures do not change.
+The specification names 600 uS. The circuit runs at about 1.4 mS because the input
+pair is small for a small lag (below) and must still meet the input noise row: most of
+the noise of the pair, the folding sources, the top sources and the N-boosters is
+referred to the input through Gm. Every current-domain figure of the loop scales with
+Gm, so the plan's numbers at 600 uS are scaled here by Gm / 600 uS (2.39 at tt).
+Input-referred figures do not change.
 
 * Loop margin against a current that CH1 does not chop: the bench ETF's D0 = -7.2 nA
-  and D1 = +12 nA at 600 uS become -13.1 nA and +21.8 nA at tt. Input-referred they
+  and D1 = +12 nA at 600 uS become -17.2 nA and +28.7 nA at tt. Input-referred they
   stay 12 uV and 20 uV.
 * The unchopped residual row (gm_residual_sigma, 1.7 uV at the input) is 3 nA at
-  3 sigma at 600 uS and 5.6 nA at tt.
-* The integrator's swing from a chopped input offset grows with Gm (below).
+  3 sigma at 600 uS and 7.2 nA at tt.
+* The integrator's swing from a chopped input offset grows with Gm, and C_int follows
+  it (below).
 
 Phase spread of the front end
 -----------------------------
 
 fe_ac takes the phase of the output current against the thermopile's EMF, across the
-source's two terminals (20 kOhm source, CH1 static): -0.841 / -0.833 / -0.871 deg at
-tt / ss_cold / ff_hot. The spread from typical is 31 mdeg (goal 50 mdeg), 0.13 C.
-It has two parts, which the bench prints:
+source's two terminals (20 kOhm source, CH1 static): -0.509 / -0.510 / -0.529 deg at
+tt / ss_cold / ff_hot. The spread from typical is 19.7 mdeg (goal 50 mdeg), 0.08 C,
+and at the crossings of the ranges 48 mdeg at most (doc/crossings.rst). It has two
+parts, which the bench prints:
 
-* the input pole, 20 kOhm times the input capacitance: -0.716 / -0.699 / -0.744 deg,
-  C_in 2.37 / 2.31 / 2.46 pF. The pair's gate capacitance grows with its current, so
-  the bias current must stay nearly flat over the corners. The bias cell's resistor is
-  rsil (+3100 ppm/K), which cancels most of the temperature rise of its PTAT voltage:
-  its outputs are 9.0 / 12.1 / 17.5 uA (startup, three corners), where the first
-  cut's rppd gave 6 / 10 / 18 uA and a 70 mdeg spread;
-* the gm-stage itself, -0.124 / -0.133 / -0.128 deg: the folding-node conductance
-  (20 to 26 uS, loops) against the boosted cascode, whose source impedance is
-  inductive above the boosters' crossing (2 to 5 MHz). It grows as the folding
-  sources near triode, so they keep at least 50 mV of saturation margin over the
-  whole range (rows fold_saturation and fold_saturation_low_hot).
+* the input pole, 20 kOhm times the input capacitance: -0.406 / -0.397 / -0.423 deg,
+  C_in 1.34 / 1.31 / 1.40 pF. The pair (400/1 um, 400 um^2) is the smallest that
+  meets the noise row. Its gate capacitance grows with its current, so the bias
+  current must stay nearly flat over the corners. The bias cell's resistor is rsil
+  (+3100 ppm/K), which cancels most of the temperature rise of its PTAT voltage: its
+  outputs are 9.0 / 12.1 / 17.5 uA (startup, three corners);
+* the gm-stage itself, -0.103 / -0.113 / -0.106 deg: the folding-node conductance
+  (22 to 31 uS, loops) against the boosted cascode, whose source admittance falls
+  above the boosters' crossing (1.8 to 2.6 MHz). The NMOS cascodes (32/0.5 um, gm/ID
+  about 25) keep it small, and the folding sources keep at least 50 mV of saturation
+  margin over the whole range (rows fold_saturation and fold_saturation_low_hot).
 
-The extracted wiring adds about 9 mdeg at every corner (2.4 pF of wiring in the core,
-115 fF on each input) and leaves the spread within 2 mdeg of the schematic's. The
-attempts that led here are items 5 and 21 of the failure log.
+The attempts that led here are items 5, 21, 29 and 32 of the failure log.
 
 Residual (unchopped) offset
 ---------------------------
 
-gm_offset, 40 seeded samples, extracted core: input offset sigma before chopping 0.193 /
-0.196 / 0.189 mV (row gm_offset_sigma, limit 0.5 mV; signoff judges tt, the other
-corners are from ``make mismatch-corners``). The part that keeps its sign when CH1
-changes state, referred to the input, has a sigma of 0.52 / 0.71 / 0.70 uV (project row
-gm_residual_sigma, limit 1.7 uV at every corner). Its largest sources, found by
-shifting each device's threshold by 1 mV in turn, are the CH1n switches (their
-on-resistance mismatch times the 5 uA branch current moves the folding node
+gm_offset, 40 seeded samples, extracted core: input offset sigma before chopping
+OFFSET_LINE mV at tt / ss_cold / ff_hot (row gm_offset_sigma, limit 0.5 mV; signoff
+judges tt, the other corners are from ``make mismatch-corners``). The part that keeps
+its sign when CH1 changes state, referred to the input, has a sigma of RESIDUAL_LINE uV
+(project row gm_residual_sigma, limit 1.7 uV at every corner). Its largest sources,
+found by shifting each device's threshold by 1 mV in turn, are the CH1n switches
+(their on-resistance mismatch times the 5 uA branch current moves the folding node
 differently in the two states) and the N-boosters' cascodes, which sit after their own
-folding-node chopper. Both were enlarged (item 22 of the failure log).
+folding-node chopper (item 22 of the failure log).
 
-At 3 sigma and the worst corner the residual is 2.1 uV, 18% of the 12 uV loop margin
-at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.1 uV / 104 uV of a
-count range, 1.1 deg (4.7 C) at 3 sigma; the sinc-squared window over both CH2 states
-cancels it.
+At 3 sigma and the worst corner the residual is RESIDUAL_3S uV, against the 12 uV loop
+margin at -60 deg. Within one CH2 state it shifts the 64-period mean by that over the
+104 uV count range; the sinc-squared window over both CH2 states cancels it.
 
 Noise
 -----
 
-gm_noise at 125 C, input-referred at 42 kHz, source noiseless: 12.8 (tt), 13.5 (ss),
-12.2 (ff) nV/rtHz (limit 14). Largest parts at tt, 125 C (ngspice's per-device
-summary of the first cut): the pair's 1/f noise, its drain thermal noise and the
-model's 'igig' term, then the folding sources and the top sources. With the
-thermopile's 18.2 nV/rtHz (20 kOhm, 300 K) the total is 22 nV/rtHz; chopped by CH1 it
-lands at DC: 22 nV/rtHz * sqrt(0.16 Hz) / ((2/pi) * 200 uV * 0.88) = 79 urad =
-4.5 mdeg = 19 mK rms (hand estimate of the stretch row; the model that would show it
-is not built yet). In the 64-period runs the bench ETF injects 23 nV/rtHz (thermopile
-plus the 14 nV/rtHz limit) as one seeded trrandom draw: about 0.23 deg rms on the
-mean.
+gm_noise at 125 C, input-referred at 42 kHz, source noiseless: 12.7 (tt), 13.3 (ss),
+12.0 (ff) nV/rtHz (limit 14). A breakdown of ngspice's per-device totals at ss_cold and
+125 C (earlier pair 320/2 um) gave the pair 46% of the noise power, the folding sources
+24%, the N-boosters 17% and the top sources 11%. With the thermopile's noise the model
+takes 21.1 / 18.6 / 24.2 nV/rtHz at the input (model_res prints it; the thermopile at
+the temperature of the corner's phase). model_res runs 8 conversions of 2^17 periods
+through the model and the decimator with that noise as one seeded Gaussian, and reads
+13.3 / 14.8 / 11.8 mK rms (stretch row resolution, 50 mK). This is an estimate: ngspice
+has no periodic noise analysis, so the chopped circuit's noise is taken from .noise of
+the static circuit.
 
 Bitstream error over 64 periods
 -------------------------------
 
-The mean of r_0..r_63 from reset reads up to 0.78 deg off at the range ends, always low
-at the -20 deg end (up to 0.82 count of 64 there). The front-end lag against the EMF,
-0.84 to 0.87 deg, adds about one count low at every phase, and the bench noise about
-0.23 deg rms. At -20 deg these leave no room: pdsm_tran at tt and ff_hot with etf -20
-deg counts 52 of 64, -1.575 deg against the 1.5 deg limit, and the same tt run
-noise-free counts 53, -0.70 deg (failure log, item 28). The budget needs about 0.4 deg
-less lag; the rows bitstream and bitstream_tt stand in signoff/pending until then. In
-the recorded mismatch runs the residual of one CH2 state adds to this (above).
+The mean of r_0..r_63 from reset reads up to 0.84 count low at the -20 deg end and up
+to 0.89 count high at the -60 deg end, against the ideal demodulation mu* of the same
+ETF. The front-end lag against the EMF, 0.51 to 0.53 deg (0.58 to 0.60 count), adds
+to it low at every phase, and the bench noise about 0.23 deg rms. pdsm_tran reads
+-0.305 / -0.302 / -0.696 deg at etf -60 / -43.8 / -20 deg (tt), -0.304 deg at ss_cold
+and -0.696 deg at ff_hot, within the 1.5 deg limit. With the earlier lag of 0.84 to
+0.87 deg the -20 deg end read -1.575 deg (failure log, items 28 and 29).
 
 Integrating capacitor
 ---------------------
 
-C_int is 24 pF a side (cap_cmim, four 6 pF units). At 1.08 V, slow and cold, Gm is
-1.05 mS (fe_ac, ss_cold). The specification's 3-sigma offset of 1.5 mV gives 0.78 uA
-a side, chopped: over half a period (11.9 us) a triangle of 0.39 V peak to peak a
-side. The signal (200 uV peak) adds 50 mV, the delta-sigma state at most
-(D1 - D0) * T / C_int = 33.5 nA * 23.8 us / 24 pF = 33 mV. Each output then spans
-about 0.48 V around its common mode of 0.54 V: 0.30 V to 0.78 V, 0.30 V inside the
-rails, above the 150 mV row (hand estimate; the headroom bench measures it, README).
+C_int is 48 pF a side (cap_cmim, eight 6 pF units); the model benches measure 48.0 /
+52.8 / 43.2 pF at tt / ss_cold / ff_hot. The specification's 3-sigma offset of 1.5 mV
+gives Gm * 1.5 mV a side, chopped, and with the signal and the delta-sigma state the
+outputs must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss,
+1.08 V, -40 C with the passives at bcs (1.75 mS over 43.2 pF), where model_swing reads
+191 mV over a whole conversion; at the locked corners it reads 331 / 313 / 317 mV, and
+the headroom deck on the transistors 308 mV at ss_cold (32 periods). The sizing went
+24, 36 and 48 pF as the model found the worst case (failure log, items 31 and 39).

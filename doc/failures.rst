@@ -253,8 +253,8 @@ Input pair, model and logic
     uS against C_int 21.6 pF (cap bcs) takes 61 mV a tick from the 1.5 mV offset, and
     the output common mode sits 20 mV above vdd/2. With the new pair (Gm 1528 uS at
     ff_hot) it would have been worse. Fix: C_int 36 pF a side (six 6 pF units). The
-    model then reads 209 mV at ff_hot and 239 mV at ss_cold, and the headroom deck 235
-    mV at ss_cold.
+    model then read 209 mV at ff_hot and 239 mV at ss_cold, and the headroom deck 235
+    mV at ss_cold. C_int is now 48 pF (item 39).
 
 32. **Front-end phase at ff, 1.08 V, 125 C** (a crossing outside the locked corners, fe_ac
     on the extracted core): 69 mdeg from typical with the new pair and 3.7 pF (-0.624
@@ -293,4 +293,14 @@ Input pair, model and logic
     automatic function calls on every tick, and the model's arithmetic. Fix: static
     tasks and one vector comparison a tick; the full-ratio runs use Verilator (44 s),
     and the Icarus runs use a ratio of 2^8.
+
+39. **Integrator swing at the crossing ss, 1.08 V, -40 C with the passives at bcs**
+    (model_swing, extracted core, C_int 36 pF): 75.5 mV from the rail, and 111.7 mV at
+    ff, 1.32 V, -40 C. The crossings had never run the swing, because the headroom
+    deck is a whole-circuit run. Cause: cold and with the bias resistor at bcs the bias
+    current is high, and the pair in weak inversion gains gm as the temperature falls,
+    so Gm reaches 1.75 and 1.93 mS there while C_int is at its bcs low (32.4 pF). The
+    specification sizes C_int at 1.08 V, slow and cold, which this crossing is too.
+    Fix: C_int 48 pF a side (eight 6 pF units): 191 and 247 mV, and 313 to 331 mV at
+    the locked corners. model_swing is now one of the crossings' benches.
 

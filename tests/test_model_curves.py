@@ -1,14 +1,13 @@
 """Tests of benches/model_curves.py"""
-import math
 import os
 import sys
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model_curves as mc  # noqa: E402
 import model_sim as ms  # noqa: E402
+from etf_reference import stepped_demodulation  # noqa: E402
 
 FULL = ms.FULL_SCALE
 
@@ -16,24 +15,6 @@ FULL = ms.FULL_SCALE
 def reading_of_phase(phase_deg):
     return round(FULL * (phase_deg - ms.PHI0_DEG) / ms.DEG_PER_MU)
 
-
-def stepped_demodulation(etf_deg, steps=2048, periods=40):
-    """D0 and D1 of the bench ETF from an exact step of both poles, independent of the
-    harmonic sum."""
-    tau = math.tan(math.radians(-etf_deg) / 2) / (2 * math.pi * 42e3)
-    dt = 1 / 42e3 / steps
-    decay = math.exp(-dt / tau)
-    tick = np.arange(steps) * 32 // steps
-    heat = np.where(tick < 16, 1.0, -1.0)
-    x1 = x2 = 0.0
-    for _ in range(periods):
-        emf = np.empty(steps)
-        for i in range(steps):
-            start = x2
-            x2 = heat[i] + ((x2 - heat[i]) + (x1 - heat[i]) * dt / tau) * decay
-            x1 = heat[i] + (x1 - heat[i]) * decay
-            emf[i] = (start + x2) / 2
-    return [float(np.mean(emf * np.where((tick - theta) % 32 < 16, 1.0, -1.0))) for theta in (14, 9)]
 
 
 # ETF line

@@ -9,33 +9,16 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model_sim as ms  # noqa: E402
+from etf_reference import F0, etf_tau, stepped_demodulation  # noqa: E402
 
-F0 = 42e3
 T_TICK = 1 / (32 * F0)
 
 
-def etf_tau(etf_deg):
-    return math.tan(-math.radians(etf_deg) / 2) / (2 * math.pi * F0)
-
-
-def ideal_mu(etf_deg, steps=4096):
+def ideal_mu(etf_deg):
     """mu* = D0 / (D0 - D1) of the steady-state EMF (fine steps), references theta0 = 14
     and theta1 = 9 ticks, CH1 high for 16 ticks."""
-    tau = etf_tau(etf_deg)
-    dt = 1 / F0 / steps
-    tick = np.arange(steps) * 32 // steps
-    heat = np.where(tick < 16, 1.0, -1.0)
-    decay = math.exp(-dt / tau)
-    x1 = x2 = 0.0
-    for _ in range(40):
-        emf = np.empty(steps)
-        for i in range(steps):
-            start = x2
-            x2 = heat[i] + ((x2 - heat[i]) + (x1 - heat[i]) * dt / tau) * decay
-            x1 = heat[i] + (x1 - heat[i]) * decay
-            emf[i] = (start + x2) / 2
-    big_d = [np.sum(emf * np.where((tick - theta) % 32 < 16, 1.0, -1.0)) for theta in (14, 9)]
-    return big_d[0] / (big_d[0] - big_d[1])
+    d0, d1 = stepped_demodulation(etf_deg, steps=4096)
+    return d0 / (d0 - d1)
 
 
 def reference_loop(etf_deg, gm, delay, vos, ires, cint, periods, substeps=256):
