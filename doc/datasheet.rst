@@ -225,14 +225,14 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - 12.0 nV/rtHz
      - gm_noise, extracted, .noise estimate
    * - input offset sigma before chopping, 40 samples
-     - OFF_TT
-     - OFF_SS
-     - OFF_FF
+     - 0.175 mV
+     - 0.176 mV
+     - 0.174 mV
      - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
    * - unchopped residual sigma, input-referred, 40 samples
-     - RES_TT
-     - RES_SS
-     - RES_FF
+     - 0.53 uV
+     - 0.60 uV
+     - 0.73 uV
      - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
    * - C_int a side, measured at the corner
      - 48.0 pF

@@ -59,19 +59,20 @@ The attempts that led here are items 5, 21, 29 and 32 of the failure log.
 Residual (unchopped) offset
 ---------------------------
 
-gm_offset, 40 seeded samples, extracted core: input offset sigma before chopping
-OFFSET_LINE mV at tt / ss_cold / ff_hot (row gm_offset_sigma, limit 0.5 mV; signoff
-judges tt, the other corners are from ``make mismatch-corners``). The part that keeps
-its sign when CH1 changes state, referred to the input, has a sigma of RESIDUAL_LINE uV
-(project row gm_residual_sigma, limit 1.7 uV at every corner). Its largest sources,
-found by shifting each device's threshold by 1 mV in turn, are the CH1n switches
-(their on-resistance mismatch times the 5 uA branch current moves the folding node
-differently in the two states) and the N-boosters' cascodes, which sit after their own
-folding-node chopper (item 22 of the failure log).
+gm_offset, 40 seeded samples, extracted core: input offset sigma before chopping 0.175
+/ 0.176 / 0.174 mV at tt / ss_cold / ff_hot (row gm_offset_sigma, limit 0.5 mV;
+signoff judges tt, the other corners are from ``make mismatch-corners``). The part
+that keeps its sign when CH1 changes state, referred to the input, has a sigma of 0.53
+/ 0.60 / 0.73 uV (project row gm_residual_sigma, limit 1.7 uV at every corner). Its
+largest sources, found by shifting each device's threshold by 1 mV in turn, are the
+CH1n switches (their on-resistance mismatch times the 5 uA branch current moves the
+folding node differently in the two states) and the N-boosters' cascodes, which sit
+after their own folding-node chopper (item 22 of the failure log).
 
-At 3 sigma and the worst corner the residual is RESIDUAL_3S uV, against the 12 uV loop
-margin at -60 deg. Within one CH2 state it shifts the 64-period mean by that over the
-104 uV count range; the sinc-squared window over both CH2 states cancels it.
+At 3 sigma and the worst corner the residual is 2.2 uV, against the 12 uV loop
+margin at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.2 / 104 of
+the 56.25 deg range, 1.2 deg at 3 sigma; the sinc-squared window over both CH2 states
+cancels it.
 
 Noise
 -----
