@@ -74,7 +74,8 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
        gm-stage's own phase and C_in. The bias resistor in rsil keeps the bias current
        nearly flat, so C_in moves less (failure log, items 5 and 21).
      - goal fe_phase_spread_mdeg in signoff/pdsm.toml and signoff/pdsm_gm.toml (fe_ac,
-       three corners, extracted core): 31 mdeg.
+       three corners, extracted core): 31 mdeg then, 20 mdeg with this round's pair
+       and cascodes.
    * - L2
      - At 1.08 V and 125 C the folding sources left saturation (17 and -17 mV at ss and
        ff); the N-boosters' sinks and the NMOS cascodes went near triode too.
@@ -96,7 +97,8 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
        said so or scaled the loop's currents.
      - medium
      - The error budget and the datasheet state Gm, its definition and its reason, and
-       scale the loop margins and the residual budget.
+       scale the loop margins and the residual budget (Gm is about 1.4 mS since this
+       round's pair).
      - fe_ac prints gm_us at every corner.
    * - L5
      - Files open with summaries and comments run long.

@@ -19,7 +19,7 @@ virtual ground of the gm-stage's boosting amplifiers.
                        └──┬ch1──────────┬int_rst──────────┬ch2──────┬cmp_clk───▲q────┘          ▼
  thermopile inp/inn ─► pdsm_gm ──────────────────────────► pdsm_integ ──► pdsm_ch2 ──► pdsm_comp ──► q
    (inn = vcmi)        pdsm_gm_core (drawn):              two-stage Miller op-amp,  TG swap     StrongARM
-                         PMOS pair 2 x 400/1 um, 120 uA,  C_int 36 pF a side,       quad        + SR latch
+                         PMOS pair 2 x 400/1 um, 120 uA,  C_int 48 pF a side,       quad        + SR latch
                          folding sources ─ CH1n ─ NMOS    CMFB, reset by
                          cascodes (N-boosters); top       differential shorts
                          sources ─ CH1p ─ PMOS cascodes
