@@ -25,8 +25,6 @@ SOURCES = [
 RUN_FIGURES = ["periods", "ones", "mu", "vop_min", "vop_max", "von_min", "von_max", "valid_readings"]
 CONV_LOG2 = 17
 FULL_SCALE = 2 ** (2 * CONV_LOG2)
-PHI0_DEG = -67.5
-DEG_PER_MU = 56.25
 
 
 class ModelError(Exception):
@@ -153,7 +151,7 @@ def reading_temperature(value):
     -60 deg at -40 C to -20 deg at 125 C."""
     if not 0 <= value <= FULL_SCALE:
         raise ModelError(f"reading {value} is outside 0..{FULL_SCALE}")
-    phase = PHI0_DEG + DEG_PER_MU * value / FULL_SCALE
+    phase = pm.PHI0_DEG + pm.DEG_PER_MU * value / FULL_SCALE
     return -40.0 + (phase + 60.0) * 165.0 / 40.0
 
 

@@ -7,13 +7,14 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model_curves as mc  # noqa: E402
 import model_sim as ms  # noqa: E402
+import pdsm_meas as pm  # noqa: E402
 from etf_reference import stepped_demodulation  # noqa: E402
 
 FULL = ms.FULL_SCALE
 
 
 def reading_of_phase(phase_deg):
-    return round(FULL * (phase_deg - ms.PHI0_DEG) / ms.DEG_PER_MU)
+    return round(FULL * (phase_deg - pm.PHI0_DEG) / pm.DEG_PER_MU)
 
 
 
