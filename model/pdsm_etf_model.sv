@@ -10,7 +10,7 @@ module pdsm_etf_model
     output real  area_late,    // V s: EMF integral over its last delay
     output real  emf           // V, at the tick's start
 );
-    real etf_deg, tau, emf_gain, decay_tick;
+    real etf_deg, etf_vpp_uv, tau, emf_gain, decay_tick;
     real x1 = 0.0, x2 = 0.0;
     real heat;
     real early1, early2, early_heat, tick1, tick2, tick_heat;
@@ -40,12 +40,14 @@ module pdsm_etf_model
         return (peak > -y0) ? peak : -y0;
     endfunction
 
-    // Poles for a fundamental lag of etf_deg, EMF scaled to 400 uVpp
+    // Poles for a fundamental lag of etf_deg, EMF scaled to etf_vpp_uv peak to peak
     initial begin
         if (!$value$plusargs("etf_deg=%f", etf_deg)) etf_deg = -43.8;
+        if (!$value$plusargs("etf_vpp_uv=%f", etf_vpp_uv)) etf_vpp_uv = 400.0;
         if (etf_deg >= 0.0 || etf_deg <= -180.0) $fatal(1, "etf_deg = %f is outside (-180, 0)", etf_deg);
+        if (etf_vpp_uv <= 0.0) $fatal(1, "etf_vpp_uv = %f is not positive", etf_vpp_uv);
         tau = $tan(-etf_deg * PI / 360.0) / (2.0 * PI * F_DRIVE);
-        emf_gain = 200.0e-6 / square_peak(tau);
+        emf_gain = 0.5e-6 * etf_vpp_uv / square_peak(tau);
         decay_tick = $exp(-T_TICK / tau);
     end
 
