@@ -1,8 +1,11 @@
 """model_agree bench: the model against the whole circuit on 64 periods"""
+import math
 import os
 import re
 import subprocess
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_params as mp  # noqa: E402
@@ -11,6 +14,7 @@ import pdsm_meas as pm  # noqa: E402
 
 N_BITS = 64
 COSIM = "$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"
+STATE_RECORD = "agree_state.dat"
 
 
 class AgreeError(Exception):
@@ -46,9 +50,24 @@ def transistor_deck(text, cosim_vvp, benches_dir):
     return "\n".join(out) + "\n"
 
 
-def build_cosim(run_dir):
+def geometry_deck(deck, geometry):
+    """The deck set to the geometry's ETF phase at the corner, EMF and reference pair, by
+    parameters placed after every include, so that they take the last word."""
+    if geometry is pm.LONG:
+        return deck
+    lines = deck.splitlines()
+    at_control = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(at_control) != 1:
+        raise AgreeError("the deck has no single .control block")
+    lines.insert(at_control[0], f".param etf_deg={{etf_{geometry.name}_deg}} etf_vpp={geometry.vpp:g} "
+                                f"theta0={geometry.theta0} theta1={geometry.theta1}")
+    return "\n".join(lines) + "\n"
+
+
+def build_cosim(run_dir, geometry=pm.LONG):
     target = os.path.join(run_dir, "pdsm_ctrl_cosim.vvp")
     cmd = ["iverilog", "-g2012", "-o", target, "-s", "pdsm_ctrl_cosim",
+           "-P", f"pdsm_ctrl_cosim.ETF_SHORT={int(geometry is pm.SHORT)}",
            os.path.join(ms.ROOT, "rtl", "pdsm_ctrl.sv"), os.path.join(ms.ROOT, "rtl", "pdsm_ctrl_cosim.sv")]
     run = subprocess.run(cmd, capture_output=True, text=True)
     if run.returncode != 0:
@@ -56,13 +75,56 @@ def build_cosim(run_dir):
     return target
 
 
-def transistors(run_dir, vdd):
-    """One noise-free whole-circuit run; returns its bits, mu and mu*."""
+def with_state_record(deck):
+    """The deck with a record of the integrator outputs and the comparator clock at every
+    time point, written before the deck linearizes its own record."""
+    lines = deck.splitlines()
+    at_control = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    at_linearize = [k for k, line in enumerate(lines) if line.split()[:1] == ["linearize"]]
+    if len(at_control) != 1 or len(at_linearize) != 1 or at_linearize[0] < at_control[0]:
+        raise AgreeError("the deck has no single .control block with one linearize in it")
+    lines.insert(at_linearize[0], f"wrdata {STATE_RECORD} v(xtop.vop) v(xtop.von) v(cmpclk)")
+    lines.insert(at_control[0], ".save v(cmpclk)")
+    return "\n".join(lines) + "\n"
+
+
+def strobe_states(t, vop, von, clk, vdd, count, lead=5e-9):
+    """vop - von just before each of the first count rising edges of the comparator clock."""
+    above = clk > vdd / 2
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(rising) < count:
+        raise AgreeError(f"{len(rising)} comparator strobes in the record, not {count}")
+    edges = [t[i] + (vdd / 2 - clk[i]) * (t[i + 1] - t[i]) / (clk[i + 1] - clk[i]) for i in rising[:count]]
+    at = np.array(edges) - lead
+    if at[0] < t[0]:
+        raise AgreeError("the first strobe lies at the start of the record")
+    return list(np.interp(at, t, vop - von))
+
+
+def state_error_pct(model_states, transistor_states):
+    """rms difference of the strobe states over the transistors' rms, in percent."""
+    model = np.asarray(model_states, dtype=float)
+    tran = np.asarray(transistor_states, dtype=float)
+    if model.shape != tran.shape or model.size == 0:
+        raise AgreeError(f"{model.size} model states against {tran.size}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(tran))):
+        raise AgreeError("a state is not finite")
+    scale = math.sqrt(np.mean(tran ** 2))
+    if scale == 0:
+        raise AgreeError("the transistors' states are all zero")
+    return 100.0 * math.sqrt(np.mean((model - tran) ** 2)) / scale
+
+
+def transistors(run_dir, vdd, geometry, label):
+    """One noise-free whole-circuit run in the geometry; returns its bits, mu, mu*, error
+    against mu* and strobe states."""
     benches = os.path.join(ms.ROOT, "benches")
-    deck = transistor_deck(open(os.path.join(benches, "pdsm_tran.sp")).read(), build_cosim(run_dir), benches)
+    deck = transistor_deck(open(os.path.join(benches, "pdsm_tran.sp")).read(), build_cosim(run_dir, geometry),
+                           benches)
+    deck = with_state_record(geometry_deck(deck, geometry))
     with open(os.path.join(run_dir, "agree_tran.sp"), "w") as f:
         f.write(deck)
-    print("model_agree: whole-circuit run, noise-free (8 to 15 minutes)", flush=True)
+    print(f"{label}: whole-circuit run, noise-free (8 to 15 minutes)", flush=True)
     start = os.times()
     run = subprocess.run(["ngspice", "-b", "agree_tran.sp"], cwd=run_dir, capture_output=True, text=True)
     end = os.times()
@@ -72,11 +134,15 @@ def transistors(run_dir, vdd):
     if run.returncode != 0 or "rror" in text:
         raise AgreeError(f"whole-circuit run: exit {run.returncode} or an error (see agree_tran.log)")
     cpu = end.children_user + end.children_system - start.children_user - start.children_system
-    print(f"model_agree: the whole-circuit run took {cpu / 60:.1f} CPU-minutes", flush=True)
+    print(f"{label}: the whole-circuit run took {cpu / 60:.1f} CPU-minutes", flush=True)
     try:
-        return pm.tran_figures(os.path.join(run_dir, "pdsm_tran.dat"), vdd, n_bits=N_BITS)
+        fig = pm.tran_figures(os.path.join(run_dir, "pdsm_tran.dat"), vdd, n_bits=N_BITS)
+        t, (vop, von, clk) = pm.read_wrdata(os.path.join(run_dir, STATE_RECORD), 3)
     except pm.MeasureError as exc:
         raise AgreeError(f"whole-circuit run: {exc}") from exc
+    fig["states"] = strobe_states(t, vop, von, clk, vdd, N_BITS)
+    fig["err_deg"] = pm.err_deg(fig["mu"], fig["mu_star"], geometry.span_deg)
+    return fig
 
 
 def diff_counts(model_bits, transistor_bits):
@@ -89,34 +155,48 @@ def diff_counts(model_bits, transistor_bits):
     return abs(sum(model_bits) - sum(transistor_bits))
 
 
-def main():
-    run_dir, vdd, etf_deg = mp.environment()
+def agree(geometry, label):
+    """Block runs, the model and one noise-free whole-circuit run in the geometry, at the
+    corner's ETF phase; prints the figures of both."""
+    run_dir, vdd, _ = mp.environment()
+    etf_deg = mp.etf_phase(geometry)
     params = mp.block_parameters(run_dir, vdd)
-    params["etf_deg"] = etf_deg
     mp.write_parameters(run_dir, params)
+    print(f"{label}: {geometry.name} geometry, etf {etf_deg} deg, {geometry.vpp * 1e6:.0f} uVpp, "
+          f"references {geometry.phi0_deg} and {geometry.phi1_deg} deg", flush=True)
 
     # Model: the same stimulus, noise-free, 64 periods from reset
     run_cmd = ms.build(os.path.join(run_dir, "model"), "icarus")
-    plusargs = ms.read_parameters(os.path.join(run_dir, "model.params"))
+    plusargs = ms.read_parameters(os.path.join(run_dir, "model.params")) + mp.geometry_plusargs(geometry, etf_deg)
     text = ms.run(run_cmd, plusargs + ["+noise=0", f"+periods={N_BITS}", f"+bits={N_BITS}"],
                   os.path.join(run_dir, "model_run.log"))
     model_bits = ms.bits(text)
+    model_states = ms.states(text, N_BITS)
     fig = ms.run_figures(text)
     if fig["periods"] != N_BITS or len(model_bits) != N_BITS:
         raise AgreeError(f"the model ran {fig['periods']:.0f} periods, not {N_BITS}")
 
-    tran = transistors(run_dir, vdd)
+    tran = transistors(run_dir, vdd, geometry, label)
     print("bits model:       " + "".join(str(b) for b in model_bits))
     print("bits transistors: " + "".join(str(b) for b in tran["bits"]))
     print(f"mu_model = {sum(model_bits) / N_BITS:.6f}")
     print(f"mu_transistors = {tran['mu']:.6f}")
     print(f"mu_star = {tran['mu_star']:.6f}")
+    print(f"err_deg = {tran['err_deg']:.4f}")
     print(f"diff_counts = {diff_counts(model_bits, list(tran['bits']))}")
+    print("strobe states, model and transistors (mV):")
+    for k, (model_state, tran_state) in enumerate(zip(model_states, tran["states"])):
+        print(f"  {k:2d} {1000 * model_state:9.3f} {1000 * tran_state:9.3f}")
+    print(f"state_error_pct = {state_error_pct(model_states, tran['states']):.2f}")
+
+
+def main(geometry=pm.LONG, label="model_agree"):
+    try:
+        agree(geometry, label)
+    except (AgreeError, mp.BenchError, ms.ModelError, pm.MeasureError, OSError) as exc:
+        print(f"{label}: {exc}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (AgreeError, mp.BenchError, ms.ModelError, OSError) as exc:
-        print(f"model_agree: {exc}", file=sys.stderr)
-        sys.exit(1)
+    main()

@@ -413,13 +413,14 @@ def block_parameters(run_dir, vdd, noise=False):
     return params
 
 
-def write_parameters(run_dir, params, name="model.params"):
-    """Write the plusargs, one a line, and print them as figures."""
+def write_parameters(run_dir, params, name="model.params", show=True):
+    """Write the plusargs, one a line, and print them as figures unless show is false."""
     with open(os.path.join(run_dir, name), "w") as f:
         for key, value in params.items():
             f.write(f"+{key}={value:.9g}\n")
-    for key, value in params.items():
-        print(f"{key} = {value:.6g}")
+    if show:
+        for key, value in params.items():
+            print(f"{key} = {value:.6g}")
 
 
 def environment():
@@ -431,6 +432,27 @@ def environment():
         raise BenchError(f"{exc.args[0]} is not set") from exc
     except ValueError as exc:
         raise BenchError(f"signoff's environment: {exc}") from exc
+
+
+def etf_phase(geometry):
+    """The corner's ETF phase of a geometry (deg), from signoff's environment."""
+    name = "SIGNOFF_ETF_DEG" if geometry.name == "long" else f"SIGNOFF_ETF_{geometry.name.upper()}_DEG"
+    try:
+        value = float(os.environ[name])
+    except KeyError as exc:
+        raise BenchError(f"{name} is not set") from exc
+    except ValueError as exc:
+        raise BenchError(f"{name}: {exc}") from exc
+    if not geometry.etf_cold_deg <= value <= geometry.etf_hot_deg:
+        raise BenchError(f"{name} = {value} lies outside the {geometry.name} geometry's line")
+    return value
+
+
+def geometry_plusargs(geometry, etf_deg, vpp=None):
+    """The model's plusargs of a geometry: the logic's reference pair, the ETF phase and EMF."""
+    vpp = geometry.vpp if vpp is None else vpp
+    return [f"+etf_short={int(geometry.name == 'short')}", f"+etf_deg={etf_deg:.9g}",
+            f"+etf_vpp_uv={vpp * 1e6:.9g}"]
 
 
 if __name__ == "__main__":

@@ -25,6 +25,10 @@ SOURCES = [
 RUN_FIGURES = ["periods", "ones", "mu", "vop_min", "vop_max", "von_min", "von_max", "valid_readings"]
 CONV_LOG2 = 17
 FULL_SCALE = 2 ** (2 * CONV_LOG2)
+# noise bandwidth of the sinc-squared filter: weights of a triangle over two conversions
+# of N = 2^17 periods give sum(w^2) / sum(w)^2 = 2 / (3 N), so 1 / (3 N T) = 0.107 Hz
+FILTER_BANDWIDTH_HZ = pm.F_DRIVE / (3 * 2 ** CONV_LOG2)
+BANDWIDTH_HZ = 0.16
 
 
 class ModelError(Exception):
@@ -38,18 +42,20 @@ def sources():
     return paths
 
 
-def build(out_dir, simulator="icarus"):
-    """Compile the model run in out_dir; return the command that runs it."""
+def build(out_dir, simulator="icarus", conv_log2=CONV_LOG2):
+    """Compile the model run in out_dir; return the command that runs it. A conv_log2 below
+    the product's 17 is a build of the run for benches that need many CH2 toggles."""
     os.makedirs(out_dir, exist_ok=True)
-    print(f"model: building with {simulator} in {out_dir}", flush=True)
+    print(f"model: building with {simulator} in {out_dir}, CONV_LOG2 {conv_log2}", flush=True)
     if simulator == "icarus":
         target = os.path.join(out_dir, "pdsm_run.vvp")
-        cmd = ["iverilog", "-g2012", "-o", target, "-s", TOP] + sources()
+        cmd = ["iverilog", "-g2012", "-o", target, "-s", TOP, "-P", f"{TOP}.CONV_LOG2={conv_log2}"] + sources()
         run_cmd = ["vvp", "-n", target]
     elif simulator == "verilator":
         obj = os.path.join(out_dir, "obj_dir")
         cmd = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", TOP, "--Mdir", obj, "-o", "pdsm_run", "-j", "1"] + sources()
+               "--top-module", TOP, f"-GCONV_LOG2={conv_log2}", "--Mdir", obj, "-o", "pdsm_run",
+               "-j", "1"] + sources()
         run_cmd = [os.path.join(obj, "pdsm_run")]
     else:
         raise ModelError(f"unknown simulator {simulator}")
@@ -119,6 +125,27 @@ def bits(text):
     return [int(b) for b in found[0]]
 
 
+def states(text, count):
+    """The differential integrator states at the first count strobes ('state k = v')."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("state "):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 4 or words[2] != "=" or int(words[1]) != len(found):
+                raise ValueError(line)
+            value = float(words[3])
+        except ValueError as exc:
+            raise ModelError(f"garbled or out-of-order state line: {line}") from exc
+        if not math.isfinite(value):
+            raise ModelError(f"state {len(found)} is not finite")
+        found.append(value)
+    if len(found) != count:
+        raise ModelError(f"{len(found)} strobe states, not {count}")
+    return found
+
+
 def headroom(vop_min, vop_max, von_min, von_max, vdd):
     """Smallest distance of either integrator output from a rail (0 or vdd), V."""
     values = [vop_min, vop_max, von_min, von_max]
@@ -146,19 +173,26 @@ def readings(text):
     return out
 
 
-def reading_temperature(value):
-    """A reading through the bench ETF's line: reading -> mu -> phase -> temperature (C),
-    -60 deg at -40 C to -20 deg at 125 C."""
+def reading_temperature(value, geometry=pm.LONG):
+    """A reading through the geometry's bench ETF line: reading -> mu -> phase ->
+    temperature (C); the long line runs from -60 deg at -40 C to -20 deg at 125 C."""
     if not 0 <= value <= FULL_SCALE:
         raise ModelError(f"reading {value} is outside 0..{FULL_SCALE}")
-    phase = pm.PHI0_DEG + pm.DEG_PER_MU * value / FULL_SCALE
-    return -40.0 + (phase + 60.0) * 165.0 / 40.0
+    return geometry.temperature(geometry.phi0_deg + geometry.span_deg * value / FULL_SCALE)
 
 
-def resolution_mk(values):
-    """rms spread of readings in mK (sample standard deviation of their temperatures)."""
+def resolution_mk(values, geometry=pm.LONG):
+    """rms spread of readings in mK (sample standard deviation of their temperatures), in
+    the sinc-squared filter's own noise bandwidth."""
     if len(values) < 2:
         raise ModelError("fewer than two readings")
-    temps = [reading_temperature(v) for v in values]
+    temps = [reading_temperature(v, geometry) for v in values]
     mean = sum(temps) / len(temps)
     return 1000.0 * math.sqrt(sum((x - mean) ** 2 for x in temps) / (len(temps) - 1))
+
+
+def in_bandwidth(spread, bandwidth_hz=BANDWIDTH_HZ):
+    """A white-noise spread read in the filter's noise bandwidth, scaled to bandwidth_hz."""
+    if not (math.isfinite(spread) and spread >= 0):
+        raise ModelError(f"spread {spread} is not a non-negative number")
+    return spread * math.sqrt(bandwidth_hz / FILTER_BANDWIDTH_HZ)

@@ -12,6 +12,29 @@ PHI1_DEG = -11.25            # reference of r = 1
 DEG_PER_MU = PHI1_DEG - PHI0_DEG   # 56.25 deg: linear decode phi = phi0 + 56.25 * mu
 
 
+class Geometry:
+    """An ETF geometry: its reference pair, its bench ETF line and its EMF."""
+
+    def __init__(self, name, theta0, theta1, etf_cold_deg, etf_hot_deg, vpp):
+        self.name = name
+        self.theta0, self.theta1 = theta0, theta1
+        self.phi0_deg = -67.5 + (14 - theta0) * 11.25
+        self.phi1_deg = -67.5 + (14 - theta1) * 11.25
+        self.span_deg = self.phi1_deg - self.phi0_deg
+        self.etf_cold_deg, self.etf_hot_deg = etf_cold_deg, etf_hot_deg
+        self.vpp = vpp
+
+    def temperature(self, phase_deg):
+        """Temperature (C) of the bench ETF line: etf_cold_deg at -40 C, etf_hot_deg at 125 C."""
+        return -40.0 + (phase_deg - self.etf_cold_deg) * 165.0 / (self.etf_hot_deg - self.etf_cold_deg)
+
+
+# reference pairs on the drive's 11.25 deg grid
+LONG = Geometry("long", 14, 9, -60.0, -20.0, 400e-6)
+SHORT = Geometry("short", 11, 8, -30.0, -10.0, 1e-3)
+GEOMETRIES = {g.name: g for g in (LONG, SHORT)}
+
+
 class MeasureError(ValueError):
     """Raised wherever an input is missing, garbled or too short: never a number."""
 
@@ -80,12 +103,13 @@ def ideal_mu(t, d0, d1, t_start, t_end):
     return big_d0 / (big_d0 - big_d1)
 
 
-def err_deg(mu, mu_star):
-    """The front end's phase error over the bitstream: 56.25 deg * (mu - mu*)."""
+def err_deg(mu, mu_star, span_deg=DEG_PER_MU):
+    """The front end's phase error over the bitstream: span * (mu - mu*), where the span is
+    the reference pair's (56.25 deg long, 33.75 deg short)."""
     for x in (mu, mu_star):
         if not (0.0 <= x <= 1.0):
             raise MeasureError(f"mu = {x} is outside 0..1")
-    return DEG_PER_MU * (mu - mu_star)
+    return span_deg * (mu - mu_star)
 
 
 def fundamental_phase_deg(t, x, ref, t_start, n_periods, f=F_DRIVE):

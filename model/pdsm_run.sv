@@ -1,10 +1,12 @@
 // Model run: pdsm_digital around pdsm_model
 `timescale 1ns / 1ps
-module pdsm_run;
+module pdsm_run #(
+    parameter int CONV_LOG2 = 17
+);
     import pdsm_model_pkg::*;
 
-    localparam int CONV_LOG2 = 17;
     localparam realtime HALF_TICK = T_TICK * 1.0e9 / 2.0;
+    localparam longint PROGRESS_PERIODS = 64'd1 << 17;
 
     logic clk = 1'b1;
     logic rst_n = 1'b0;
@@ -13,7 +15,7 @@ module pdsm_run;
     logic reading_ready, valid;
     real vop, von;
 
-    longint periods, ones, max_periods, bits_shown, readings, max_readings, valid_readings;
+    longint periods, ones, max_periods, bits_shown, readings, max_readings, valid_readings, strobes;
     real vop_min, vop_max, von_min, von_max;
     string bits;
 
@@ -38,6 +40,7 @@ module pdsm_run;
         ones = 0;
         readings = 0;
         valid_readings = 0;
+        strobes = 0;
         bits = "";
         vop_min = 1.0e9;
         vop_max = -1.0e9;
@@ -52,7 +55,7 @@ module pdsm_run;
             if (periods < bits_shown) bits = {bits, bitstream ? "1" : "0"};
             periods <= periods + 1;
             ones <= ones + bitstream;
-            if ((periods + 1) % (64'd1 << CONV_LOG2) == 0)
+            if ((periods + 1) % PROGRESS_PERIODS == 0)
                 $display("run: %0d periods, mu %.6f", periods + 1, real'(ones + bitstream) / real'(periods + 1));
         end
     end
@@ -64,6 +67,16 @@ module pdsm_run;
             if (vop > vop_max) vop_max = vop;
             if (von < von_min) von_min = von;
             if (von > von_max) von_max = von;
+        end
+    end
+
+    // Log the differential integrator state at the strobes of the periods shown, read as
+    // the comparator reads it, 1 ns after the edge
+    always @(posedge cmp_clk) begin
+        if (strobes < bits_shown) begin
+            #1;
+            $display("state %0d = %.9f", strobes, vop - von);
+            strobes = strobes + 1;
         end
     end
 
