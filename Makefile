@@ -108,7 +108,13 @@ crossing_ff_high_cold := signoff/pdsm.toml --corner ff_hot --at temp=-40
 crossing_ss_cold_bcs := sweeps/pdsm_crossings.toml --corner ss_cold_bcs
 crossing_ff_hot_wcs := sweeps/pdsm_crossings.toml --corner ff_hot_wcs
 # gm_noise's row runs it at 125 C, where ff at 1.32 V is the locked ff_hot
-CROSSING_LOGS := build/crossings/fe_ac.tt.log $(filter-out build/crossings/gm_noise.ff_high_cold.log, \
+# The whole circuit runs at the two crossings where the integrator swings most (ss, 1.08 V,
+# -40 C, passives bcs) and where the front-end phase moves most (ff, 1.08 V, 125 C).
+CROSSING_WHOLE := pdsm_tran.ss_cold_bcs pdsm_tran.ff_low_hot headroom.ss_cold_bcs \
+  short_agree.ss_cold_bcs short_agree.ff_low_hot
+# the whole-circuit runs come first, so that they start first
+CROSSING_LOGS := $(CROSSING_WHOLE:%=build/crossings/%.log) build/crossings/fe_ac.tt.log \
+  $(filter-out build/crossings/gm_noise.ff_high_cold.log, \
   $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(crossing).log)))
 MISMATCH_CORNERS := tt ss_cold ff_hot
 EDITED := , with uncommitted edits in spice/, benches/ or signoff/*.toml
@@ -116,7 +122,7 @@ CIRCUIT = commit $(shell git log -1 --format=%h 2>/dev/null)$(if $(shell git sta
 
 .PHONY: crossings mismatch-corners $(CROSSING_LOGS)
 
-crossings: venv layout
+crossings: rtl venv layout
 	rm -rf build/crossings
 	$(MAKE) -j$(SIM_JOBS) $(CROSSING_LOGS)
 	$(PYTHON) sweeps/tables.py crossings doc/crossings.rst "$(CIRCUIT)" $(CROSSING_LOGS)
