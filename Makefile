@@ -69,13 +69,13 @@ CURVES_TRAN ?= $(BUILD)/signoff/pdsm/spec/pdsm_tran
 .PHONY: curves
 curves: venv layout
 	$(PYTHON) doc/plots.py noise doc/noise.png
-	rm -rf $(CURVES)/params_tt
-	signoff sim signoff/pdsm.toml model_swing --corner tt --out $(CURVES)/params_tt
-	$(PYTHON) doc/plots.py bitstream doc/bitstream.png --params $(CURVES)/params_tt \
+	rm -rf $(CURVES)/params
+	signoff sim signoff/pdsm.toml model_swing --corner tt,ss_cold,ff_hot -j 3 --out $(CURVES)/params
+	$(PYTHON) doc/plots.py bitstream doc/bitstream.png --params $(CURVES)/params \
 	  "$(CURVES_TRAN)/tt_etf_deg_-60.0:tt, -60 deg" "$(CURVES_TRAN)/tt:tt, -43.8 deg" \
 	  "$(CURVES_TRAN)/tt_etf_deg_-20.0:tt, -20 deg" "$(CURVES_TRAN)/ss_cold:ss_cold, -60 deg@1.08" \
 	  "$(CURVES_TRAN)/ff_hot:ff_hot, -20 deg@1.32"
-	$(PYTHON) doc/plots.py reading doc/reading.png --params $(CURVES)/params_tt
+	$(PYTHON) doc/plots.py reading doc/reading.png --params $(CURVES)/params
 	$(PYTHON) layout/gm_core.py $(GM_GDS) --png doc/gm_core.png
 
 test: rtl venv

@@ -8,25 +8,25 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_sim as ms  # noqa: E402
-import model_swing  # noqa: E402
 import pdsm_meas as pm  # noqa: E402
 
 TEMP_COLD_C = -40.0
 TEMP_HOT_C = 125.0
-ETF_COLD_DEG = -60.0
-ETF_HOT_DEG = -20.0
+ETF_COLD_DEG = pm.LONG.etf_cold_deg
+ETF_HOT_DEG = pm.LONG.etf_hot_deg
 TICKS = 32
-THETA0_TICKS = 14
-THETA1_TICKS = 9
 HARMONICS = 4001
+# the decode searches the ETF phase this far beyond the geometry's line, where mu* is defined
+SEARCH_DEG = 2.0
 
 
-def etf_phase_deg(temp_c):
-    """The bench ETF's phase at a temperature: -60 deg at -40 C to -20 deg at 125 C."""
+def etf_phase_deg(temp_c, geometry=pm.LONG):
+    """The bench ETF's phase at a temperature, on the geometry's line (long: -60 deg at
+    -40 C to -20 deg at 125 C; short: -30 to -10 deg)."""
     if not math.isfinite(temp_c):
         raise ms.ModelError(f"temperature {temp_c} is not a number")
-    slope = (ETF_HOT_DEG - ETF_COLD_DEG) / (TEMP_HOT_C - TEMP_COLD_C)
-    return ETF_COLD_DEG + (temp_c - TEMP_COLD_C) * slope
+    slope = (geometry.etf_hot_deg - geometry.etf_cold_deg) / (TEMP_HOT_C - TEMP_COLD_C)
+    return geometry.etf_cold_deg + (temp_c - TEMP_COLD_C) * slope
 
 
 def demodulated(etf_deg, theta_ticks):
@@ -43,37 +43,49 @@ def demodulated(etf_deg, theta_ticks):
     return float(np.sum(8.0 / (n * math.pi) ** 2 * magnitude * np.cos(angle + shift)))
 
 
-def ideal_mu(etf_deg):
-    """mu* = D0 / (D0 - D1) of the bench ETF with ideal demodulation."""
-    big_d0 = demodulated(etf_deg, THETA0_TICKS)
-    big_d1 = demodulated(etf_deg, THETA1_TICKS)
+def ideal_mu(etf_deg, geometry=pm.LONG):
+    """mu* = D0 / (D0 - D1) of the bench ETF with ideal demodulation by the geometry's pair."""
+    big_d0 = demodulated(etf_deg, geometry.theta0)
+    big_d1 = demodulated(etf_deg, geometry.theta1)
     if not big_d0 < 0 < big_d1:
         raise ms.ModelError(f"ETF phase {etf_deg} deg: D0 = {big_d0:.3g}, D1 = {big_d1:.3g}, no balance point")
     return big_d0 / (big_d0 - big_d1)
 
 
-def model_parameters(run):
-    """The plusargs of the one parameter file in a signoff sim folder, without etf_deg,
-    and the bench and corner that wrote it. model_swing adds its input offset to the
-    gm-stage's own, so it is taken off again here."""
-    found = sorted(glob.glob(os.path.join(run, "spec", "*", "*", "model.params")))
+def phase_of_mu(mu, geometry=pm.LONG):
+    """The ETF phase whose ideal mu* is mu: the decode the datasheet gives, by bisection
+    over the geometry's line and 2 deg beyond each end."""
+    low = geometry.etf_cold_deg - SEARCH_DEG
+    high = min(geometry.etf_hot_deg + SEARCH_DEG, -1e-3)
+    if not (math.isfinite(mu) and ideal_mu(low, geometry) <= mu <= ideal_mu(high, geometry)):
+        raise ms.ModelError(f"mu = {mu} lies outside the {geometry.name} geometry's decode range")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if ideal_mu(middle, geometry) < mu:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def decoded_temperature(value, geometry=pm.LONG, lag_deg=0.0):
+    """A reading decoded as the datasheet tells the user: mu, the ETF phase through mu*,
+    the front end's typical lag (a negative phase) taken off, then the ETF line."""
+    if not 0 <= value <= ms.FULL_SCALE:
+        raise ms.ModelError(f"reading {value} is outside 0..{ms.FULL_SCALE}")
+    return geometry.temperature(phase_of_mu(value / ms.FULL_SCALE, geometry) - lag_deg)
+
+
+def model_parameters(run, corner=None):
+    """The plusargs of a parameter file in a signoff sim folder, without the ETF's and the
+    geometry's, and the bench and corner that wrote it; with corner given, that corner's."""
+    found = sorted(glob.glob(os.path.join(run, "spec", "*", corner or "*", "model.params")))
     if len(found) != 1:
-        raise ms.ModelError(f"{run}: {len(found)} parameter files, expected one")
+        raise ms.ModelError(f"{run}: {len(found)} parameter files for corner {corner or 'any'}, expected one")
     bench_dir, corner = os.path.split(os.path.dirname(found[0]))
-    bench = os.path.basename(bench_dir)
-    plusargs = []
-    offset_taken = False
-    for arg in ms.read_parameters(found[0]):
-        name, _, value = arg.partition("=")
-        if name == "+etf_deg":
-            continue
-        if bench == "model_swing" and name == "+vos_mv":
-            arg = f"+vos_mv={float(value) - model_swing.INPUT_OFFSET_MV:.9g}"
-            offset_taken = True
-        plusargs.append(arg)
-    if bench == "model_swing" and not offset_taken:
-        raise ms.ModelError(f"{found[0]}: no vos_mv")
-    return plusargs, bench, corner
+    plusargs = [arg for arg in ms.read_parameters(found[0])
+                if arg.partition("=")[0] not in ("+etf_deg", "+etf_short", "+etf_vpp_uv")]
+    return plusargs, os.path.basename(bench_dir), corner
 
 
 def point_figures(text, periods, head):
@@ -96,6 +108,7 @@ def first_valid_reading(text):
     raise ms.ModelError("no valid reading")
 
 
-def reading_error_mk(value, temp_c):
-    """Temperature that a reading decodes to, less the true temperature, in mK."""
-    return 1000.0 * (ms.reading_temperature(value) - temp_c)
+def reading_error_mk(value, temp_c, geometry=pm.LONG, lag_deg=0.0):
+    """Temperature that a reading decodes to through mu* and the lag, less the true
+    temperature, in mK."""
+    return 1000.0 * (decoded_temperature(value, geometry, lag_deg) - temp_c)

@@ -87,12 +87,20 @@ READING_TEMPS_C = np.linspace(mc.TEMP_COLD_C, mc.TEMP_HOT_C, 12)
 MARKERS = ["o", "s", "^", "v", "D"]
 
 
-def model_setup(params, work):
-    """Plusargs and the name of the parameter run, and the Verilator build in work."""
-    plusargs, bench, corner = mc.model_parameters(params)
+def model_setup(params, work, corner=None):
+    """Plusargs, the name of the parameter run and its phase, and the Verilator build in work."""
+    plusargs, bench, corner = mc.model_parameters(params, corner)
     source = f"{bench} at {corner} ({os.path.basename(os.path.normpath(params))})"
     print(f"plots: model parameters of {source}", flush=True)
     return plusargs, source, ms.build(os.path.join(work, "model"), "verilator")
+
+
+def front_end_lag(plusargs):
+    """The front end's phase at 42 kHz (a lag, deg) among the model's plusargs."""
+    found = [arg for arg in plusargs if arg.startswith("+phase_deg=")]
+    if len(found) != 1:
+        raise PlotError("the parameters hold no single phase_deg")
+    return float(found[0].partition("=")[2])
 
 
 def run_all(jobs, task, points):
@@ -110,17 +118,18 @@ def model_bitstream(plusargs, run_cmd, work, jobs):
     return np.array(run_all(jobs, point, MODEL_ETF_DEG))
 
 
-def model_readings(plusargs, run_cmd, work, jobs):
-    """The first valid reading at each temperature, through the bench ETF's line."""
+def model_readings(plusargs, run_cmd, work, jobs, geometry, tag):
+    """The first valid reading at each temperature, on the geometry's ETF line."""
     def point(temp_c):
-        text = ms.run(run_cmd, plusargs + [f"+etf_deg={mc.etf_phase_deg(temp_c):.6f}", "+noise=0", "+readings=1"],
-                      os.path.join(work, f"reading_{temp_c:.1f}.log"))
-        return mc.first_valid_reading(text)
+        etf_deg = mc.etf_phase_deg(temp_c, geometry)
+        args = plusargs + [f"+etf_short={int(geometry is pm.SHORT)}", f"+etf_deg={etf_deg:.6f}",
+                           f"+etf_vpp_uv={geometry.vpp * 1e6:g}", "+noise=0", "+readings=1"]
+        return mc.first_valid_reading(ms.run(run_cmd, args, os.path.join(work, f"reading_{tag}_{temp_c:.1f}.log")))
     return run_all(jobs, point, READING_TEMPS_C)
 
 
 def plot_bitstream(png, runs, params, work, jobs):
-    plusargs, source, run_cmd = model_setup(params, work)
+    plusargs, source, run_cmd = model_setup(params, work, "tt")
     mus = model_bitstream(plusargs, run_cmd, work, jobs)
     phis = np.linspace(-62, -18, 45)
     ideal = np.array([mc.ideal_mu(p) for p in MODEL_ETF_DEG])
@@ -156,31 +165,34 @@ def plot_bitstream(png, runs, params, work, jobs):
     ax[1].grid(True, lw=0.3)
     ax[1].legend(fontsize=6)
     fig.suptitle(f"points: pdsm_tran, extracted gm-stage core, 64 periods, bench noise\n"
-                 f"model: parameters of {source} without its added offset, noise-free", fontsize=8)
+                 f"model: parameters of {source}, noise-free", fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
     print(f"plots: wrote {png}")
 
 
 def plot_reading(png, params, work, jobs):
-    plusargs, source, run_cmd = model_setup(params, work)
-    values = model_readings(plusargs, run_cmd, work, jobs)
-    errors = [mc.reading_error_mk(value, temp) / 1000 for value, temp in zip(values, READING_TEMPS_C)]
-    temps = np.linspace(mc.TEMP_COLD_C, mc.TEMP_HOT_C, 34)
-    ideal = [ms.reading_temperature(round(ms.FULL_SCALE * mc.ideal_mu(mc.etf_phase_deg(t)))) - t for t in temps]
-    for temp, value, error in zip(READING_TEMPS_C, values, errors):
-        print(f"plots: {temp:7.2f} C: reading {value}, error {error:+.3f} C")
-    print(f"plots: reading error {min(errors):+.3f} to {max(errors):+.3f} C")
-
-    fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.plot(temps, ideal, "k-", lw=1, label="ideal demodulation mu*, same decode")
-    ax.plot(READING_TEMPS_C, errors, "bo-", ms=4, lw=0.8, label="model, first valid reading")
-    ax.set_xlabel("temperature of the bench ETF (C)")
-    ax.set_ylabel("decoded temperature error (C)")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7)
-    ax.set_title(f"sinc2 reading of the model with pdsm_digital, noise-free\n"
-                 f"parameters of {source} without its added offset", fontsize=8)
+    lag = None
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for corner, marker in zip(CORNERS, MARKERS):
+        plusargs, source, run_cmd = model_setup(params, os.path.join(work, corner), corner)
+        # decode with the typical lag, which is all the user knows of the part
+        lag = front_end_lag(plusargs) if lag is None else lag
+        for ax, geometry in zip(axes, (pm.LONG, pm.SHORT)):
+            values = model_readings(plusargs, run_cmd, work, jobs, geometry, f"{geometry.name}_{corner}")
+            errors = [mc.reading_error_mk(value, temp, geometry, lag) / 1000
+                      for value, temp in zip(values, READING_TEMPS_C)]
+            print(f"plots: {geometry.name}, {corner}: error {min(errors):+.3f} to {max(errors):+.3f} C", flush=True)
+            ax.plot(READING_TEMPS_C, errors, marker=marker, ms=4, lw=0.8, label=f"{corner} parameters")
+    for ax, geometry in zip(axes, (pm.LONG, pm.SHORT)):
+        ax.set_title(f"{geometry.name} geometry, {geometry.vpp * 1e6:.0f} uVpp, references "
+                     f"{geometry.phi0_deg:g} / {geometry.phi1_deg:g} deg", fontsize=8)
+        ax.set_xlabel("temperature of the bench ETF (C)")
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=7)
+    axes[0].set_ylabel("decoded temperature error (C)")
+    fig.suptitle(f"first valid sinc2 reading of the model with pdsm_digital, noise-free, decoded through "
+                 f"mu*(phi) less the typical lag ({lag:.3f} deg)", fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
     print(f"plots: wrote {png}")
@@ -198,7 +210,8 @@ def main(argv):
     reading = sub.add_parser("reading", help="the model's decimated reading against temperature")
     reading.add_argument("png")
     for each in (bits, reading):
-        each.add_argument("--params", required=True, help="signoff sim folder of model_swing, the model's parameters")
+        each.add_argument("--params", required=True,
+                          help="signoff sim folder of model_swing at tt, ss_cold and ff_hot, the model's parameters")
         each.add_argument("--work", default=os.path.join(ROOT, "build", "curves"), help="model build and logs")
         each.add_argument("-j", dest="jobs", type=int, default=2, help="model runs at once")
     args = parser.parse_args(argv)

@@ -70,29 +70,26 @@ def write_params(folder, bench, corner, text):
     (path / "model.params").write_text(text)
 
 
-def test_model_parameters_of_model_swing(tmp_path):
-    write_params(tmp_path, "model_swing", "tt", "+gm_us=1088.8\n+vos_mv=1.7\n+etf_deg=-43.8\n")
+def test_model_parameters_drop_the_stimulus(tmp_path):
+    write_params(tmp_path, "model_swing", "tt",
+                 "+gm_us=1088.8\n+vos_mv=0.2\n+etf_deg=-43.8\n+etf_short=1\n+etf_vpp_uv=1000\n")
     plusargs, bench, corner = mc.model_parameters(str(tmp_path))
     assert (bench, corner) == ("model_swing", "tt")
-    assert plusargs[0] == "+gm_us=1088.8"
-    assert float(plusargs[1].split("=")[1]) == pytest.approx(0.2)
-    assert len(plusargs) == 2
+    assert plusargs == ["+gm_us=1088.8", "+vos_mv=0.2"]
 
 
-def test_model_parameters_of_another_bench_kept(tmp_path):
-    write_params(tmp_path, "model_res", "ss_cold", "+vos_mv=1.7\n+noise_nv=21\n")
-    plusargs, bench, corner = mc.model_parameters(str(tmp_path))
-    assert (bench, corner) == ("model_res", "ss_cold")
-    assert plusargs == ["+vos_mv=1.7", "+noise_nv=21"]
-
-
-def test_model_parameters_missing_doubled_or_garbled_fail(tmp_path):
+def test_model_parameters_of_one_corner(tmp_path):
+    write_params(tmp_path, "model_swing", "tt", "+vos_mv=0.2\n")
+    write_params(tmp_path, "model_swing", "ss_cold", "+vos_mv=0.3\n")
+    assert mc.model_parameters(str(tmp_path), "ss_cold") == (["+vos_mv=0.3"], "model_swing", "ss_cold")
+    assert mc.model_parameters(str(tmp_path), "tt") == (["+vos_mv=0.2"], "model_swing", "tt")
     with pytest.raises(ms.ModelError):
         mc.model_parameters(str(tmp_path))
-    write_params(tmp_path, "model_swing", "tt", "+gm_us=1088.8\n")
     with pytest.raises(ms.ModelError):
-        mc.model_parameters(str(tmp_path))
-    write_params(tmp_path, "model_swing", "ff_hot", "+vos_mv=1.7\n")
+        mc.model_parameters(str(tmp_path), "ff_hot")
+
+
+def test_model_parameters_missing_or_garbled_fail(tmp_path):
     with pytest.raises(ms.ModelError):
         mc.model_parameters(str(tmp_path))
     other = tmp_path / "other"
@@ -140,10 +137,47 @@ def test_first_valid_reading():
 
 
 def test_reading_error_sign_and_scale():
-    print("0.1 deg of phase above the line is +412.5 mK, below it -412.5 mK")
+    print("0.1 deg of phase above mu* is about +412.5 mK, below it about -412.5 mK")
     phase = mc.etf_phase_deg(27.0)
-    assert mc.reading_error_mk(reading_of_phase(phase), 27.0) == pytest.approx(0.0, abs=0.01)
-    assert mc.reading_error_mk(reading_of_phase(phase + 0.1), 27.0) == pytest.approx(412.5, abs=0.01)
-    assert mc.reading_error_mk(reading_of_phase(phase - 0.1), 27.0) == pytest.approx(-412.5, abs=0.01)
+    exact = round(FULL * mc.ideal_mu(phase))
+    assert mc.reading_error_mk(exact, 27.0) == pytest.approx(0.0, abs=0.05)
+    assert mc.reading_error_mk(round(FULL * mc.ideal_mu(phase + 0.1)), 27.0) == pytest.approx(412.5, abs=0.05)
+    assert mc.reading_error_mk(round(FULL * mc.ideal_mu(phase - 0.1)), 27.0) == pytest.approx(-412.5, abs=0.05)
     with pytest.raises(ms.ModelError):
         mc.reading_error_mk(FULL + 1, 27.0)
+
+
+def test_reading_error_takes_off_the_lag():
+    print("a front end lagging 0.5 deg reads 0.5 deg early: the decode adds it back")
+    phase = mc.etf_phase_deg(27.0)
+    lagging = round(FULL * mc.ideal_mu(phase - 0.5))
+    assert mc.reading_error_mk(lagging, 27.0) == pytest.approx(-2062.5, abs=0.1)
+    assert mc.reading_error_mk(lagging, 27.0, lag_deg=-0.5) == pytest.approx(0.0, abs=0.1)
+    assert mc.reading_error_mk(lagging, 27.0, lag_deg=0.5) == pytest.approx(-4125.0, abs=0.1)
+
+
+# short geometry
+def test_short_line_and_mu_star():
+    print("short line -30 to -10 deg; mu* 0.095 / 0.344 / 0.703 at -30 / -21.9 / -10 deg")
+    assert mc.etf_phase_deg(-40, pm.SHORT) == pytest.approx(-30.0)
+    assert mc.etf_phase_deg(125, pm.SHORT) == pytest.approx(-10.0)
+    assert mc.ideal_mu(-30.0, pm.SHORT) == pytest.approx(0.0948, abs=1e-3)
+    assert mc.ideal_mu(-21.9, pm.SHORT) == pytest.approx(0.3439, abs=1e-3)
+    assert mc.ideal_mu(-10.0, pm.SHORT) == pytest.approx(0.7029, abs=1e-3)
+    # the long pair reads the same phase elsewhere
+    assert mc.ideal_mu(-21.9) == pytest.approx(0.80, abs=0.02)
+
+
+@pytest.mark.parametrize("geometry", [pm.LONG, pm.SHORT], ids=["long", "short"])
+def test_decode_inverts_mu_star(geometry):
+    for temp in (-40.0, 27.0, 125.0):
+        value = round(FULL * mc.ideal_mu(mc.etf_phase_deg(temp, geometry), geometry))
+        assert mc.decoded_temperature(value, geometry) == pytest.approx(temp, abs=1e-3)
+
+
+def test_decode_outside_range_fails():
+    for mu in (0.0, 0.99):
+        with pytest.raises(ms.ModelError):
+            mc.phase_of_mu(mu, pm.SHORT)
+    with pytest.raises(ms.ModelError):
+        mc.phase_of_mu(float("nan"))
