@@ -11,6 +11,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 VVP    := $(BUILD)/rtl/pdsm_ctrl_cosim.vvp
 VVP_CH2 := $(BUILD)/rtl/pdsm_ctrl_cosim_ch2.vvp
+VVP_SHORT := $(BUILD)/rtl/pdsm_ctrl_cosim_short.vvp
 RTL    := rtl/pdsm_ctrl.sv rtl/pdsm_ctrl_cosim.sv
 GM_GDS := $(BUILD)/layout/pdsm_gm_core.gds
 
@@ -24,15 +25,20 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-rtl: $(VVP) $(VVP_CH2)
+rtl: $(VVP) $(VVP_CH2) $(VVP_SHORT)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pdsm_ctrl_cosim $(RTL)
 
-# CH2 toggling every 32 periods, for the pdsm_ch2 bench
+# CH2 toggling every 32 periods, for the pdsm_ch2 and headroom benches
 $(VVP_CH2): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pdsm_ctrl_cosim -P pdsm_ctrl_cosim.CONV_LOG2=5 $(RTL)
+
+# the short geometry's reference pair
+$(VVP_SHORT): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s pdsm_ctrl_cosim -P pdsm_ctrl_cosim.ETF_SHORT=1 $(RTL)
 
 # real-number model with the logic: Icarus and Verilator builds of model/pdsm_run.sv
 MODEL_SRC := model/pdsm_model_pkg.sv rtl/pdsm_ctrl.sv rtl/pdsm_sinc2.sv rtl/pdsm_digital.sv \

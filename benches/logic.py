@@ -1,4 +1,4 @@
-"""logic bench: pdsm_digital around the model in Icarus"""
+"""logic bench: pdsm_digital around the model in Icarus and Verilator"""
 import glob
 import os
 import re
@@ -16,11 +16,21 @@ MODEL_ARGS = ["+gm_us=600", "+ires_na=3", "+noise_nv=14", f"+seed={SEED}"]
 
 # Every check at a short ratio in Icarus, whose four-state values give the reset test,
 # then the full ratio in Verilator, which is two-state and about a hundred times faster.
+# The short geometry's ETF is 1 mVpp; changes of geometry flip etf_short inside a
+# conversion, four times in Icarus (at four ticks of a period) and once in Verilator.
+LONG = {"etf_short": 0, "etf_vpp_uv": 400}
+SHORT = {"etf_short": 1, "etf_vpp_uv": 1000}
 RUNS = [
-    {"name": "short_cold", "simulator": "icarus", "conv_log2": 8, "etf_deg": -60},
-    {"name": "short_hot", "simulator": "icarus", "conv_log2": 8, "etf_deg": -20},
-    {"name": "full_cold", "simulator": "verilator", "conv_log2": 17, "etf_deg": -60},
-    {"name": "full_hot", "simulator": "verilator", "conv_log2": 17, "etf_deg": -20},
+    {"name": "long_cold", "simulator": "icarus", "conv_log2": 8, "etf_deg": -60, **LONG},
+    {"name": "long_hot", "simulator": "icarus", "conv_log2": 8, "etf_deg": -20, **LONG},
+    {"name": "short_cold", "simulator": "icarus", "conv_log2": 8, "etf_deg": -30, **SHORT},
+    {"name": "short_hot", "simulator": "icarus", "conv_log2": 8, "etf_deg": -10, **SHORT},
+    {"name": "change", "simulator": "icarus", "conv_log2": 8, "etf_deg": -21.9, "etf_short": 0,
+     "etf_vpp_uv": 1000, "changes": 4},
+    {"name": "full_long_cold", "simulator": "verilator", "conv_log2": 17, "etf_deg": -60, **LONG},
+    {"name": "full_long_hot", "simulator": "verilator", "conv_log2": 17, "etf_deg": -20, **LONG},
+    {"name": "full_short", "simulator": "verilator", "conv_log2": 17, "etf_deg": -21.9, **SHORT,
+     "changes": 1},
 ]
 CONVERSIONS = 3
 
@@ -72,8 +82,9 @@ def compile_bench(simulator, conv_log2, out_dir):
 
 
 def run_bench(run, command, out_dir):
-    args = command + [f"+etf_deg={run['etf_deg']}", f"+conversions={CONVERSIONS}",
-                      "+reset_mid=1"] + MODEL_ARGS
+    args = command + [f"+etf_deg={run['etf_deg']}", f"+etf_vpp_uv={run['etf_vpp_uv']}",
+                      f"+etf_short={run['etf_short']}", f"+changes={run.get('changes', 0)}",
+                      f"+conversions={CONVERSIONS}", "+reset_mid=1"] + MODEL_ARGS
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(args, capture_output=True, text=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -97,7 +108,8 @@ def main():
                 print(f"logic: build {run['simulator']}, CONV_LOG2 {run['conv_log2']}", flush=True)
                 built[key] = compile_bench(*key, out_dir)
             print(f"logic: run {run['name']} in {run['simulator']}, CONV_LOG2 {run['conv_log2']}, "
-                  f"etf {run['etf_deg']} deg", flush=True)
+                  f"etf {run['etf_deg']} deg, {run['etf_vpp_uv']} uVpp, etf_short {run['etf_short']}, "
+                  f"{run.get('changes', 0)} changes of geometry", flush=True)
             (run_failures, run_unknown), seconds = run_bench(run, built[key], out_dir)
             print(f"logic: run {run['name']}: {run_failures} failures, {run_unknown} unknown output "
                   f"bits, {seconds:.0f} CPU s", flush=True)

@@ -8,6 +8,7 @@ module pdsm_run;
 
     logic clk = 1'b1;
     logic rst_n = 1'b0;
+    logic etf_short;
     logic cmp_q, drive, ch1, cmp_clk, int_rst, ch2, bitstream, period_end;
     logic [2*CONV_LOG2:0] reading;
     logic reading_ready, valid;
@@ -18,7 +19,7 @@ module pdsm_run;
     string bits;
 
     pdsm_digital #(.CONV_LOG2(CONV_LOG2)) u_digital (
-        .clk, .rst_n, .cmp_q,
+        .clk, .rst_n, .etf_short, .cmp_q,
         .drive, .ch1, .cmp_clk, .int_rst, .ch2, .bitstream, .period_end,
         .reading, .reading_ready, .valid
     );
@@ -29,6 +30,13 @@ module pdsm_run;
 
     // Clock rising at every tick boundary, reset released at 2.5 ticks
     always #(HALF_TICK) clk = ~clk;
+
+    // Geometry from +etf_short=1, set before reset is released
+    initial begin
+        int short_arg;
+        if (!$value$plusargs("etf_short=%d", short_arg)) short_arg = 0;
+        etf_short = short_arg != 0;
+    end
 
     initial begin
         if (!$value$plusargs("periods=%d", max_periods)) max_periods = 64;

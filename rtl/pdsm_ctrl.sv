@@ -1,75 +1,135 @@
-// pdsm_ctrl: timing and decision logic of the phase-domain delta-sigma modulator.
-//
-// One drive period = 32 ticks of the bench clock (1.344 MHz, 11.25 deg a tick).
-//   drive   high in ticks 0..15, inverted while ch2 = 1 (heater drive to the ETF).
-//   ch1     demodulating chopper: high for 16 ticks from tick theta(ref),
-//           theta0 = 14 (phi0 = -67.5 deg), theta1 = 9 (phi1 = -11.25 deg).
-//   cmp_clk comparator strobe, high in tick 31.
-//   int_rst integrator reset: high from reset until the first period boundary
-//           after rst_n is released, so the loop starts at a period boundary.
-//   ch2     slow chopper: toggles once per conversion of 2^CONV_LOG2 periods.
-//   bitstream = ref, the reference applied in the current period (r_k):
-//           r_0 = 0 after reset, r_(k+1) = the comparator's decision at the end of period k.
-// The comparator decides at the rising edge of cmp_clk (start of tick 31) and holds q,
-// so q is sampled at the tick 31 -> 0 boundary.
+// Modulator timing and decisions
 `timescale 1ns / 1ps
 module pdsm_ctrl #(
     parameter int CONV_LOG2 = 17
 ) (
     input  logic clk,
-    input  logic rst_n,      // asynchronous, active low
-    input  logic cmp_q,      // comparator decision: 1 selects phi1 for the next period
+    input  logic rst_n,       // asynchronous, active low
+    input  logic etf_short,   // static, asynchronous to clk
+    input  logic cmp_q,
     output logic drive,
     output logic ch1,
     output logic cmp_clk,
     output logic int_rst,
     output logic ch2,
     output logic bitstream,
-    output logic period_end, // one tick wide, in tick 31: a new bitstream sample follows
-    output logic conv_end    // with the period_end that ends a conversion; ch2 toggles after it
+    output logic period_end,
+    output logic conv_end,
+    output logic running
 );
-    localparam logic [4:0] THETA0 = 5'd14;
-    localparam logic [4:0] THETA1 = 5'd9;
+    localparam logic [4:0] LAST_TICK = 5'd31;
+    localparam logic [4:0] HALF = 5'd16;
+    localparam logic [4:0] LONG_THETA0 = 5'd14, LONG_THETA1 = 5'd9;
+    localparam logic [4:0] SHORT_THETA0 = 5'd11, SHORT_THETA1 = 5'd8;
 
-    logic [4:0] tick;
-    logic       running;
-    logic       ref_sel;
-    logic [CONV_LOG2-1:0] period_cnt;
-    logic       ch2_q;
+    logic [4:0] tick, tick_next;
+    logic       running_next;
+    logic       pending, pending_next;
+    logic       ref_sel, ref_next;
+    logic [CONV_LOG2-1:0] period_cnt, count_next;
+    logic       ch2_state, ch2_next;
+    logic       hold, hold_next;
+    logic       geometry, geometry_next;
+    logic [1:0] short_sync;
+    logic       short_seen;
+    logic       changed;
+    logic [4:0] theta_next;
+    logic       strobe_next;
 
+    assign short_seen = short_sync[1];
+    assign changed = short_seen != geometry;
+
+    // Next state
+    always_comb begin
+        tick_next     = tick + 5'd1;
+        running_next  = running;
+        pending_next  = pending;
+        ref_next      = ref_sel;
+        count_next    = period_cnt;
+        ch2_next      = ch2_state;
+        hold_next     = hold;
+        geometry_next = geometry;
+
+        if (tick != LAST_TICK) begin
+            // Stop the loop at once on a change of geometry
+            if (running && changed) begin
+                running_next = 1'b0;
+                pending_next = 1'b1;
+            end
+        end else if (pending || (running && changed)) begin
+            // Restart with a whole period in reset on the new pair, as after rst_n
+            running_next  = 1'b0;
+            pending_next  = 1'b0;
+            ref_next      = 1'b0;
+            count_next    = '0;
+            ch2_next      = 1'b0;
+            hold_next     = 1'b0;
+            geometry_next = short_seen;
+        end else if (!running) begin
+            running_next  = 1'b1;
+            geometry_next = short_seen;
+        end else begin
+            ref_next   = cmp_q;
+            count_next = period_cnt + 1'b1;
+
+            // Hold the integrator in reset through the first period after each CH2
+            // toggle, which carries the ETF transient of the inverted drive. The
+            // decimator still counts that period's r_k and loses the loop state at
+            // the reset, at most two counts in 2^17 of a reading.
+            hold_next = &period_cnt;
+            if (&period_cnt) ch2_next = !ch2_state;
+        end
+    end
+
+    // Decode the outputs from the next state
+    always_comb begin
+        if (geometry_next) theta_next = ref_next ? SHORT_THETA1 : SHORT_THETA0;
+        else               theta_next = ref_next ? LONG_THETA1 : LONG_THETA0;
+        strobe_next = running_next && (tick_next == LAST_TICK);
+    end
+
+    // Synchronise etf_short
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) short_sync <= 2'b00;
+        else        short_sync <= {short_sync[0], etf_short};
+    end
+
+    // State and output flip-flops
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tick       <= '0;
             running    <= 1'b0;
+            pending    <= 1'b0;
             ref_sel    <= 1'b0;
             period_cnt <= '0;
-            ch2_q      <= 1'b0;
+            ch2_state  <= 1'b0;
+            hold       <= 1'b0;
+            geometry   <= 1'b0;
+            drive      <= 1'b1;
+            ch1        <= 1'b0;
+            cmp_clk    <= 1'b0;
+            int_rst    <= 1'b1;
+            ch2        <= 1'b0;
+            period_end <= 1'b0;
+            conv_end   <= 1'b0;
         end else begin
-            tick <= tick + 5'd1;
-            if (tick == 5'd31) begin
-                running <= 1'b1;
-                if (running) begin
-                    ref_sel    <= cmp_q;
-                    period_cnt <= period_cnt + 1'b1;
-                    if (&period_cnt) ch2_q <= ~ch2_q;
-                end
-            end
+            tick       <= tick_next;
+            running    <= running_next;
+            pending    <= pending_next;
+            ref_sel    <= ref_next;
+            period_cnt <= count_next;
+            ch2_state  <= ch2_next;
+            hold       <= hold_next;
+            geometry   <= geometry_next;
+            drive      <= (tick_next < HALF) ^ ch2_next;
+            ch1        <= 5'(tick_next - theta_next) < HALF;
+            cmp_clk    <= strobe_next;
+            int_rst    <= !running_next || hold_next;
+            ch2        <= ch2_next;
+            period_end <= strobe_next;
+            conv_end   <= strobe_next && (&count_next);
         end
     end
 
-    logic [4:0] theta;
-    logic [4:0] phase;
-    assign theta = ref_sel ? THETA1 : THETA0;
-    assign phase = tick - theta;  // modulo 32
-
-    always_comb begin
-        drive      = (tick < 5'd16) ^ ch2_q;
-        ch1        = (phase < 5'd16);
-        cmp_clk    = running && (tick == 5'd31);
-        int_rst    = !running;
-        ch2        = ch2_q;
-        bitstream  = ref_sel;
-        period_end = running && (tick == 5'd31);
-        conv_end   = period_end && (&period_cnt);
-    end
+    assign bitstream = ref_sel;
 endmodule

@@ -5,6 +5,7 @@ module pdsm_digital #(
 ) (
     input  logic clk,
     input  logic rst_n,
+    input  logic etf_short,
     input  logic cmp_q,
     output logic drive,
     output logic ch1,
@@ -18,6 +19,7 @@ module pdsm_digital #(
     output logic valid
 );
     logic conv_end;
+    logic running;
     logic [1:0] reset_sync;
     logic core_rst_n;
 
@@ -30,12 +32,13 @@ module pdsm_digital #(
     assign core_rst_n = reset_sync[1];
 
     pdsm_ctrl #(.CONV_LOG2(CONV_LOG2)) u_ctrl (
-        .clk, .rst_n(core_rst_n), .cmp_q,
-        .drive, .ch1, .cmp_clk, .int_rst, .ch2, .bitstream, .period_end, .conv_end
+        .clk, .rst_n(core_rst_n), .etf_short, .cmp_q,
+        .drive, .ch1, .cmp_clk, .int_rst, .ch2, .bitstream, .period_end, .conv_end, .running
     );
 
+    // Clear the decimator while the loop is stopped, after reset or a change of geometry
     pdsm_sinc2 #(.CONV_LOG2(CONV_LOG2)) u_sinc2 (
-        .clk, .rst_n(core_rst_n),
+        .clk, .rst_n(core_rst_n), .clear(!running),
         .sample(period_end), .bitstream, .conv_end,
         .reading, .ready(reading_ready), .valid
     );

@@ -5,6 +5,7 @@ module pdsm_sinc2 #(
 ) (
     input  logic clk,
     input  logic rst_n,
+    input  logic clear,
     input  logic sample,
     input  logic bitstream,
     input  logic conv_end,
@@ -32,6 +33,16 @@ module pdsm_sinc2 #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            integ1      <= '0;
+            integ2      <= '0;
+            integ2_last <= '0;
+            comb1_last  <= '0;
+            reading     <= '0;
+            ready       <= 1'b0;
+            valid       <= 1'b0;
+            first_done  <= 1'b0;
+        end else if (clear) begin
+            // Start a new window, as after reset
             integ1      <= '0;
             integ2      <= '0;
             integ2_last <= '0;
