@@ -10,6 +10,11 @@ export SDC_FILE = $(PROJECT)/flow/pdsm_digital.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
+# Keep every output port on its flip-flop: inputs alone are buffered, and the
+# flip-flops that set on reset drive their port from Q_N
+export BUFFER_PORTS_ARGS = -inputs
+export DFF_MAP_FILE = $(PROJECT)/flow/cells_dff.v
+
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 

@@ -27,7 +27,7 @@ module pdsm_ctrl #(
     logic       pending, pending_next;
     logic       ref_sel, ref_next;
     logic [CONV_LOG2-1:0] period_cnt, count_next;
-    logic       ch2_state, ch2_next;
+    logic       ch2_next;
     logic       hold, hold_next;
     logic       geometry, geometry_next;
     logic [1:0] short_sync;
@@ -46,7 +46,7 @@ module pdsm_ctrl #(
         pending_next  = pending;
         ref_next      = ref_sel;
         count_next    = period_cnt;
-        ch2_next      = ch2_state;
+        ch2_next      = ch2;
         hold_next     = hold;
         geometry_next = geometry;
 
@@ -77,7 +77,7 @@ module pdsm_ctrl #(
             // decimator still counts that period's r_k and loses the loop state at
             // the reset, at most two counts in 2^17 of a reading.
             hold_next = &period_cnt;
-            if (&period_cnt) ch2_next = !ch2_state;
+            if (&period_cnt) ch2_next = !ch2;
         end
     end
 
@@ -102,7 +102,6 @@ module pdsm_ctrl #(
             pending    <= 1'b0;
             ref_sel    <= 1'b0;
             period_cnt <= '0;
-            ch2_state  <= 1'b0;
             hold       <= 1'b0;
             geometry   <= 1'b0;
             drive      <= 1'b1;
@@ -110,7 +109,6 @@ module pdsm_ctrl #(
             cmp_clk    <= 1'b0;
             int_rst    <= 1'b1;
             ch2        <= 1'b0;
-            period_end <= 1'b0;
             conv_end   <= 1'b0;
         end else begin
             tick       <= tick_next;
@@ -118,7 +116,6 @@ module pdsm_ctrl #(
             pending    <= pending_next;
             ref_sel    <= ref_next;
             period_cnt <= count_next;
-            ch2_state  <= ch2_next;
             hold       <= hold_next;
             geometry   <= geometry_next;
             drive      <= (tick_next < HALF) ^ ch2_next;
@@ -126,10 +123,10 @@ module pdsm_ctrl #(
             cmp_clk    <= strobe_next;
             int_rst    <= !running_next || hold_next;
             ch2        <= ch2_next;
-            period_end <= strobe_next;
             conv_end   <= strobe_next && (&count_next);
         end
     end
 
     assign bitstream = ref_sel;
+    assign period_end = cmp_clk;
 endmodule
