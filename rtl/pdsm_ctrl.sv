@@ -15,7 +15,7 @@ module pdsm_ctrl #(
     output logic bitstream,
     output logic period_end,
     output logic conv_end,
-    output logic running
+    output logic running      // loop running, decimator window open
 );
     localparam logic [4:0] LAST_TICK = 5'd31;
     localparam logic [4:0] HALF = 5'd16;
@@ -66,22 +66,24 @@ module pdsm_ctrl #(
             hold_next     = 1'b0;
             geometry_next = short_seen;
         end else if (!running) begin
+            // Start the loop after a period in reset
             running_next  = 1'b1;
             geometry_next = short_seen;
         end else begin
+            // Take the decision as the next reference
             ref_next   = cmp_q;
             count_next = period_cnt + 1'b1;
 
             // Hold the integrator in reset through the first period after each CH2
-            // toggle, which carries the ETF transient of the inverted drive. The
-            // decimator still counts that period's r_k and loses the loop state at
-            // the reset, at most two counts in 2^17 of a reading.
+            // toggle, which carries the ETF transient of the inverted drive. That
+            // period's r_k is still counted and the loop state is lost at the reset,
+            // which moves a reading by at most two counts in 2^17.
             hold_next = &period_cnt;
             if (&period_cnt) ch2_next = !ch2;
         end
     end
 
-    // Decode the outputs from the next state
+    // Reference tick and strobe of the next state
     always_comb begin
         if (geometry_next) theta_next = ref_next ? SHORT_THETA1 : SHORT_THETA0;
         else               theta_next = ref_next ? LONG_THETA1 : LONG_THETA0;
@@ -94,7 +96,8 @@ module pdsm_ctrl #(
         else        short_sync <= {short_sync[0], etf_short};
     end
 
-    // State and output flip-flops
+    // Register each output from the next state, because a decode of the tick
+    // counter's bits glitches while its carries ripple
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tick       <= '0;
