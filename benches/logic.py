@@ -81,10 +81,15 @@ def compile_bench(simulator, conv_log2, out_dir):
     return run
 
 
+def plusargs(run):
+    """The testbench's and the model's plusargs of one run."""
+    return [f"+etf_deg={run['etf_deg']}", f"+etf_vpp_uv={run['etf_vpp_uv']}",
+            f"+etf_short={run['etf_short']}", f"+changes={run.get('changes', 0)}",
+            f"+conversions={CONVERSIONS}", "+reset_mid=1"] + MODEL_ARGS
+
+
 def run_bench(run, command, out_dir):
-    args = command + [f"+etf_deg={run['etf_deg']}", f"+etf_vpp_uv={run['etf_vpp_uv']}",
-                      f"+etf_short={run['etf_short']}", f"+changes={run.get('changes', 0)}",
-                      f"+conversions={CONVERSIONS}", "+reset_mid=1"] + MODEL_ARGS
+    args = command + plusargs(run)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(args, capture_output=True, text=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

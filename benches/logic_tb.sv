@@ -148,7 +148,7 @@ module logic_tb;
             fail(CHK_VALID, $sformatf("valid %b after %0d readings", valid, readings_due));
     endtask
 
-    // Start a new conversion: a period in reset, r_0 = 0, CH2 low, a new window
+    // Start a new conversion: a period in reset, r_0 = 0, CH2 low
     task restart_conversion();
         period = -1;
         stopped = 1'b0;

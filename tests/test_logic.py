@@ -55,3 +55,19 @@ def test_verilator_error_fails():
     text = LOG.format(failures=0, unknown=0) + "%Error: logic_tb.sv:12: Assertion failed\n"
     with pytest.raises(logic.BenchError):
         logic.parse_log(text)
+
+
+def test_short_geometry_reaches_the_testbench():
+    run = {"name": "x", "etf_deg": -21.9, "etf_vpp_uv": 1000, "etf_short": 1, "changes": 2}
+    args = logic.plusargs(run)
+    assert "+etf_short=1" in args and "+etf_vpp_uv=1000" in args and "+changes=2" in args
+    assert "+etf_deg=-21.9" in args
+    assert "+etf_short=0" in logic.plusargs(dict(run, etf_short=0))
+
+
+def test_runs_cover_both_geometries_and_a_change_in_each_simulator():
+    for simulator in ("icarus", "verilator"):
+        runs = [run for run in logic.RUNS if run["simulator"] == simulator]
+        assert {run["etf_short"] for run in runs} == {0, 1}
+        assert any(run.get("changes", 0) > 0 for run in runs)
+    assert {run["conv_log2"] for run in logic.RUNS if run["simulator"] == "verilator"} == {17}
