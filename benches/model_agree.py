@@ -88,6 +88,25 @@ def with_state_record(deck):
     return "\n".join(lines) + "\n"
 
 
+def read_state_record(path):
+    """Time, vop, von and the comparator clock of the state record. The record holds every
+    time point of the run, where a breakpoint repeats a time: the last value of each
+    repeated time is kept, and time that falls fails."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise AgreeError(f"cannot read {path}: {exc}") from exc
+    if data.shape[1] != 6 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise AgreeError(f"{path}: expected rows of six finite numbers")
+    t = data[:, 0]
+    if not (np.array_equal(data[:, 2], t) and np.array_equal(data[:, 4], t)):
+        raise AgreeError(f"{path}: time columns disagree")
+    if np.any(np.diff(t) < 0):
+        raise AgreeError(f"{path}: time falls")
+    last = np.append(np.diff(t) > 0, True)
+    return t[last], [data[last, 1], data[last, 3], data[last, 5]]
+
+
 def strobe_states(t, vop, von, clk, vdd, count, lead=5e-9):
     """vop - von just before each of the first count rising edges of the comparator clock."""
     above = clk > vdd / 2
@@ -137,7 +156,7 @@ def transistors(run_dir, vdd, geometry, label):
     print(f"{label}: the whole-circuit run took {cpu / 60:.1f} CPU-minutes", flush=True)
     try:
         fig = pm.tran_figures(os.path.join(run_dir, "pdsm_tran.dat"), vdd, n_bits=N_BITS)
-        t, (vop, von, clk) = pm.read_wrdata(os.path.join(run_dir, STATE_RECORD), 3)
+        t, (vop, von, clk) = read_state_record(os.path.join(run_dir, STATE_RECORD))
     except pm.MeasureError as exc:
         raise AgreeError(f"whole-circuit run: {exc}") from exc
     fig["states"] = strobe_states(t, vop, von, clk, vdd, N_BITS)
@@ -160,7 +179,7 @@ def agree(geometry, label):
     corner's ETF phase; prints the figures of both."""
     run_dir, vdd, _ = mp.environment()
     etf_deg = mp.etf_phase(geometry)
-    params = mp.block_parameters(run_dir, vdd)
+    params = mp.block_parameters(run_dir, vdd, geometry, etf_deg)
     mp.write_parameters(run_dir, params)
     print(f"{label}: {geometry.name} geometry, etf {etf_deg} deg, {geometry.vpp * 1e6:.0f} uVpp, "
           f"references {geometry.phi0_deg} and {geometry.phi1_deg} deg", flush=True)
@@ -171,12 +190,20 @@ def agree(geometry, label):
     text = ms.run(run_cmd, plusargs + ["+noise=0", f"+periods={N_BITS}", f"+bits={N_BITS}"],
                   os.path.join(run_dir, "model_run.log"))
     model_bits = ms.bits(text)
-    model_states = ms.states(text, N_BITS)
     fig = ms.run_figures(text)
     if fig["periods"] != N_BITS or len(model_bits) != N_BITS:
         raise AgreeError(f"the model ran {fig['periods']:.0f} periods, not {N_BITS}")
 
     tran = transistors(run_dir, vdd, geometry, label)
+
+    # Replay the transistors' references in the model, so that one marginal decision
+    # does not split the two states' paths
+    replay = "".join(str(b) for b in tran["bits"])
+    text = ms.run(run_cmd, plusargs + ["+noise=0", f"+periods={N_BITS}", f"+bits={N_BITS}", f"+replay={replay}"],
+                  os.path.join(run_dir, "model_replay.log"))
+    if ms.bits(text) != list(tran["bits"]):
+        raise AgreeError("the model did not follow the replayed references")
+    model_states = ms.states(text, N_BITS)
     print("bits model:       " + "".join(str(b) for b in model_bits))
     print("bits transistors: " + "".join(str(b) for b in tran["bits"]))
     print(f"mu_model = {sum(model_bits) / N_BITS:.6f}")
@@ -184,7 +211,7 @@ def agree(geometry, label):
     print(f"mu_star = {tran['mu_star']:.6f}")
     print(f"err_deg = {tran['err_deg']:.4f}")
     print(f"diff_counts = {diff_counts(model_bits, list(tran['bits']))}")
-    print("strobe states, model and transistors (mV):")
+    print("strobe states, model with the transistors' references and transistors (mV):")
     for k, (model_state, tran_state) in enumerate(zip(model_states, tran["states"])):
         print(f"  {k:2d} {1000 * model_state:9.3f} {1000 * tran_state:9.3f}")
     print(f"state_error_pct = {state_error_pct(model_states, tran['states']):.2f}")

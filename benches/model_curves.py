@@ -29,24 +29,26 @@ def etf_phase_deg(temp_c, geometry=pm.LONG):
     return geometry.etf_cold_deg + (temp_c - TEMP_COLD_C) * slope
 
 
-def demodulated(etf_deg, theta_ticks):
+def demodulated(etf_deg, theta_ticks, lag_deg=0.0):
     """Mean over a period of the steady-state EMF of the bench ETF (two equal poles,
-    square drive of amplitude 1) times a square reference that is high for 16 ticks
-    from tick theta_ticks, as a sum over the odd harmonics."""
+    square drive of amplitude 1), delayed by lag_deg of the drive period, times a square
+    reference that is high for 16 ticks from tick theta_ticks, as a sum over the odd
+    harmonics."""
     if not -180.0 < etf_deg < 0.0:
         raise ms.ModelError(f"ETF phase {etf_deg} deg is outside (-180, 0)")
     w_tau = math.tan(math.radians(-etf_deg) / 2)
     n = np.arange(1, HARMONICS + 1, 2, dtype=float)
     magnitude = 1.0 / (1.0 + (n * w_tau) ** 2)
-    angle = -2.0 * np.arctan(n * w_tau)
+    angle = -2.0 * np.arctan(n * w_tau) - n * math.radians(lag_deg)
     shift = n * 2.0 * math.pi * theta_ticks / TICKS
     return float(np.sum(8.0 / (n * math.pi) ** 2 * magnitude * np.cos(angle + shift)))
 
 
-def ideal_mu(etf_deg, geometry=pm.LONG):
-    """mu* = D0 / (D0 - D1) of the bench ETF with ideal demodulation by the geometry's pair."""
-    big_d0 = demodulated(etf_deg, geometry.theta0)
-    big_d1 = demodulated(etf_deg, geometry.theta1)
+def ideal_mu(etf_deg, geometry=pm.LONG, lag_deg=0.0):
+    """mu* = D0 / (D0 - D1) of the bench ETF with ideal demodulation by the geometry's
+    pair, the EMF delayed by lag_deg."""
+    big_d0 = demodulated(etf_deg, geometry.theta0, lag_deg)
+    big_d1 = demodulated(etf_deg, geometry.theta1, lag_deg)
     if not big_d0 < 0 < big_d1:
         raise ms.ModelError(f"ETF phase {etf_deg} deg: D0 = {big_d0:.3g}, D1 = {big_d1:.3g}, no balance point")
     return big_d0 / (big_d0 - big_d1)
@@ -62,6 +64,21 @@ def phase_of_mu(mu, geometry=pm.LONG):
     for _ in range(60):
         middle = 0.5 * (low + high)
         if ideal_mu(middle, geometry) < mu:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def lag_of_mu(mu, etf_deg, geometry=pm.LONG, most_deg=10.0):
+    """The delay of the EMF (deg, 0 to most_deg) at which mu* of the ETF phase is mu: the
+    front end's lag as the model takes it, by bisection (mu* falls as the lag grows)."""
+    low, high = 0.0, most_deg
+    if not (math.isfinite(mu) and ideal_mu(etf_deg, geometry, high) <= mu <= ideal_mu(etf_deg, geometry, low)):
+        raise ms.ModelError(f"mu = {mu} needs a lag outside 0 to {most_deg} deg at {etf_deg} deg")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if ideal_mu(etf_deg, geometry, middle) > mu:
             low = middle
         else:
             high = middle

@@ -7,6 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_curves as mc  # noqa: E402
+import model_sim as ms  # noqa: E402
 import pdsm_meas as pm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -116,6 +118,48 @@ alter Vch dc = $&vddv
 op
 let i1 = i(Von) - i(Vop)
 echo "i_state1 = $&i1"
+.endc
+.end
+"""
+
+GM_DEMOD = """\
+.include {etf}
+.param tck = {{1/(42e3*32)}}
+.param tper = {{32*tck}}
+.csparam tper={{tper}}
+.csparam tstop={{5*tper}}
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
+
+* the bench ETF, noise-free, driven high in ticks 0 to 15 of every period
+Vdrv drive 0 PULSE(0 {{vdd}} 0 2n 2n {{16*tck-2n}} {{tper}})
+Xetf drive inp vcmi emf0 bench_etf vdd={{vdd}} phi={etf_deg} vpp={vpp} vos=0 noise=0 tsn={{tck}}
+Xgm vdd 0 inp vcmi vgp vgn ch1 ib_gm pdsm_gm
+XCW1 vgp 0 cparasitic c=15f
+XCW2 vgn 0 cparasitic c=15f
+Xint vdd 0 vgp vgn vop von int_rst ib_int pdsm_integ
+
+* one reference held in every period, edges as the logic gives them; reset released
+* at a period boundary
+Vch chs 0 PULSE(0 {{vdd}} {{{theta}*tck}} 2n 2n {{16*tck-2n}} {{tper}})
+Rch chs ch1 500
+Vrst rsts 0 PWL(0 {{vdd}} {{tper}} {{vdd}} {{tper+2n}} 0)
+Rrst rsts int_rst 500
+.options klu
+.save v(vop) v(von)
+
+.control
+tran 20n $&tstop 0 1u
+
+* Differential state at the strobes of periods 2 to 4 after the start
+let vdiff = v(vop) - v(von)
+let k = 2
+while k le 4
+  let at = (k + 31/32) * tper
+  meas tran state find vdiff at=$&at
+  echo "state_$&k = $&state"
+  let k = k + 1
+end
 .endc
 .end
 """
@@ -311,6 +355,42 @@ def figures(text, names):
         raise BenchError(str(exc)) from exc
 
 
+def step_per_period(states):
+    """Mean step of the integrator state from one strobe to the next (V)."""
+    if len(states) < 2 or not all(math.isfinite(v) for v in states):
+        raise BenchError(f"states {states} are not two or more numbers")
+    return (states[-1] - states[0]) / (len(states) - 1)
+
+
+def balance_mu(step0, step1):
+    """The bitstream mean that balances the two references' steps: step0 / (step0 - step1)."""
+    if not step0 * step1 < 0:
+        raise BenchError(f"steps {step0:.4g} and {step1:.4g} V do not have opposite signs")
+    return step0 / (step0 - step1)
+
+
+def demodulation_lag(run_dir, geometry, etf_deg):
+    """The front end's lag as the loop sees it: the integrator's step per period with each
+    reference of the geometry held, on the bench ETF, gives the balance mu, and the lag is
+    the EMF delay at which the ideal demodulation's mu* equals it (deg)."""
+    steps = []
+    for theta in (geometry.theta0, geometry.theta1):
+        body = GM_DEMOD.format(etf=os.path.join(ROOT, "benches", "etf.inc"), etf_deg=etf_deg,
+                               vpp=geometry.vpp, theta=theta)
+        text = ngspice(run_dir, f"gm_demod_{theta}", body)
+        states = figures(text, [f"state_{k}" for k in range(2, 5)])
+        steps.append(step_per_period([states[f"state_{k}"] for k in range(2, 5)]))
+    mu = balance_mu(*steps)
+    try:
+        lag = mc.lag_of_mu(mu, etf_deg, geometry)
+    except ms.ModelError as exc:
+        raise BenchError(str(exc)) from exc
+    print(f"demodulation: steps {1e3 * steps[0]:.4f} and {1e3 * steps[1]:.4f} mV a period with the "
+          f"references {geometry.phi0_deg} and {geometry.phi1_deg} deg held, balance mu {mu:.6f}, "
+          f"lag {lag:.4f} deg", flush=True)
+    return lag
+
+
 def chopped_offset(i_state0, i_state1, i_state0_step, step=1e-3):
     """The gm-stage's offset from its output current (into outn minus into outp) at zero
     input in both CH1 states and at a step of the input in state 0:
@@ -378,8 +458,10 @@ def comparator_offset(run_dir, vdd):
     return trip_point(decisions(t, clk, q, ap - an, vdd))
 
 
-def block_parameters(run_dir, vdd, noise=False):
-    """Simulate the blocks at the corner; return the model's plusargs."""
+def block_parameters(run_dir, vdd, geometry=pm.LONG, etf_deg=None, noise=False):
+    """Simulate the blocks at the corner; return the model's plusargs. The lag is taken
+    in the geometry at its ETF phase (by default the corner's)."""
+    etf_deg = etf_phase(geometry) if etf_deg is None else etf_deg
     prepare(run_dir)
     ac = figures(ngspice(run_dir, "gm_ac", GM_AC), ["vcm_out", "vcm_vg", "phase_deg", "gm_us"])
     dc = figures(ngspice(run_dir, "gm_dc", GM_DC), ["i_state0", "i_state0_step", "i_state1", "gout_us"])
@@ -390,11 +472,14 @@ def block_parameters(run_dir, vdd, noise=False):
     if not -90 < ac["phase_deg"] <= 0:
         raise BenchError(f"front-end phase {ac['phase_deg']} deg is not a lag near 0")
     _, vos, ires = chopped_offset(dc["i_state0"], dc["i_state1"], dc["i_state0_step"])
+    lag = demodulation_lag(run_dir, geometry, etf_deg)
+    print(f"front-end phase: {ac['phase_deg']:.4f} deg at 42 kHz (ac, CH1 held); the model takes "
+          f"{-lag:.4f} deg, the lag of the demodulation")
     vout_min, vout_max = output_limits(lim["vop_neg"], lim["von_neg"], lim["vop_pos"],
                                        lim["von_pos"], ac["vcm_out"])
     params = {
         "gm_us": ac["gm_us"],
-        "phase_deg": ac["phase_deg"],
+        "phase_deg": -lag,
         "vos_mv": vos * 1e3,
         "ires_na": ires * 1e9,
         "gout_us": dc["gout_us"],

@@ -20,6 +20,10 @@ module pdsm_run #(
     real vop_min, vop_max, von_min, von_max;
     string bits;
 
+    logic cmp_q_model, replay_bit = 1'b0;
+    string replay;
+    bit replaying;
+
     pdsm_digital #(.CONV_LOG2(CONV_LOG2)) u_digital (
         .clk, .rst_n, .etf_short, .cmp_q,
         .drive, .ch1, .cmp_clk, .int_rst, .ch2, .bitstream, .period_end,
@@ -27,8 +31,11 @@ module pdsm_run #(
     );
 
     pdsm_model u_model (
-        .clk, .drive, .ch1, .int_rst, .ch2, .cmp_clk, .cmp_q, .vop, .von
+        .clk, .drive, .ch1, .int_rst, .ch2, .cmp_clk, .cmp_q(cmp_q_model), .vop, .von
     );
+
+    // A replayed bitstream (+replay=0110...) stands in for the comparator's decisions
+    assign cmp_q = replaying ? replay_bit : cmp_q_model;
 
     // Clock rising at every tick boundary, reset released at 2.5 ticks
     always #(HALF_TICK) clk = ~clk;
@@ -44,6 +51,8 @@ module pdsm_run #(
         if (!$value$plusargs("periods=%d", max_periods)) max_periods = 64;
         if (!$value$plusargs("readings=%d", max_readings)) max_readings = 0;
         if (!$value$plusargs("bits=%d", bits_shown)) bits_shown = 0;
+        replaying = $value$plusargs("replay=%s", replay);
+        if (replaying && replay.len() == 0) $fatal(1, "+replay holds no bits");
         periods = 0;
         ones = 0;
         readings = 0;
@@ -81,11 +90,16 @@ module pdsm_run #(
     // Log the differential integrator state at the strobes of the periods shown, read as
     // the comparator reads it, 1 ns after the edge
     always @(posedge cmp_clk) begin
-        if (strobes < bits_shown) begin
-            #1;
-            $display("state %0d = %.9f", strobes, vop - von);
-            strobes = strobes + 1;
+        #1;
+        if (strobes < bits_shown) $display("state %0d = %.9f", strobes, vop - von);
+
+        // Decide r_(k+1) of the replay at strobe k, where the comparator would
+        if (replaying) begin
+            if (strobes + 1 < replay.len() && replay[strobes + 1] != "0" && replay[strobes + 1] != "1")
+                $fatal(1, "+replay holds %s, not a bit", replay.substr(strobes + 1, strobes + 1));
+            replay_bit = (strobes + 1 < replay.len()) && replay[strobes + 1] == "1";
         end
+        strobes = strobes + 1;
     end
 
     // Log every reading

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model_agree as ma  # noqa: E402
+import model_curves as mc  # noqa: E402
 import model_params as mp  # noqa: E402
 import model_sim as ms  # noqa: E402
 import model_swing as mw  # noqa: E402
@@ -194,3 +195,67 @@ def test_geometry_deck_sets_the_short_pair_last():
     assert lines.index(line) == lines.index(".control") - 1
     with pytest.raises(ma.AgreeError):
         ma.geometry_deck(DECK.replace(".control\n", ""), pm.SHORT)
+
+
+def test_state_record_keeps_the_last_of_a_repeated_time(tmp_path):
+    path = tmp_path / "state.dat"
+    rows = [(k * 1e-9, 0.6 + k * 1e-3, 0.6 - k * 1e-3, 0.0) for k in range(12)]
+    rows.insert(5, (4e-9, 0.5, 0.7, 0.0))
+    path.write_text("".join(f"{t} {a} {t} {b} {t} {c}\n" for t, a, b, c in rows))
+    t, (vop, von, clk) = ma.read_state_record(str(path))
+    assert len(t) == 12 and np.all(np.diff(t) > 0)
+    assert vop[4] == pytest.approx(0.5) and von[4] == pytest.approx(0.7)
+    assert vop[3] == pytest.approx(0.603)
+
+
+def test_state_record_garbled_fails(tmp_path):
+    path = tmp_path / "state.dat"
+    rows = [(k * 1e-9, 0.6, 0.6, 0.0) for k in range(12)]
+    rows[6] = (1e-9, 0.6, 0.6, 0.0)
+    path.write_text("".join(f"{t} {a} {t} {b} {t} {c}\n" for t, a, b, c in rows))
+    with pytest.raises(ma.AgreeError):
+        ma.read_state_record(str(path))
+    path.write_text("".join(f"{k} 0.6 {k} 0.6\n" for k in range(12)))
+    with pytest.raises(ma.AgreeError):
+        ma.read_state_record(str(path))
+    path.write_text("".join(f"{k} 0.6 {k + 1} 0.6 {k} 0\n" for k in range(12)))
+    with pytest.raises(ma.AgreeError):
+        ma.read_state_record(str(path))
+    with pytest.raises(ma.AgreeError):
+        ma.read_state_record(str(tmp_path / "none.dat"))
+
+
+# the demodulation lag
+def test_lag_of_mu_inverts_the_delayed_mu_star():
+    print("lag: mu* of -43.8 deg with the EMF 0.43 deg late is found at 0.43 deg")
+    for geometry, etf_deg in ((pm.LONG, -43.8), (pm.SHORT, -21.9)):
+        for lag in (0.0, 0.43, 1.2):
+            mu = mc.ideal_mu(etf_deg, geometry, lag)
+            assert mc.lag_of_mu(mu, etf_deg, geometry) == pytest.approx(lag, abs=1e-6)
+    # a later EMF reads as a lower mean
+    assert mc.ideal_mu(-43.8, pm.LONG, 0.5) < mc.ideal_mu(-43.8, pm.LONG, 0.0)
+    assert mc.ideal_mu(-43.8, pm.LONG, 0.5) == pytest.approx(mc.ideal_mu(-44.3), abs=2e-4)
+
+
+def test_lag_of_mu_outside_fails():
+    with pytest.raises(ms.ModelError):
+        mc.lag_of_mu(mc.ideal_mu(-43.8) + 0.01, -43.8)
+    with pytest.raises(ms.ModelError):
+        mc.lag_of_mu(0.2, -43.8)
+    with pytest.raises(ms.ModelError):
+        mc.lag_of_mu(float("nan"), -43.8)
+
+
+def test_step_and_balance():
+    print("steps +34 and -50 mV a period balance at mu 34/84")
+    assert mp.step_per_period([0.010, 0.044, 0.078]) == pytest.approx(0.034)
+    assert mp.step_per_period([0.078, 0.044, 0.010]) == pytest.approx(-0.034)
+    assert mp.balance_mu(0.034, -0.050) == pytest.approx(34 / 84)
+    assert mp.balance_mu(-0.034, 0.050) == pytest.approx(34 / 84)
+    assert mp.balance_mu(0.050, -0.034) == pytest.approx(50 / 84)
+    with pytest.raises(mp.BenchError):
+        mp.balance_mu(0.034, 0.050)
+    with pytest.raises(mp.BenchError):
+        mp.step_per_period([0.01])
+    with pytest.raises(mp.BenchError):
+        mp.step_per_period([0.01, float("nan")])
