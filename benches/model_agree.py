@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_curves as mc  # noqa: E402
 import model_params as mp  # noqa: E402
 import model_sim as ms  # noqa: E402
 import pdsm_meas as pm  # noqa: E402
@@ -15,6 +16,9 @@ import pdsm_meas as pm  # noqa: E402
 N_BITS = 64
 COSIM = "$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"
 STATE_RECORD = "agree_state.dat"
+# a run whose ETF is off by more than this is not the geometry's run
+STIMULUS_DEG = 0.25
+STIMULUS_MU = 0.01
 
 
 class AgreeError(Exception):
@@ -134,7 +138,15 @@ def state_error_pct(model_states, transistor_states):
     return 100.0 * math.sqrt(np.mean((model - tran) ** 2)) / scale
 
 
-def transistors(run_dir, vdd, geometry, label):
+def check_stimulus(fig, geometry, etf_deg):
+    """Fail unless the run's ETF phase and its ideal mu* are the geometry's at etf_deg."""
+    ideal = mc.ideal_mu(etf_deg, geometry)
+    if abs(fig["phase_deg"] - etf_deg) > STIMULUS_DEG or abs(fig["mu_star"] - ideal) > STIMULUS_MU:
+        raise AgreeError(f"the run's ETF phase {fig['phase_deg']:.3f} deg and mu* {fig['mu_star']:.4f} are not "
+                         f"the {geometry.name} geometry's at {etf_deg} deg (mu* {ideal:.4f})")
+
+
+def transistors(run_dir, vdd, geometry, etf_deg, label):
     """One noise-free whole-circuit run in the geometry; returns its bits, mu, mu*, error
     against mu* and strobe states."""
     benches = os.path.join(ms.ROOT, "benches")
@@ -159,6 +171,7 @@ def transistors(run_dir, vdd, geometry, label):
         t, (vop, von, clk) = read_state_record(os.path.join(run_dir, STATE_RECORD))
     except pm.MeasureError as exc:
         raise AgreeError(f"whole-circuit run: {exc}") from exc
+    check_stimulus(fig, geometry, etf_deg)
     fig["states"] = strobe_states(t, vop, von, clk, vdd, N_BITS)
     fig["err_deg"] = pm.err_deg(fig["mu"], fig["mu_star"], geometry.span_deg)
     return fig
@@ -194,7 +207,7 @@ def agree(geometry, label):
     if fig["periods"] != N_BITS or len(model_bits) != N_BITS:
         raise AgreeError(f"the model ran {fig['periods']:.0f} periods, not {N_BITS}")
 
-    tran = transistors(run_dir, vdd, geometry, label)
+    tran = transistors(run_dir, vdd, geometry, etf_deg, label)
 
     # Replay the transistors' references in the model, so that one marginal decision
     # does not split the two states' paths

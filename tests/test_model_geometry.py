@@ -259,3 +259,17 @@ def test_step_and_balance():
         mp.step_per_period([0.01])
     with pytest.raises(mp.BenchError):
         mp.step_per_period([0.01, float("nan")])
+
+
+def test_stimulus_check_of_each_geometry():
+    long_fig = {"phase_deg": -43.82, "mu_star": 0.4116}
+    ma.check_stimulus(long_fig, pm.LONG, -43.8)
+    short_fig = {"phase_deg": -21.92, "mu_star": mc.ideal_mu(-21.9, pm.SHORT)}
+    ma.check_stimulus(short_fig, pm.SHORT, -21.9)
+    # the long run read as the short geometry fails, and the short one as the long
+    with pytest.raises(ma.AgreeError):
+        ma.check_stimulus(long_fig, pm.SHORT, -21.9)
+    with pytest.raises(ma.AgreeError):
+        ma.check_stimulus(short_fig, pm.LONG, -21.9)
+    with pytest.raises(ma.AgreeError):
+        ma.check_stimulus({"phase_deg": -43.2, "mu_star": 0.4116}, pm.LONG, -43.8)
