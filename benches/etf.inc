@@ -1,9 +1,9 @@
 * Bench ETF, outside the IP
 
-.subckt bench_etf drive inp inn emf0 params: vdd=1.2 phi=-43.8 vos=0 noise=1 tsn=100n
+.subckt bench_etf drive inp inn emf0 params: vdd=1.2 phi=-43.8 vpp=400u vos=0 noise=1 tsn=100n
 * Thermal low-pass
 * two equal poles, tau = tan(-phi/2)/omega, so the fundamental lags the drive by phi;
-* the EMF is scaled to 400 uVpp from the closed-form peak of the square-wave response
+* the EMF is scaled to vpp from the closed-form peak of the square-wave response
 .param f0 = 42e3
 .param w0 = {2*3.141592653589793*f0}
 .param tau = {tan(-phi*3.141592653589793/360)/w0}
@@ -13,7 +13,7 @@
 .param y0 = {(-1+ah+(1+zh)*xh*ah)/(1+ah)}
 .param sp = {min(max(1+(y0-1)/(1+zh), 0), xh)}
 .param ypk = {max(1-(1+zh)*sp*exp(-sp)+(y0-1)*exp(-sp), -y0)}
-.param emf_gain = {200e-6/ypk}
+.param emf_gain = {vpp/2/ypk}
 * Noise
 * Devices are silent in transient, so the thermopile's 4kTR (at the temperature that the
 * phase stands for) and the amplifier's 14 nV/rtHz limit are one seeded trrandom source held

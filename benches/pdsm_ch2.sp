@@ -13,6 +13,8 @@ pdsm_ch2: the whole front end in both CH2 states, 32 periods each
 .include etf.inc
 
 .param vos_in=0 noise_scale=0
+* long geometry
+.param etf_vpp=400u theta0=14 theta1=9
 * logic build with CH2 toggling every 32 periods
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim_ch2.vvp"]
 .include whole.inc
@@ -21,6 +23,8 @@ pdsm_ch2: the whole front end in both CH2 states, 32 periods each
 .save v(bs) v(d0) v(d1) v(intrst) v(ch2)
 
 .control
+* keep ngspice's default trtol of 7, which the XSPICE parts would cut to 1
+set xtrtol=7
 tran 20n $&tstop 0 1u
 
 * cost of the run

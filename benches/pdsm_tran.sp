@@ -18,6 +18,8 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset
 
 * bench noise on; noise_scale = 0 runs it noise-free
 .param vos_in=0 noise_scale=1
+* long geometry
+.param etf_vpp=400u theta0=14 theta1=9
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
 .include whole.inc
 
@@ -25,6 +27,8 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset
 .save v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst) v(xtop.vop) v(xtop.von) i(vdd)
 
 .control
+* keep ngspice's default trtol of 7, which the XSPICE parts would cut to 1
+set xtrtol=7
 tran 20n $&tstop 0 1u
 
 * cost of the run

@@ -1,9 +1,13 @@
 * Whole-circuit bench of pdsm_tran, headroom and pdsm_ch2
 
-* The including deck sets vdd, etf_deg, tck, vos_in and noise_scale, and the logic as .model ctl.
+* The including deck sets vdd, tck, vos_in, noise_scale, the geometry's etf_deg, etf_vpp,
+* theta0 and theta1, and the logic as .model ctl.
 Vdd vdd 0 {vdd}
 * rst_n released at 2.5 ticks
 Vrst rstn 0 PWL(0 0 {2.5*tck} 0 {2.5*tck+1n} {vdd})
+
+* KLU gives the same solution as the default solver and factors it faster
+.options klu
 
 * Bench clock, rising at every tick boundary
 * The clock stays digital, because an analog clock's edges would set most of the run's
@@ -29,13 +33,22 @@ Xtop vdd 0 inp vcmi vcmi ch1 intrst ch2 cmpclk q pdsm_top
 * the comparator's output drives the bridge input and a short wire
 Cq q 0 5f
 * noise steps of one tick: CH1 switches only between steps
-Xetf drive inp vcmi emf0 bench_etf vdd={vdd} phi={etf_deg} vos={vos_in} noise={noise_scale}
-+ tsn={tck}
+Xetf drive inp vcmi emf0 bench_etf vdd={vdd} phi={etf_deg} vpp={etf_vpp} vos={vos_in}
++ noise={noise_scale} tsn={tck}
 
 * ideal demodulation (bench): the two references, +1 while the ideal ch1 of
-* theta0 = 14 and theta1 = 9 ticks is high; tick 0 of every period starts at 2 ticks
-Vs0 s0 0 PULSE(-1 1 {16*tck} 1n 1n {16*tck-1n} {32*tck})
-Vs1 s1 0 PULSE(-1 1 {11*tck} 1n 1n {16*tck-1n} {32*tck})
+* theta0 and theta1 is high; tick 0 of every period starts at 2 ticks
+* The references are divided from the bench clock, so that their edges fall on the
+* clock's own events. PULSE edges fell femtoseconds after those events, and each one
+* restarted the time step from a femtosecond.
+Aref0 dclk dref0 refdiv0
+.model refdiv0 d_fdiv div_factor=32 high_cycles=16 i_count={31-theta0}
++ rise_delay=10p fall_delay=10p
+Aref1 dclk dref1 refdiv1
+.model refdiv1 d_fdiv div_factor=32 high_cycles=16 i_count={31-theta1}
++ rise_delay=10p fall_delay=10p
+Aref [dref0 dref1] [s0 s1] refb
+.model refb dac_bridge out_low=-1 out_high=1 t_rise=1n t_fall=1n
 * d = 1e6 * integral of emf0 * s dt (V, from 1 pF), zero at the operating point
 Bd0 0 d0 I = 1e-6*v(emf0)*v(s0)
 Cd0 d0 0 1p
