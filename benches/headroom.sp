@@ -25,6 +25,7 @@ headroom: integrator outputs against the rails through a CH2 toggle, -1.5 mV inp
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim_ch2.vvp"]
 .include whole.inc
 
+.options method=gear reltol=1e-4
 .save v(xtop.vop) v(xtop.von) v(intrst) v(ch2)
 
 .control
