@@ -18,6 +18,8 @@
 * Devices are silent in transient, so the thermopile's 4kTR (at the temperature that the
 * phase stands for) and the amplifier's 14 nV/rtHz limit are one seeded trrandom source held
 * for steps of tsn: sigma = e / sqrt(2*tsn) keeps the density e below 1/(2*tsn).
+* The temperature is read on the long geometry's line; the short geometry's transistor
+* runs are noise-free.
 .param tk = {273.15 - 40 + (phi + 60)*165/40}
 .param en = {sqrt(4*1.380649e-23*tk*20e3 + 14e-9*14e-9)}
 .param sig = {noise*en/sqrt(2*tsn)}

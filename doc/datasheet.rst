@@ -5,8 +5,9 @@ nunatak-phase is a phase-domain delta-sigma front end for an electrothermal-filt
 (ETF) temperature sensor on IHP SG13G2, built from sg13_lv devices. It drives the
 ETF's heater at 42 kHz, demodulates the thermopile's EMF with two phase references,
 and gives one bit a drive period. The mean of the bitstream is the ETF's phase, which
-moves from about -60 deg at -40 C to about -20 deg at 125 C. The logic counts the
-periods and a sinc-squared decimator turns the bitstream into a reading every 2^17
+moves from about -60 deg at -40 C to about -20 deg at 125 C for the long ETF
+geometry, and from about -30 deg to about -10 deg for the short one. The logic counts
+the periods and a sinc-squared decimator turns the bitstream into a reading every 2^17
 periods.
 
 Every figure below names the bench that made it and the netlist it ran on. The
@@ -36,6 +37,48 @@ the front end's lag (about 0.52 deg, constant within 20 mdeg over the corners). 
 outputs at the comparator and inverts the heater drive once every 2^17 periods, so
 that the decimator's window weighs both CH2 states equally and the comparator's
 offset and the gm-stage's unchopped residual cancel.
+
+Short geometry
+--------------
+
+The sensor chip also carries an ETF with a smaller heater-to-thermopile spacing. Its
+phase moves from about -30 deg at -40 C to about -10 deg at 125 C, and its EMF is
+about 1 mVpp at the long geometry's heater power, or about 330 uVpp at a third of
+it, which is how it is used. The thermopile is the same 20 kOhm. The same analog
+blocks serve it. You select it with the static input ``etf_short`` of pdsm_digital,
+which sets the short reference pair on the drive's 11.25 deg grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - geometry
+     - etf_short
+     - CH1 from tick (r = 0 / r = 1)
+     - references phi0 / phi1
+     - ETF line, -40 to 125 C
+     - one count of 64
+   * - long
+     - 0
+     - 14 / 9
+     - -67.5 / -11.25 deg
+     - -60 to -20 deg
+     - 0.879 deg
+   * - short
+     - 1
+     - 11 / 8
+     - -33.75 / 0 deg
+     - -30 to -10 deg
+     - 0.527 deg
+
+The short pair leaves 3.75 deg to spare below -30 deg and 10 deg above -10 deg. Decode
+a short-geometry reading as a long one, through mu*(phi) of the short pair and the
+same lag. A change of ``etf_short`` while the loop runs restarts the conversion: the
+integrator is held in reset from the tick after the synchroniser sees the change
+through one whole period, the decimator starts a new window, and valid stays low
+until that window is full, as after reset.
+
+Loop gain and C_int
+-------------------
 
 The gm-stage's transconductance is about 1.4 mS at 42 kHz, higher than a first
 estimate of 600 uS. The input pair runs in deep weak inversion so that its small
@@ -106,6 +149,9 @@ pdsm_ctrl and the decimator pdsm_sinc2.
    * - rst_n
      - in
      - asynchronous reset, active low
+   * - etf_short
+     - in
+     - geometry: 0 long, 1 short; static, synchronised inside
    * - cmp_q
      - in
      - the front end's q
@@ -139,17 +185,27 @@ Timing
    * - drive period
      - 32 ticks (23.8 us), 11.25 deg a tick
    * - CH1 high, r = 0
-     - 16 ticks from tick 14
+     - 16 ticks from tick 14 (short geometry: 11)
    * - CH1 high, r = 1
-     - 16 ticks from tick 9
+     - 16 ticks from tick 9 (short geometry: 8)
    * - comparator strobe
      - tick 31
    * - integrator reset release
      - at a period boundary (tick 34 of the benches' runs)
    * - CH2 toggle
-     - every 2^17 periods (3.1 s)
+     - every 2^17 periods (3.1 s); the integrator is held in reset through the
+       first period after it
    * - reading
      - every 2^17 periods, aligned to the CH2 toggles
+
+Every output that clocks the analog blocks (drive, ch1, cmp_clk, int_rst and ch2)
+comes from a flip-flop, decoded from the next tick, so none of them can glitch while
+the tick counter's carries ripple.
+
+A CH2 toggle inverts the drive, so the heater stays low or high for 32 ticks and the
+ETF's EMF carries one period of transient. The integrator is held in reset through
+that period, which costs the loop's state at the toggle and moves a reading by at
+most two counts in 2^17.
 
 You must discard readings until valid is high. The first reading after reset holds
 only half a window, all in one CH2 state, and at tt it decodes about 49 C low.

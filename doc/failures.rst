@@ -304,3 +304,52 @@ Input pair, model and logic
     Fix: C_int 48 pF a side (eight 6 pF units): 191 and 247 mV, and 313 to 331 mV at
     the locked corners. model_swing is now one of the crossings' benches.
 
+
+Margins, logic and the second geometry
+--------------------------------------
+
+40. **Logic outputs behind an inverter after synthesis.** With every clocking output
+    registered (design review M4), the stock synthesis put an inverter after ``drive``
+    and ``int_rst``, and global placement buffered every output port. Cause: both reset
+    to 1 and the library's only set flip-flop is a scan cell, so they were mapped as a
+    resetting flip-flop with an inverted output. Fix: ``flow/cells_dff.v`` maps a
+    set-on-reset flip-flop to ``sg13g2_dfrbp_1`` with D inverted and Q_N on the port,
+    and ``BUFFER_PORTS_ARGS = -inputs`` buffers the inputs alone (flow: flop_outputs 5).
+
+41. **A port behind a buffer after merging.** Yosys merged the ``period_end`` register
+    with ``cmp_clk``'s (same D input, keep attributes ignored), so one of the two ports
+    was driven through a buffer. Fix: ``period_end`` is ``cmp_clk``, and ``ch2`` is its
+    own state flip-flop.
+
+42. **Model strobe states apart from the transistors' by 69 %** (model_agree, tt,
+    extracted core, first run of model_state_error). The model's bits split from the
+    transistors' at period 32 by one marginal decision, and before that the two
+    states drifted apart by 0.120 mV a period, the same sign with either reference.
+    With the transistors' references replayed in the model the error was still 18.4 %.
+    Cause: the model took the front end's phase from the ac run with CH1 held
+    (-0.509 deg), where the loop sees a lag of 0.42 deg; a quadrature run with a sine
+    EMF read 0.556 deg, and a DC input read a 48 ns current reversal, so neither
+    held-CH1 ac nor a sine stands for the loop. Fix: the model's lag comes from two
+    block runs on the bench ETF at the corner's phase with each reference held
+    (model_params, the integrator's step a period with each reference gives the
+    balance mu, and the lag is the EMF delay at which the ideal mu* equals it):
+    0.424 deg at tt, and the replayed states then differ by 0.53 % (same
+    whole-circuit run). The state comparison replays the transistors' references,
+    so that a marginal decision cannot split the paths.
+
+43. **Whole-circuit run at 800 to 1030 CPU-s** (pdsm_tran, 64 periods, extracted core;
+    nine such runs took 230 of CI's 262 CPU-minutes). A profile of an 8-period copy at
+    tt: device load 85 % of the time, 2.8 Newton iterations a point, 19 % of the steps
+    rejected by the truncation test, and 23 % of the steps under 10 ps. Causes: the
+    PULSE edges of the bench's ideal demodulation references fell femtoseconds after
+    the bench clock's events, and each restarted the step from about 1 fs (about 20
+    points an edge, four edges a period); and with XSPICE devices present ngspice cuts
+    trtol from 7 to 1 for the whole circuit. Attempts on the 8-period copy (CPU-s,
+    bits against the base): base 152; KLU 139, same bits; trtol 7 (``set xtrtol=7``)
+    109, same; references from the bench clock (``d_fdiv``) 146, same; all three 86 to
+    97, same, with the strobe states within 0.03 mV; trtol 15 was 75 but goes past
+    ngspice's own default, so it was not taken. Fix: the three together. On 64
+    periods with noise, run in pairs: tt 1033 to 601 and 902 to 569 CPU-s, ss_cold
+    1017 to 582, ff_hot 947 to 578 (37 to 43 % less), 30,000 instead of 52,000
+    accepted points, the same bits at the three corners, err_deg within 0.005 deg.
+    The goal of 480 CPU-s is not met.
