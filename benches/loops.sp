@@ -68,7 +68,7 @@ Gn vgn 0 df 0 1e-7
 .control
 save all
 op
-* @fold: folding-source saturation and folding-node conductance (written by loops.py)
+* @saturation: stack devices' Vds - Vdsat and folding-node conductance (written by loops.py)
 
 * boost_na
 alter V1 acmag=1

@@ -4,21 +4,35 @@ startup: pdsm_bias start-up under a supply ramp
 .csparam ramp_us={ramp_us}
 .csparam vddv={vdd}
 
+.include ../spice/pdsm_bias.spice
+.include ../spice/pdsm_gm_core.spice
+.include ../spice/pdsm_gm_aux.spice
+.include ../spice/pdsm_gm.spice
+.include ../spice/pdsm_integ.spice
+
 * Supply ramp after 1 us, 1 Ohm source
 Vsup vsrc 0 PWL(0 0 1u 0 {1u+ramp_us*1u} {vdd})
 Rsup vsrc vramp 1
-* ammeters: the cell's own supply pin, and each load
+* ammeters: the cell's own supply pin, and each bias output into its consumer
 Vmc vramp vdd_c 0
-Vmg vramp vl_gm 0
-Vmi vramp vl_int 0
+Vmg ib_gm_l ib_gm 0
+Vmi ib_int_l ib_int 0
 
 Xdut vdd_c 0 ib_gm ib_int vcmi pdsm_bias
 
-* consumer-like loads on the ramped supply, the thermopile on vcmi
-XMLg ib_gm ib_gm vl_gm vl_gm sg13_lv_pmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-XMLi ib_int ib_int vl_int vl_int sg13_lv_pmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-Rtp vcmi vg 20k
-XCg vg 0 cap_cmim w=25.8u l=25.8u
+* consumers on the ramped supply: the gm-stage on ib_gm, with vcmi on inn and the
+* thermopile's 20 kOhm to inp, and the integrator on ib_int
+Rtp vcmi inp 20k
+Xgm vramp 0 inp vcmi vgp vgn ch1 ib_gm_l pdsm_gm
+Xint vramp 0 vgp vgn vop von rst ib_int_l pdsm_integ
+XCW1 vgp 0 cparasitic c=15f
+XCW2 vgn 0 cparasitic c=15f
+
+* CH1 and int_rst held low behind 1 kOhm
+Vch chs 0 dc 0
+Rch chs ch1 1k
+Vrst rsts 0 dc 0
+Rrst rsts rst 1k
 
 .options method=gear reltol=1e-4
 .save v(vramp) i(Vmc) i(Vmg) i(Vmi) v(vcmi)

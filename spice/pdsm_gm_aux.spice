@@ -15,25 +15,27 @@ XMB3 vbnc vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 * replica of the N-boosters' NMOS cascodes, same size at twice their current:
 * about 25 mV more Vgs
 XMB4 vbnc vbnc xnc vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-* sets the boosters' folding nodes ~0.3 V above their 2 uA sinks' Vdsat
+* sets the N-boosters' folding nodes at 0.35 to 0.40 V: their sinks keep 60 mV (ff, 125 C)
+* to 240 mV (ss, -40 C) over Vdsat
 XMB5 xnc xnc vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* vdd - ypc = 2.4 uA x 91 kOhm = 0.22 V: the P-boosters' top sources' Vsd, which
-* leaves their input pairs saturated at ff, 1.08 V, 125 C
-XRB4 vdd ypc vss rppd w=0.5u l=175u
+* vdd - ypc = 2.4 uA x 100 kOhm = 0.24 V: the P-boosters' top sources' Vsd, which
+* leaves them and the input pairs saturated from ss, 1.08 V, 125 C to ff, 1.08 V, 125 C
+XRB4 vdd ypc vss rppd w=0.5u l=193u
 * replica of the P-boosters' PMOS cascodes
 XMB7 vbpc vbpc ypc vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 2 uA sink for the P-booster stack (unit density)
 XMB8 vbpc vbn vss vss sg13_lv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u
 * Reference ladder
 * rhigh ratios, 300 kOhm, 4 uA at 1.2 V; fractions of vdd hold the stack at 1.08 V and
-* 1.32 V alike and ignore the bias current's 0.6x..1.8x spread over the corners
-* vrefp 0.78 vdd, the P-boosters' target: top sources' Vsd 0.24..0.29 V
-XRL1 vdd vrefp vss rhigh w=0.5u l=24.3u
-* vcm 0.58 vdd, the virtual ground: PMOS cascodes 0.22..0.26 V
-XRL2 vrefp vcm vss rhigh w=0.5u l=22.07u
-* vrefn 0.33 vdd, the N-boosters' target: folding sources 0.36..0.44 V, NMOS cascodes
-* 0.22..0.27 V (the CMFB holds vgp 10 to 60 mV below vcm)
-XRL3 vcm vrefn vss rhigh w=0.5u l=27.59u
+* 1.32 V alike and ignore the bias current's spread over the corners. The split is set
+* at ff, 1.08 V, 125 C, where the folding sources, NMOS cascodes, PMOS cascodes and top
+* sources all keep 59 to 70 mV over their Vdsat.
+* vrefp 0.76 vdd, the P-boosters' target: top sources' Vsd 0.24 vdd
+XRL1 vdd vrefp vss rhigh w=0.5u l=26.49u
+* vcm 0.555 vdd, the virtual grounds' target
+XRL2 vrefp vcm vss rhigh w=0.5u l=22.62u
+* vrefn 0.33 vdd, the N-boosters' target and the folding sources' Vds
+XRL3 vcm vrefn vss rhigh w=0.5u l=24.83u
 XRL4 vrefn vss vss rhigh w=0.5u l=36.4u
 * decoupling
 XCB1 vrefn vss cap_cmim w=10u l=10u

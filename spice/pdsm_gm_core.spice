@@ -17,10 +17,12 @@ XMNS2 gb cb in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMNS3 ga c in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input chopper: ref to gb while c = 1
 XMNS4 gb c ref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* pair 4 uA, gm/ID ~20: 80 uS (offset chopped)
-XMNA fa ga bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* pair 4 uA, gm/ID ~20: 80 uS (offset chopped); W/L 32 at L = 1.4 um lowers Vsg by 50 mV
+* against 32/2 at the same area, which keeps the tail saturated at ss, 1.08 V, 125 C;
+* fingers of 15 um, because the kit's PMOS model reads ~85 mV more Vsg on a 32 um finger
+XMNA fa ga bt bt sg13_lv_pmos w=45u l=1.4u ng=3 as=9.56p ad=7.65p ps=57.68u pd=32.88u
 * pair 4 uA
-XMNB fb gb bt bt sg13_lv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMNB fb gb bt bt sg13_lv_pmos w=45u l=1.4u ng=3 as=9.56p ad=7.65p ps=57.68u pd=32.88u
 * sink 5 uA: two of the unit's 4 um fingers; 1 uA (20%) left for the cascode branch
 XMNKA fa vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * sink 5 uA
@@ -35,11 +37,12 @@ XMNCA da vbnc ka vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd
 * cascode 1 uA
 XMNCB out vbnc kb vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * mirror 1 uA, chopped too (MNS9..MNS12 swap its drains between da and out with c):
-* its mismatch is modulated like the pair's, so it can be small and fast
+* its mismatch is modulated like the pair's, so it can be small and fast; W/L 3 keeps da
+* high enough for the cascode MNCA at ss, 1.08 V
 * mirror device a
-XMNMA ma da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNMA ma da vdd vdd sg13_lv_pmos w=4.2u l=1.4u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
 * mirror device b
-XMNMB mb da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNMB mb da vdd vdd sg13_lv_pmos w=4.2u l=1.4u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
 * mirror chopper (0.5..0.9 V: PMOS switches): ma-da, mb-out while c = 0
 XMNS9 ma c da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNS10 mb c out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -65,11 +68,11 @@ XMPS2 gb c in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMPS3 ga cb in vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input chopper: ref to gb while c = 1
 XMPS4 gb cb ref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pair 5 uA (offset chopped); L = 1 um for its higher Vt, which keeps it saturated
-* at ff and 125 C, where a long pair's Vgs falls
-XMPA ua ga bt vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pair 5 uA (offset chopped); L = 0.35 um for its higher Vt (80 mV over L = 1 um at ff,
+* 125 C), which holds its source bt low enough for saturation at ff, 1.08 V, 125 C
+XMPA ua ga bt vss sg13_lv_nmos w=1.4u l=0.35u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
 * pair 5 uA
-XMPB ub gb bt vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPB ub gb bt vss sg13_lv_nmos w=1.4u l=0.35u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
 * top source 6 uA (chopped); 1 uA (17%) left for the cascode branch
 XMPKA ua vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 * top source 6 uA
@@ -140,10 +143,12 @@ XMS3 fx c snb vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd
 * CH1n: fy-sna while ch1 = 1
 XMS4 fy c sna vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * NMOS cascode 5 uA, gm/ID ~25: its boosted admittance against the folding-node
-* conductance sets the gm-stage's own phase, so W/L 64 keeps it flat at hot corners
-XMNCA outp gna sna vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* conductance sets the gm-stage's own phase, so W/L 64 keeps it flat at hot corners;
+* L = 0.25 um for its higher Vt, which lifts gna 70 mV over L = 0.5 um, the room that
+* the N-booster's output cascode needs at ff, 1.08 V, 125 C
+XMNCA outp gna sna vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=29.12u pd=20.52u
 * NMOS cascode
-XMNCB outn gnb snb vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMNCB outn gnb snb vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=29.12u pd=20.52u
 * top source 5 uA, gm/ID ~17: Vdsat ~0.1 V inside the 0.2 V left at ss_cold; W*L 192 for 1/f
 XMTA ta vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 * top source

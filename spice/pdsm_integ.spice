@@ -18,7 +18,7 @@ XCWON von vss cparasitic c=240f
 
 * Bias
 * NMOS sources in units of 2.5 uA, 5.2 um / 4 um: gm/ID ~15 and Vdsat ~0.13 V keep the tail
-* and output sinks saturated at 0.15 V, L = 4 um for output resistance
+* and the CMFB tail saturated at 0.15 V, L = 4 um for output resistance
 * PMOS mirrors: 4 um / 2 um per 2.5 uA (gm/ID ~10)
 .subckt pdsm_integ_bias vdd vss ib bn
 XMPB ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   $ diode, 10 uA from the bias cell
@@ -28,28 +28,40 @@ XCWBN bn vss cparasitic c=20f
 .ends pdsm_integ_bias
 
 * Op-amp core, vop = -A (vgp - vgn)
-* stage 1: cascoded NMOS pair, PMOS loads on the CMFB's cmc; stage 2: PMOS common source
+* stage 1: NMOS pair, PMOS loads on the CMFB's cmc; stage 2: PMOS common source into a
+* cascoded NMOS sink
+* Stage 1 has no cascode: at 1.08 V and 125 C a pair, a cascode and a load do not fit
+* between the virtual ground and the stage-2 gate with 50 mV over Vdsat each. The gain
+* that the cascode gave comes from the stage-2 sink, whose drain sits at vdd/2.
 .subckt pdsm_integ_ota vdd vss vgp vgn vop von cmc bp bn rst rstb
-XMT   tail bn vss vss sg13_lv_nmos w=20.8u l=4u ng=4 as=6.24p ad=6.24p ps=42.2u pd=42.2u   $ 4 units, 10 uA: 7.5 pair + 2.5 cascode bias
-XM1A  c1a vgp tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u     $ 3.75 uA, gm/ID ~ 20: gm1 ~ 75 uS, low Vgs for the tail's headroom
-XM1B  c1b vgn tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-XM1CA x1a vbc c1a vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.36p ad=0.36p ps=3u pd=3u      $ cascode, gm/ID ~ 15: removes the pair's gds from stage 1
-XM1CB x1b vbc c1b vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-* cascode gate = tail + Vgs(MB): long narrow diode, ~0.2 V above the cascode's Vgs, so the
-* pair keeps ~0.2 V of Vds at every corner while the tail node moves with the kit's Vth
-XMB   vbc vbc tail vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMPC  vbc bp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u          $ 2.5 uA into MB
-XM3A  x1a cmc vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u       $ load, 3.75 uA, 1.5 x the CMFB diode; L = 2 sets stage-1 gain
-XM3B  x1b cmc vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-XM2A  von x1a vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=7.2p ad=7.2p ps=48.6u pd=48.6u   $ 20 uA, gm/ID ~ 15: gm2 ~ 300 uS, Vsd down to 0.15 V
-XM2B  vop x1b vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=7.2p ad=7.2p ps=48.6u pd=48.6u
-XM4A  von bn vss vss sg13_lv_nmos w=41.6u l=4u ng=8 as=12.5p ad=12.5p ps=84u pd=84u        $ 8 units, 20 uA: sinks up to 20 uA of input current
-XM4B  vop bn vss vss sg13_lv_nmos w=41.6u l=4u ng=8 as=12.5p ad=12.5p ps=84u pd=84u
-* Miller Cc and Rz: GBW = gm1 / (2 pi Cc) ~3 MHz; Rz > 1/gm2 puts the zero in the left half plane
+
+* Stage 1
+XMT   tail bn vss vss sg13_lv_nmos w=15.6u l=4u ng=3 as=4.68p ad=4.68p ps=31.8u pd=31.8u   $ 3 units, 7.5 uA
+XM1A  x1a vgp tail vss sg13_lv_nmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u     $ 3.75 uA, gm/ID ~21: gm1 ~80 uS
+XM1B  x1b vgn tail vss sg13_lv_nmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XM3A  x1a cmc vdd vdd sg13_lv_pmos w=12u l=4u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u     $ load, 1.5 x the CMFB diode; L = 4 um: gds 0.2 uS beside the pair's 3.4 uS
+XM3B  x1b cmc vdd vdd sg13_lv_pmos w=12u l=4u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+
+* Stage 2
+XM2A  von x1a vdd vdd sg13_lv_pmos w=96u l=2u ng=8 as=28.8p ad=28.8p ps=192.6u pd=192.6u  $ 20 uA, gm/ID ~15: gm2 ~300 uS; L = 2 um, gds ~1 uS
+XM2B  vop x1b vdd vdd sg13_lv_pmos w=96u l=2u ng=8 as=28.8p ad=28.8p ps=192.6u pd=192.6u
+XMPS  bs bp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u          $ 2.5 uA into XMNS
+XMNS  bs bs vss vss sg13_lv_nmos w=10.4u l=2u ng=2 as=3.12p ad=3.12p ps=21.4u pd=21.4u    $ diode at a quarter of bn's density, so the sinks' Vdsat is low
+XM4A  y4a bs vss vss sg13_lv_nmos w=83.2u l=2u ng=16 as=24.96p ad=24.96p ps=167u pd=167u   $ 8 x XMNS, 20 uA
+XM4B  y4b bs vss vss sg13_lv_nmos w=83.2u l=2u ng=16 as=24.96p ad=24.96p ps=167u pd=167u
+XM4CA von vbc y4a vss sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=160.6u pd=160.6u       $ cascode, gm/ID ~25: Vdsat 0.09 to 0.15 V
+XM4CB vop vbc y4b vss sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=160.6u pd=160.6u
+* cascode gate: a short narrow diode at 20x the cascode's density puts the sinks 75 to
+* 100 mV over their Vdsat at every corner
+XMB   vbc vbc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMPC  vbc bp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u          $ 2.5 uA into XMB
+
+* Miller Cc and Rz: GBW = gm1 / (2 pi Cc) ~4 MHz; Rz > 1/gm2 puts the zero in the left half plane
 XRZA  x1a nza vss rppd w=1u l=20u
 XRZB  x1b nzb vss rppd w=1u l=20u
 XCCA  nza von cap_cmim w=49u l=49u
 XCCB  nzb vop cap_cmim w=49u l=49u
+
 * Reset also shorts the stage-1 outputs: without it stage 2 held ~25 mV (22 uA x Ron) across
 * the output short, and with it the C_int charge. Ron << 4 MOhm is enough: small devices.
 XMSXN x1a rst x1b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -61,10 +73,10 @@ XCWCMC cmc vss cparasitic c=10f
 
 * CMFB
 .subckt pdsm_integ_cmfb vdd vss vop von cmc bn
-* sense: 2 MOhm each, 20x the stage-2 output resistance, so the DM gain loses < 0.5 dB;
+* sense: 3.7 MOhm each, 7x the stage-2 output resistance, so the DM gain loses ~1 dB;
 * 150 fF across each against the sense pole
-XRS1 vop vs vss rhigh w=0.5u l=676u
-XRS2 von vs vss rhigh w=0.5u l=676u
+XRS1 vop vs vss rhigh w=0.5u l=1352u
+XRS2 von vs vss rhigh w=0.5u l=1352u
 XCS1 vop vs cap_cmim w=10u l=10u
 XCS2 von vs cap_cmim w=10u l=10u
 * vdd/2 reference
@@ -74,8 +86,8 @@ XRR2 vr vss vss rhigh w=0.5u l=169u
 XMCT ct bn vss vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.12p ad=3.12p ps=21.4u pd=21.4u   $ 2 units, 5 uA
 XMC1 cmc vs ct vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMC2 cd2 vr ct vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMCD1 cmc cmc vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      $ diode, mirrors 1.5x into the stage-1 loads
-XMCD2 cd2 cd2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMCD1 cmc cmc vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u      $ diode, mirrors 1.5x into the stage-1 loads
+XMCD2 cd2 cd2 vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 XCWVS vs vss cparasitic c=10f
 .ends pdsm_integ_cmfb
 
@@ -87,9 +99,9 @@ XMI1P rstb int_rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.
 XMI2N rst rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMI2P rst rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * Differential shorts of vop-von and vgp-vgn, symmetric so that their injection is common
-* mode. 0.8 V of state must fall below 10 mV in 744 ns with tau = (Ron,o + Ron,g) x 12 pF,
-* and at ss_cold mid-rail both devices sit near threshold: hence 32 / 64 um (16 / 32 um
-* left 35 mV at ss_cold).
+* mode. At ss_cold Ron is 3.0 kOhm at mid-rail and 1.1 kOhm at the virtual grounds, so
+* tau = (Ron,o + Ron,g) x 24 pF = 0.1 us: 0.8 V of state falls below 10 mV in 0.5 us of
+* the 23.8 us that int_rst lasts.
 XMSON vop rst von vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMSOP vop rstb von vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 XMSGN vgp rst vgn vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
@@ -99,9 +111,9 @@ XCWRB rstb vss cparasitic c=15f
 .ends pdsm_integ_rst
 
 * C_int of one side
-* eight 6 pF units, because the PCell allows at most 8 pF a unit; 48 pF keeps the swing
-* 150 mV from the rails where Gm over C_int peaks (1.75 mS and 32 pF at ss, 1.08 V,
-* -40 C with the passives at bcs); top plate on the virtual ground
+* eight 6 pF units, because the PCell allows at most 8 pF a unit; 48 pF (43.2 pF with the
+* passives at bcs) sets the swing, which is widest at ss, 1.08 V, -40 C with bcs passives,
+* where Gm reaches 1.75 mS; top plate on the virtual ground
 .subckt pdsm_integ_cint vg vo
 XC1 vg vo cap_cmim w=63.2u l=63.2u
 XC2 vg vo cap_cmim w=63.2u l=63.2u
