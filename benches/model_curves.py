@@ -70,7 +70,7 @@ def phase_of_mu(mu, geometry=pm.LONG):
     return 0.5 * (low + high)
 
 
-def lag_of_mu(mu, etf_deg, geometry=pm.LONG, most_deg=10.0):
+def lag_of_mu(mu, etf_deg, geometry=pm.LONG, most_deg=2.0):
     """The delay of the EMF (deg, 0 to most_deg) at which mu* of the ETF phase is mu: the
     front end's lag as the model takes it, by bisection (mu* falls as the lag grows)."""
     low, high = 0.0, most_deg

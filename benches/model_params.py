@@ -145,6 +145,8 @@ Vch chs 0 PULSE(0 {{vdd}} {{{theta}*tck}} 2n 2n {{16*tck-2n}} {{tper}})
 Rch chs ch1 500
 Vrst rsts 0 PWL(0 {{vdd}} {{tper}} {{vdd}} {{tper+2n}} 0)
 Rrst rsts int_rst 500
+.nodeset v(xbias.ng)=0.22 v(xbias.pg)={{vdd-0.55}} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07
++ v(xbias.nrc)=0.14 v(vop)={{vdd/2}} v(von)={{vdd/2}} v(vgp)={{vdd/2}} v(vgn)={{vdd/2}}
 .options klu
 .save v(vop) v(von)
 
