@@ -22,8 +22,9 @@ XM2 nd2 ng ns vss sg13_lv_nmos w=160u l=4u ng=16 as=48p ad=48p ps=321u pd=321u
 * lower and M2 keeps Vds ~1.5*VR (~4 U_T) at every corner, whatever vdd
 XM2c pg ncas nd2 vss sg13_lv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
 * R, 3400 squares of rsil (~24 kOhm): its TC1 of +3100 ppm/K cancels most of U_T's, so the
-* outputs stay near 12 uA from -40 to 125 C (rppd gave 6 / 10 / 18 uA over the corners and
-* moved the front-end phase by 70 mdeg); 15% over 10 uA for the noise row
+* outputs give 12.1 uA at tt and stay within 9.0 to 17.5 uA over the corners and crossings
+* (rppd gave 6 / 10 / 18 uA over the corners and moved the front-end phase by 70 mdeg);
+* 20% over 10 uA at tt for the noise row
 XR1 ns vss vss rsil w=0.5u l=1700u
 
 * Cascode bias

@@ -49,7 +49,7 @@ XMPS  bs bp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u 
 XMNS  bs bs vss vss sg13_lv_nmos w=10.4u l=2u ng=2 as=3.12p ad=3.12p ps=21.4u pd=21.4u    $ diode at a quarter of bn's density, so the sinks' Vdsat is low
 XM4A  y4a bs vss vss sg13_lv_nmos w=83.2u l=2u ng=16 as=24.96p ad=24.96p ps=167u pd=167u   $ 8 x XMNS, 20 uA
 XM4B  y4b bs vss vss sg13_lv_nmos w=83.2u l=2u ng=16 as=24.96p ad=24.96p ps=167u pd=167u
-XM4CA von vbc y4a vss sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=160.6u pd=160.6u       $ cascode, gm/ID ~25: Vdsat 0.09 to 0.15 V
+XM4CA von vbc y4a vss sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=160.6u pd=160.6u       $ cascode, gm/ID ~25: Vdsat 0.09 to 0.16 V
 XM4CB vop vbc y4b vss sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=160.6u pd=160.6u
 * cascode gate: a short narrow diode at 20x the cascode's density puts the sinks 75 to
 * 100 mV over their Vdsat at every corner
