@@ -4,10 +4,15 @@ Design review
 The review of the plan (the design review document of the project, one round before
 any circuit), a second review of the plan (the project's issue "Cases from a second
 review of the plan"), the review of the first landing (L1 to L7, measured on the
-landed schematic), the cases met while the core was drawn (D1 to D6) and the review of
-the revised plan for the model, the logic and CI (P1 to P4) found the cases below. Each line: the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it. Figures name their
-run (bench, corner, and whether the gm-stage core was schematic or extracted).
+landed schematic), the cases met while the core was drawn (D1 to D6), the review of
+the revised plan for the model, the logic and CI (P1 to P4), the review of the
+signed-off landing (M1 to M10, measured) and the review of the plan for the second
+geometry and the drawn front end (N1 to N3) found the cases below. Each line: the
+failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Figures name their run (bench, corner, and whether the gm-stage core was
+schematic or extracted). Figures of R1 to P4 come from the runs named in their lines,
+made on earlier circuits; where this round changed the circuit they are superseded by
+the CI run that the README quotes.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +211,116 @@ run (bench, corner, and whether the gm-stage core was schematic or extracted).
      - medium
      - As L3; the error budget takes the measured sigma of every corner.
      - make mismatch-corners (doc/mismatch.rst); error budget, section Residual.
+   * - M1
+     - The integrator's headroom was judged with one offset sign and one CH2 state:
+       headroom ran +1.5 mV only, and model_swing one conversion, all in CH2 = 0.
+     - high
+     - model_swing runs both offset signs, a whole conversion in each CH2 state and a
+       build with conversions of 64 periods that puts 1024 toggles at as many loop
+       states, in both geometries, and prints the worst case. The test of its worst
+       case has each sign and each build the worse in turn.
+     - rows model_headroom and model_headroom_short (model_swing, three corners): @M1@;
+       ``make crossings`` (doc/crossings.rst).
+   * - N1
+     - A CH2 toggle leaves the heater low or high for 32 ticks; at the crossing ss,
+       1.08 V, -40 C with the capacitors at bcs the integrator came 140.1 mV from a rail
+       with -1.5 mV.
+     - high
+     - Closed in the logic: int_rst is held through the first period after each toggle,
+       which costs at most two counts in 2^17 and no area. C_int stays 48 pF, because
+       the hold removes the toggle's transient itself, where 60 pF a side only scales
+       it down and adds a quarter to the capacitor area of the drawn integrator.
+     - row int_headroom (headroom: 64 periods at ss_cold, -1.5 mV, CH2 toggling at period
+       32 from the bench's own build with a short conversion): @N1@; model_swing (M1);
+       ``make crossings``.
+   * - M2
+     - opamp_ac biased the op-amp from an ideal 12 uA; with the bias cell's 17.3 uA at
+       ff, 1.08 V, 125 C the stage-1 cascodes sat 85 mV in triode (61.8 dB).
+     - high
+     - opamp_ac is biased by pdsm_bias. Stage 1 is a plain NMOS pair with long PMOS
+       loads (a pair, a cascode and a load do not fit at 1.08 V and 125 C with 50 mV
+       over Vdsat each), and the gain that the cascode gave comes from a cascoded
+       stage-2 sink (failure log, item 44).
+     - project row integ_saturation_low_hot (loops at ss and ff, 1.08 V, 125 C): @M2a@;
+       row opamp_gain (opamp_ac, three corners): @M2b@.
+   * - M3
+     - At ff, 1.08 V, 125 C the N-booster's output cascode sat at its floor, its sinks
+       kept 61 to 67 mV, the P-booster pairs 8 mV and the top sources 38.5 mV.
+     - medium
+     - Stack re-budgeted (failure log, item 45); loops measures every device of the
+       signal path's stacks (pair, folding sources, cascodes, top sources, every
+       booster's tail, pair, sink, cascode and top source) and takes the smallest.
+     - rows fold_saturation and fold_saturation_low_hot (loops): @M3@.
+   * - M4
+     - ch1, cmp_clk and drive were decoded combinationally from the tick counter and
+       could glitch while its carries ripple.
+     - medium
+     - Each of ch1, cmp_clk, int_rst, ch2 and drive is a flip-flop decoded from the
+       next tick, with the same timing (a comparison of every output tick by tick
+       against the earlier logic found differences only in the held periods of N1).
+       The flow keeps each on its flip-flop (failure log, items 40 and 41).
+     - project row flop_outputs (flow: outputs driven straight from a flip-flop's pin in
+       the routed netlist): 5.
+   * - M5
+     - model_agree compared bit counts only, so a model with half the Gm passed.
+     - medium
+     - model_agree compares the differential integrator state at the 64 strobes, with
+       the transistors' references replayed in the model. The first run read 69 %,
+       which showed the model's lag 0.09 deg too large: the model now takes the lag
+       from the demodulation on the bench ETF (failure log, item 42).
+     - project row model_state_error (model_agree, three corners): @M5@.
+   * - M6
+     - res_mk was the spread in the sinc-squared filter's own noise bandwidth (0.107 Hz),
+       from eight readings.
+     - low
+     - The spread of 16 valid readings, scaled by sqrt(0.16 Hz / 0.107 Hz); the
+       bandwidth 1/(3 2^17 T) is stated where it is scaled.
+     - stretch rows resolution and resolution_short (model_res): @M6@.
+   * - M7
+     - The datasheet said every row held at the crossings, where make crossings had
+       run neither the whole circuit nor the model's agreement.
+     - high
+     - ``make crossings`` also runs pdsm_tran at ss, 1.08 V, -40 C with the passives at
+       bcs and at ff, 1.08 V, 125 C, headroom at the first and short_agree at both; the
+       datasheet names exactly what ran.
+     - doc/crossings.rst.
+   * - M8
+     - In the drawn core each ch1 driver is split, c and cb run unshielded, the folding
+       sources are not in common centroid and the supplies are narrow; no bench runs ch1
+       on the extracted core.
+     - medium
+     - Open: the core is redrawn in the next issue, with an rc extraction and a
+       transient residual bench with ch1 running.
+     - open (signoff/pending lists the drawing work of that issue).
+   * - M9
+     - Benches with surrogates: gm_offset and gm_noise on a 48 pF node, gm_noise with no
+       source resistor, startup with diode loads; false sizing comments.
+     - low
+     - gm_offset and gm_noise run with pdsm_integ and a slow differential servo,
+       gm_noise with the 20 kOhm in place and noiseless, startup with the bias cell's
+       real consumers; the comments recomputed.
+     - rows gm_offset_sigma, gm_residual_sigma, input_noise, bias_startup: @M9@.
+   * - M10
+     - Figures with no run named, a stale whole-run record, a CI time marked fixed at
+       39 to 46 minutes, pdsm_ctrl opening with a summary, and a reading curve that
+       decodes linearly.
+     - low
+     - Figures name their run or are marked superseded (this page, the failure log);
+       doc/whole_runs.rst says which circuit it ran; pdsm_ctrl opens with a title; the
+       reading curve decodes through mu*(phi) and the typical lag, for both geometries
+       at the three corners' parameters.
+     - datasheet curves (``make curves``).
+   * - N2
+     - Four short-geometry whole-circuit runs on top of nine would take CI past 45
+       minutes.
+     - high
+     - One command bench, short_agree, a corner prints both short-geometry rows; the
+       whole-circuit run cut by 37 to 43 % (failure log, item 43).
+     - rows bitstream_short and model_agreement_short (short_agree, three corners):
+       @N2@; CI time in the README.
+   * - N3
+     - Drawing the integrator breaks the model's parameter decks and the integrator
+       faults, which wire or patch its sub-circuits.
+     - high
+     - Open: it belongs to the next issue, which draws the integrator.
+     - open (signoff/pending, pdsm_integ_layout).

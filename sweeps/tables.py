@@ -183,8 +183,12 @@ def main(argv):
     kind, doc, circuit, logs = argv[1], argv[2], argv[3], argv[4:]
     if not logs:
         raise LogError("no logs given")
-    lines, failed = {"crossings": crossings, "mismatch": mismatch}[kind](logs)
-    target = "crossings" if kind == "crossings" else "mismatch-corners"
+    kinds = {"crossings": (crossings, "crossings"), "short": (crossings, "short-corners"),
+             "mismatch": (mismatch, "mismatch-corners")}
+    if kind not in kinds:
+        raise LogError(f"unknown table {kind}")
+    table_of, target = kinds[kind]
+    lines, failed = table_of(logs)
     write_section(doc, target, Path(logs[0]).parent, circuit, lines)
     print(f"{kind}: {doc} written, {failed} of {len(logs)} failing")
     return 1 if failed else 0
