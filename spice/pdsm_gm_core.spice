@@ -2,7 +2,7 @@
 
 * N-booster: PMOS-input folded cascode, single-ended, chopped by c/cb.
 * Holds its cascode source 'in' at 'ref' (vrefn, 0.33 vdd); drives the NMOS cascode gate 'out'
-* (0.7-0.9 V: a folded cascode reaches it where a 5-T PMOS-input OTA cannot).
+* (0.55-0.8 V: a folded cascode reaches it where a 5-T PMOS-input OTA cannot).
 * c = 0: the output-side pair gate gb senses in, ga takes ref; c = 1: swapped at the
 * gates and at the folding nodes, so the output keeps its sign while the offset of the
 * pair, the sinks and the mirror flips with ch1 (chopped with the signal).
@@ -27,7 +27,7 @@ XMNB fb gb bt bt sg13_lv_pmos w=45u l=1.4u ng=3 as=9.56p ad=7.65p ps=57.68u pd=3
 XMNKA fa vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * sink 5 uA
 XMNKB fb vbn vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* folding-node chopper (~0.3 V: NMOS switches)
+* folding-node chopper (0.36..0.42 V: NMOS switches)
 XMNS5 fa cb ka vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS6 fb cb kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS7 fa c kb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -43,7 +43,7 @@ XMNCB out vbnc kb vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u p
 XMNMA ma da vdd vdd sg13_lv_pmos w=4.2u l=1.4u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
 * mirror device b
 XMNMB mb da vdd vdd sg13_lv_pmos w=4.2u l=1.4u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
-* mirror chopper (0.5..0.9 V: PMOS switches): ma-da, mb-out while c = 0
+* mirror chopper (0.55..1 V: PMOS switches): ma-da, mb-out while c = 0
 XMNS9 ma c da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNS10 mb c out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * ma-out, mb-da while c = 1
@@ -55,8 +55,8 @@ XCC out vss cap_cmim w=50u l=50u
 .ends pdsm_gm_nbst
 
 * P-booster: NMOS-input folded cascode, single-ended, chopped by c/cb like the
-* N-booster (PMOS switches: its nodes sit near vdd - 0.25 V). Holds the PMOS cascode
-* source 'in' at 'ref' (vdd - 0.25 V); drives the PMOS cascode gate 'out'.
+* N-booster (PMOS switches: its nodes sit near 0.76 vdd). Holds the PMOS cascode
+* source 'in' at 'ref' (vrefp, 0.76 vdd); drives the PMOS cascode gate 'out'.
 .subckt pdsm_gm_pbst vdd vss in ref out c cb vbp vbn vbpc
 * tail 10 uA (one unit, four fingers)
 XMP0 bt vbn vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u
@@ -77,7 +77,7 @@ XMPB ub gb bt vss sg13_lv_nmos w=1.4u l=0.35u ng=1 as=0.48p ad=0.48p ps=3.48u pd
 XMPKA ua vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 * top source 6 uA
 XMPKB ub vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-* folding-node chopper (vdd - 0.25 V: PMOS switches)
+* folding-node chopper (0.7..1 V: PMOS switches)
 XMPS5 ua c wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS6 ub c wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS7 ua cb wb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -86,7 +86,7 @@ XMPS8 ub cb wa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMPCA da vbpc wa vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * cascode 1 uA
 XMPCB out vbpc wb vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* mirror 1 uA, chopped like the N-boosters' (NMOS switches: 0.3..0.6 V)
+* mirror 1 uA, chopped like the N-boosters' (NMOS switches: 0.25..0.6 V)
 * mirror device a
 XMPMA ma da vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * mirror device b
@@ -149,11 +149,11 @@ XMS4 fy c sna vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd
 XMNCA outp gna sna vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=29.12u pd=20.52u
 * NMOS cascode
 XMNCB outn gnb snb vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=29.12u pd=20.52u
-* top source 5 uA, gm/ID ~17: Vdsat ~0.1 V inside the 0.2 V left at ss_cold; W*L 192 for 1/f
+* top source 5 uA, gm/ID ~17: Vdsat ~0.12 V inside the 0.25 V left at ss_cold; W*L 192 for 1/f
 XMTA ta vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 * top source
 XMTB tb vtop vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-* CH1p: ta-spa while ch1 = 0 (vdd - 0.25 V: PMOS switches)
+* CH1p: ta-spa while ch1 = 0 (0.76 vdd: PMOS switches)
 XMS5 ta c spa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CH1p: tb-spb while ch1 = 0
 XMS6 tb c spb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -37,7 +37,7 @@ XCWBN bn vss cparasitic c=20f
 
 * Stage 1
 XMT   tail bn vss vss sg13_lv_nmos w=15.6u l=4u ng=3 as=4.68p ad=4.68p ps=31.8u pd=31.8u   $ 3 units, 7.5 uA
-XM1A  x1a vgp tail vss sg13_lv_nmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u     $ 3.75 uA, gm/ID ~21: gm1 ~80 uS
+XM1A  x1a vgp tail vss sg13_lv_nmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u     $ 3.75 uA, gm/ID ~21: gm1 ~80 uS; 160 mV over Vdsat at 1.08 V, 125 C
 XM1B  x1b vgn tail vss sg13_lv_nmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XM3A  x1a cmc vdd vdd sg13_lv_pmos w=12u l=4u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u     $ load, 1.5 x the CMFB diode; L = 4 um: gds 0.2 uS beside the pair's 3.4 uS
 XM3B  x1b cmc vdd vdd sg13_lv_pmos w=12u l=4u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
