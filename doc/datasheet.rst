@@ -33,7 +33,8 @@ and one count of 64 periods is 0.879 deg. The bench ETF's EMF (two equal thermal
 driven by a square wave) carries harmonics, so its ideal mean mu*(phi), from an ideal
 demodulation with the same two references, departs from the line by up to 1 deg. You
 should decode mu through mu*(phi) of your ETF, as the bitstream rows do, and subtract
-the front end's lag (about 0.52 deg, constant within 20 mdeg over the corners). The slow chopper CH2 swaps the integrator's
+the front end's lag as the loop demodulates it (0.42 deg at tt, 0.39 to 0.44 deg over
+the corners; the ac phase with CH1 held reads 0.49 to 0.51 deg). The slow chopper CH2 swaps the integrator's
 outputs at the comparator and inverts the heater drive once every 2^17 periods, so
 that the decimator's window weighs both CH2 states equally and the comparator's
 offset and the gm-stage's unchopped residual cancel.
@@ -213,7 +214,7 @@ only half a window, all in one CH2 state, and at tt it decodes about 49 C low.
 Characteristics
 ---------------
 
-The figures are from the CI's ``signoff run`` of commit 1ccd4f0 (README), unless the
+The figures are from the CI's ``signoff run`` of commit 58fbae8 (README), unless the
 run column names another. "Extracted" means the extracted gm-stage core with the other
 blocks as schematics, and "schematic" a bench that uses no drawn block.
 
@@ -226,122 +227,126 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - ff_hot
      - run
    * - bitstream error over 64 periods, err_deg (limit 1.5 deg)
-     - -0.305 deg (etf -60), -0.302 deg (etf -43.8), -0.696 deg (etf -20)
-     - -0.304 deg (etf -60)
-     - -0.696 deg (etf -20)
+     - -0.307 deg (etf -60), -0.300 deg (etf -43.8), -0.695 deg (etf -20)
+     - -0.306 deg (etf -60)
+     - -0.695 deg (etf -20)
      - pdsm_tran, extracted
+   * - short geometry: bitstream error over 64 periods, 1 mVpp, noise-free (limit 1.5 deg)
+     - -0.504 deg (etf -21.9)
+     - -0.002 deg (etf -30)
+     - -0.499 deg (etf -10)
+     - short_agree, extracted (ss_cold and ff_hot: CI of be346b9)
    * - supply power, heater excluded
-     - 0.435 mW
-     - 0.286 mW
-     - 0.700 mW
+     - 0.431 mW
+     -
+     -
      - pdsm_tran, extracted
    * - reset state at release, differential
      - 0.003 mV
-     - -0.242 mV
+     - -0.282 mV
      - 0.002 mV
      - pdsm_tran, extracted
-   * - integrator headroom, +1.5 mV input offset, 32 periods
+   * - integrator headroom, 64 periods, -1.5 mV input offset, CH2 toggling at period 32
      -
-     - 308 mV
+     - 282.6 mV
      -
      - headroom, extracted
-   * - integrator headroom over a conversion, +1.5 mV input offset
-     - 331 mV
-     - 313 mV
-     - 317 mV
+   * - integrator headroom, both offset signs, both CH2 states, 1024 toggles, long / short
+     - 330.0 / 361.2 mV
+     - 290.2 / 328.7 mV
+     - 331.1 / 361.7 mV
      - model_swing, model
-   * - model against transistors, mean of 64 samples, noise-free
-     - 0 counts
-     - 0 counts
-     - 0 counts
+   * - model against transistors, mean of 64 samples, noise-free, long / short
+     - 0 / 0 counts
+     - 0 / 0 counts
+     - 0 / 0 counts
+     - model_agree and short_agree, model and extracted (short at ss_cold and ff_hot:
+       CI of be346b9)
+   * - model against transistors, strobe states (rms difference over rms)
+     - 0.62 %
+     - 2.04 %
+     - 0.32 %
      - model_agree, model and extracted
-   * - resolution in 0.16 Hz, noise from .noise (estimate)
-     - 13.3 mK rms
-     - 14.8 mK rms
-     - 11.8 mK rms
-     - model_res, model
-   * - gm-stage transconductance at 42 kHz
-     - 1436 uS
-     - 1386 uS
-     - 1528 uS
-     - fe_ac, extracted
-   * - front-end phase at 42 kHz against the EMF, 20 kOhm source
-     - -0.509 deg
-     - -0.510 deg
-     - -0.529 deg
-     - fe_ac, extracted (spread 19.7 mdeg)
-   * - input capacitance, differential
-     - 1.34 pF
-     - 1.31 pF
-     - 1.40 pF
-     - fe_ac, extracted
+   * - resolution in 0.16 Hz, noise from .noise (estimate), long at 400 uVpp / short at
+       330 uVpp
+     - 23.0 / 54.7 mK rms
+     - 20.0 / 48.5 mK rms
+     - 22.5 / 46.8 mK rms
+     - model_res, model (16 readings)
+   * - front-end phase at 42 kHz against the EMF, 20 kOhm source, CH1 held
+     - -0.491 deg
+     - -0.490 deg
+     - -0.508 deg
+     - fe_ac, extracted (spread 17.5 mdeg)
+   * - front-end lag as the loop demodulates it (model parameter)
+     - 0.42 deg
+     - 0.39 deg
+     - 0.44 deg
+     - model_agree block runs, extracted
    * - input noise at 42 kHz and 125 C, source noiseless
      - 12.7 nV/rtHz
      - 13.3 nV/rtHz
-     - 12.0 nV/rtHz
+     - 12.1 nV/rtHz
      - gm_noise, extracted, .noise estimate
    * - input offset sigma before chopping, 40 samples
-     - 0.175 mV
-     - 0.176 mV
-     - 0.174 mV
-     - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
+     - 0.150 mV
+     -
+     -
+     - gm_offset, extracted
    * - unchopped residual sigma, input-referred, 40 samples
-     - 0.53 uV
-     - 0.60 uV
-     - 0.73 uV
-     - gm_offset, extracted (ss_cold and ff_hot from make mismatch-corners)
-   * - C_int a side, measured at the corner
-     - 48.0 pF
-     - 52.8 pF
-     - 43.2 pF
-     - model_agree block runs, schematic
-   * - op-amp DC gain
-     - 74.8 dB
-     - 76.6 dB
-     - 70.1 dB
+     - 0.41 uV
+     -
+     -
+     - gm_offset, extracted
+   * - op-amp DC gain, biased by pdsm_bias
+     - 74.0 dB
+     - 75.7 dB
+     - 71.3 dB
      - opamp_ac, schematic
-   * - phase margins, integrator / boosters / CM loops (worst)
-     - 99 / 63 / 81 deg
-     - 100 / 65 / 82 deg
-     - 98 / 62 / 75 deg
+   * - op-amp stage-1 Vds - Vdsat at 1.08 V and 125 C
+     -
+     - 132.7 mV
+     - 109.8 mV
      - loops, extracted
-   * - folding sources' Vds - Vdsat (at 1.08 V and 125 C)
-     - 199 mV
-     - 209 (101) mV
-     - 147 (70) mV
+   * - phase margins, integrator / boosters / CM loops (worst)
+     - 89 / 62 / 71 deg
+     - 91 / 63 / 73 deg
+     - 88 / 60 / 67 deg
+     - loops, extracted
+   * - smallest Vds - Vdsat of the gm-stage's stacks (at 1.08 V and 125 C)
+     - 95.9 mV
+     - 67.0 (65.6) mV
+     - 72.4 (59.5) mV
      - loops, extracted
    * - bias start-up after the supply, 1 us ramp
-     - 0.41 us
-     - 0.55 us
+     - 0.42 us
+     - 0.59 us
      - 0 us
-     - startup, schematic
+     - startup, schematic, with its real consumers
    * - bias outputs, ib_gm and ib_int
      - 12.1 uA
      - 9.0 uA
      - 17.5 uA
      - startup, schematic
-   * - comparator decision time, 1 mV through CH2
-     - 1.14 ns
-     - 2.42 ns
-     - 0.77 ns
-     - comp_tran, schematic
-   * - logic bench failures and unknown outputs after reset
+   * - logic bench failures and unknown outputs after reset (both geometries, changes)
      - 0 and 0
      -
      -
      - logic, RTL (Icarus and Verilator)
-   * - setup and hold slack (slow and fast corners, 5% derate), routing violations
-     - 591.3 ns, 0.123 ns, 0 violations
+   * - setup and hold slack (slow and fast corners, 5% derate), routing violations,
+       clocking outputs on a flip-flop
+     - 591.8 ns, 0.127 ns, 0 violations, 5 of 5
      -
      -
      - flow, OpenROAD
 
-Every row of the specification holds at the crossings of the ranges (ss and ff at 1.08
-V and 125 C, ff at 1.32 V and -40 C, the passives' corners against the devices'), and
-the front-end phase stays within 48 mdeg of typical there (doc/crossings.rst). The
-integrator stays at least 191 mV from the rails over a whole conversion there
-(model_swing at ss, 1.08 V, -40 C with the passives at bcs, where Gm over C_int
-peaks).
+The crossings of the ranges (ss and ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, the
+passives' corners against the devices') were run on the previous round's circuit
+(doc/crossings.rst: each block's shortest bench and model_swing, not the whole
+circuit); they were not run again on this round's circuit, whose op-amp and stacks
+changed. ``make crossings`` now also runs pdsm_tran at ss, 1.08 V, -40 C with the
+passives at bcs and at ff, 1.08 V, 125 C, headroom at the first and short_agree at
+both.
 
 Curves
 ------
@@ -361,32 +366,36 @@ Bitstream mean against the bench ETF's phase (left) and its error 56.25 deg * (m
 mu*) against the ideal demodulation mu* of the same ETF (right, limits 1.5 deg). The
 model's curves are 21 runs from -60 to -20 deg, each noise-free from reset, with the
 mean of the first 64 periods (crosses) and of 4096 periods (dashed line). The model
-takes the parameters that ``signoff sim signoff/pdsm.toml model_swing --corner tt``
-writes to its run folder (model.params, on the extracted core), less the 1.5 mV
-input offset that model_swing adds. Its 4096-period error is -0.56 to -0.50 deg over
-the range, which is the front end's lag in those parameters (-0.51 deg), and its
-64-period error is -1.00 to +0.12 deg. The points are the five pdsm_tran runs of
-the CI's ``signoff run signoff/pdsm.toml`` of commit 1ccd4f0 on the extracted core, with the bench noise, at tt
+takes the block parameters that a model bench writes to its run folder (model.params,
+on the extracted core); the PNG was made from ``signoff sim signoff/pdsm.toml
+model_agree --corner tt`` on the circuit of this tree, where ``make curves`` takes
+model_swing's, the same block runs. Its 4096-period error is -0.45 to -0.41 deg over the range,
+which is the front end's lag in those parameters (0.42 deg), and its 64-period error is
+-1.00 to +0.12 deg. The points
+are the five pdsm_tran runs of the CI's ``signoff run signoff/pdsm.toml`` of commit
+58fbae8 on the extracted core, with the bench noise, at tt
 (-60, -43.8 and -20 deg), ss_cold (-60 deg) and ff_hot (-20 deg). It is made by
 ``python doc/plots.py bitstream doc/bitstream.png --params PARAMS RUN...``, where
 PARAMS is the model_swing folder and each RUN a pdsm_tran folder.
 
 .. image:: reading.png
 
-Decoded temperature error of the model's reading against the temperature of the
-bench ETF, whose phase moves on the line from -60 deg at -40 C to -20 deg at 125 C.
-Each of the 12 points is the first valid sinc-squared reading of a noise-free run,
-made by the real pdsm_digital around the model (Verilator) with the same tt
-parameters as the bitstream curves. The reading is decoded as mu = reading / 2^34,
-phi = -67.5 deg + 56.25 deg * mu and the ETF's line back to temperature. The model
-reads 2.9 to 6.5 C low. The black line is the same decode of the ideal demodulation
-mu*, which reads 0.8 to 4.1 C low, because the ETF's EMF is not a sine and the
-decode is linear. The rest, about 2.1 C, is the front end's lag of 0.51 deg. It is
-made by ``python doc/plots.py reading doc/reading.png --params PARAMS``.
+Decoded temperature error of the model's reading against the temperature of the bench
+ETF, for the long geometry (left, 400 uVpp, -60 to -20 deg) and the short one (right,
+1 mVpp, -30 to -10 deg), with the block parameters of tt, ss_cold and ff_hot. Each of
+the 12 points a curve is the first valid sinc-squared reading of a noise-free run, made
+by the real pdsm_digital around the model (Verilator), with the block parameters of
+model_agree runs (``signoff sim``) at the three corners on the circuit of this tree.
+Each reading is decoded as you
+are told to above: mu = reading / 2^34, the ETF phase through mu*(phi) of the
+geometry's pair, the typical lag (tt's) taken off, and the ETF's line back to
+temperature. What is left is the front end's own untrimmed error: @READING@. It is
+made by ``python doc/plots.py reading doc/reading.png --params PARAMS``, where PARAMS
+is a model_swing folder with the three corners.
 
-``make curves`` makes every PNG of this section. It runs model_swing at tt afresh and
-reads the pdsm_tran runs from build/signoff/pdsm (``CURVES_TRAN=`` names another
-signoff run's pdsm_tran folder).
+``make curves`` makes every PNG of this section. It runs model_swing at the three
+corners afresh and reads the pdsm_tran runs from build/signoff/pdsm (``CURVES_TRAN=``
+names another signoff run's pdsm_tran folder).
 
 .. image:: gm_core.png
 

@@ -219,7 +219,7 @@ the CI run that the README quotes.
        build with conversions of 64 periods that puts 1024 toggles at as many loop
        states, in both geometries, and prints the worst case. The test of its worst
        case has each sign and each build the worse in turn.
-     - rows model_headroom and model_headroom_short (model_swing, three corners): @M1@;
+     - rows model_headroom and model_headroom_short (model_swing, three corners): 330.0 / 290.2 / 331.1 mV (long) and 361.2 / 328.7 / 361.7 mV (short) at tt / ss_cold / ff_hot in the CI run of 58fbae8;
        ``make crossings`` (doc/crossings.rst).
    * - N1
      - A CH2 toggle leaves the heater low or high for 32 ticks; at the crossing ss,
@@ -231,7 +231,7 @@ the CI run that the README quotes.
        the hold removes the toggle's transient itself, where 60 pF a side only scales
        it down and adds a quarter to the capacitor area of the drawn integrator.
      - row int_headroom (headroom: 64 periods at ss_cold, -1.5 mV, CH2 toggling at period
-       32 from the bench's own build with a short conversion): @N1@; model_swing (M1);
+       32 from the bench's own build with a short conversion): 282.6 mV in the CI run of 58fbae8; model_swing (M1);
        ``make crossings``.
    * - M2
      - opamp_ac biased the op-amp from an ideal 12 uA; with the bias cell's 17.3 uA at
@@ -241,8 +241,8 @@ the CI run that the README quotes.
        loads (a pair, a cascode and a load do not fit at 1.08 V and 125 C with 50 mV
        over Vdsat each), and the gain that the cascode gave comes from a cascoded
        stage-2 sink (failure log, item 44).
-     - project row integ_saturation_low_hot (loops at ss and ff, 1.08 V, 125 C): @M2a@;
-       row opamp_gain (opamp_ac, three corners): @M2b@.
+     - project row integ_saturation_low_hot (loops at ss and ff, 1.08 V, 125 C): 132.7 and 109.8 mV;
+       row opamp_gain (opamp_ac, three corners): 74.0 / 75.7 / 71.3 dB (CI run of 58fbae8).
    * - M3
      - At ff, 1.08 V, 125 C the N-booster's output cascode sat at its floor, its sinks
        kept 61 to 67 mV, the P-booster pairs 8 mV and the top sources 38.5 mV.
@@ -250,7 +250,7 @@ the CI run that the README quotes.
      - Stack re-budgeted (failure log, item 45); loops measures every device of the
        signal path's stacks (pair, folding sources, cascodes, top sources, every
        booster's tail, pair, sink, cascode and top source) and takes the smallest.
-     - rows fold_saturation and fold_saturation_low_hot (loops): @M3@.
+     - rows fold_saturation and fold_saturation_low_hot (loops): 95.9 / 67.0 / 72.4 mV, and 65.6 / 59.5 mV at 1.08 V and 125 C (CI run of 58fbae8).
    * - M4
      - ch1, cmp_clk and drive were decoded combinationally from the tick counter and
        could glitch while its carries ripple.
@@ -268,14 +268,14 @@ the CI run that the README quotes.
        the transistors' references replayed in the model. The first run read 69 %,
        which showed the model's lag 0.09 deg too large: the model now takes the lag
        from the demodulation on the bench ETF (failure log, item 42).
-     - project row model_state_error (model_agree, three corners): @M5@.
+     - project row model_state_error (model_agree, three corners): 0.62 / 2.04 / 0.32 % (CI run of 58fbae8).
    * - M6
      - res_mk was the spread in the sinc-squared filter's own noise bandwidth (0.107 Hz),
        from eight readings.
      - low
      - The spread of 16 valid readings, scaled by sqrt(0.16 Hz / 0.107 Hz); the
        bandwidth 1/(3 2^17 T) is stated where it is scaled.
-     - stretch rows resolution and resolution_short (model_res): @M6@.
+     - stretch rows resolution and resolution_short (model_res): 23.0 / 20.0 / 22.5 mK rms and 54.7 / 48.5 / 46.8 mK rms (CI run of 58fbae8; the short geometry misses its stretch 50 mK at tt, listed in signoff/pending).
    * - M7
      - The datasheet said every row held at the crossings, where make crossings had
        run neither the whole circuit nor the model's agreement.
@@ -298,8 +298,10 @@ the CI run that the README quotes.
      - low
      - gm_offset and gm_noise run with pdsm_integ and a slow differential servo,
        gm_noise with the 20 kOhm in place and noiseless, startup with the bias cell's
-       real consumers; the comments recomputed.
-     - rows gm_offset_sigma, gm_residual_sigma, input_noise, bias_startup: @M9@.
+       real consumers; the comments recomputed. The model's own parameter decks
+       (model_params: gm_dc and noise) still load the gm-stage with a 48 pF node; they
+       move to the whole integrator with N3.
+     - rows gm_offset_sigma, gm_residual_sigma, input_noise, bias_startup: 0.150 mV, 0.41 uV, 12.7 / 13.3 / 12.1 nV/rtHz, 0.59 us at most (CI run of 58fbae8).
    * - M10
      - Figures with no run named, a stale whole-run record, a CI time marked fixed at
        39 to 46 minutes, pdsm_ctrl opening with a summary, and a reading curve that
@@ -317,7 +319,7 @@ the CI run that the README quotes.
      - One command bench, short_agree, a corner prints both short-geometry rows; the
        whole-circuit run cut by 37 to 43 % (failure log, item 43).
      - rows bitstream_short and model_agreement_short (short_agree, three corners):
-       @N2@; CI time in the README.
+       -0.504 deg and 0 counts at tt in the CI run of 58fbae8; -0.002 / -0.499 deg and 0 / 0 counts at ss_cold / ff_hot in the CI run of be346b9, before they moved to make short-corners; CI time in the README.
    * - N3
      - Drawing the integrator breaks the model's parameter decks and the integrator
        faults, which wire or patch its sub-circuits.

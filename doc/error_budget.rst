@@ -59,15 +59,17 @@ The attempts that led here are items 5, 21, 29 and 32 of the failure log.
 Residual (unchopped) offset
 ---------------------------
 
-gm_offset, 40 seeded samples, extracted core: input offset sigma before chopping 0.175
-/ 0.176 / 0.174 mV at tt / ss_cold / ff_hot (row gm_offset_sigma, limit 0.5 mV;
-signoff judges tt, the other corners are from ``make mismatch-corners``). The part
-that keeps its sign when CH1 changes state, referred to the input, has a sigma of 0.53
-/ 0.60 / 0.73 uV (project row gm_residual_sigma, limit 1.7 uV at every corner). Its
-largest sources, found by shifting each device's threshold by 1 mV in turn, are the
-CH1n switches (their on-resistance mismatch times the 5 uA branch current moves the
-folding node differently in the two states) and the N-boosters' cascodes, which sit
-after their own folding-node chopper (item 22 of the failure log).
+gm_offset, 40 seeded samples, extracted core, with the integrator and a slow
+differential servo at its outputs: input offset sigma before chopping 0.150 mV at tt
+(row gm_offset_sigma, limit 0.5 mV; the CI run of 58fbae8). The part that keeps its
+sign when CH1 changes state, referred to the input, has a sigma of 0.41 uV at tt
+(project row gm_residual_sigma, limit 1.7 uV at every corner). signoff samples
+mismatch at tt only; ``make mismatch-corners`` gave 0.60 / 0.73 uV at ss_cold /
+ff_hot on the previous round's circuit and was not run on this one. Its largest
+sources, found by shifting each device's threshold by 1 mV in turn, are the CH1n
+switches (their on-resistance mismatch times the 5 uA branch current moves the folding
+node differently in the two states) and the N-boosters' cascodes, which sit after their
+own folding-node chopper (item 22 of the failure log).
 
 At 3 sigma and the worst corner the residual is 2.2 uV, against the 12 uV loop
 margin at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.2 / 104 of
@@ -82,22 +84,33 @@ gm_noise at 125 C, input-referred at 42 kHz, source noiseless: 12.7 (tt), 13.3 (
 125 C (earlier pair 320/2 um) gave the pair 46% of the noise power, the folding sources
 24%, the N-boosters 17% and the top sources 11%. With the thermopile's noise the model
 takes 21.1 / 18.6 / 24.2 nV/rtHz at the input (model_res prints it; the thermopile at
-the temperature of the corner's phase). model_res runs 8 conversions of 2^17 periods
-through the model and the decimator with that noise as one seeded Gaussian, and reads
-13.3 / 14.8 / 11.8 mK rms (stretch row resolution, 50 mK). This is an estimate: ngspice
-has no periodic noise analysis, so the chopped circuit's noise is taken from .noise of
-the static circuit.
+the temperature of the corner's phase). model_res runs the model and the decimator
+with that noise as one seeded Gaussian until 16 valid readings have come, in each
+geometry. The readings' spread lies in the sinc-squared filter's own noise bandwidth:
+its triangular weights over two conversions of N = 2^17 periods give 1/(3 N T) =
+0.107 Hz, so the spread is scaled by sqrt(0.16 / 0.107) to the 0.16 Hz of the
+specification. It reads 23.0 / 20.0 / 22.5 mK rms for the long geometry at 400 uVpp
+(stretch row resolution, 50 mK) and 54.7 / 48.5 / 46.8 mK rms for the short geometry
+at 330 uVpp (stretch row resolution_short, 50 mK: missed at tt). The short geometry's
+phase moves half as far a degree Celsius (0.121 deg/C) and its EMF is 0.83 times the
+long one's, so the same noise weighs 2.4 times as much in Celsius. With 16 readings
+the spread itself is uncertain by about 18 %. This is an estimate: ngspice has no
+periodic noise analysis, so the chopped circuit's noise is taken from .noise of the
+static circuit.
 
 Bitstream error over 64 periods
 -------------------------------
 
 The mean of r_0..r_63 from reset reads up to 0.84 count low at the -20 deg end and up
 to 0.89 count high at the -60 deg end, against the ideal demodulation mu* of the same
-ETF. The front-end lag against the EMF, 0.51 to 0.53 deg (0.58 to 0.60 count), adds
-to it low at every phase, and the bench noise about 0.23 deg rms. pdsm_tran reads
--0.305 / -0.302 / -0.696 deg at etf -60 / -43.8 / -20 deg (tt), -0.304 deg at ss_cold
-and -0.696 deg at ff_hot, within the 1.5 deg limit. With the earlier lag of 0.84 to
-0.87 deg the -20 deg end read -1.575 deg (failure log, items 28 and 29).
+ETF. The front-end lag as the loop demodulates it, 0.39 to 0.44 deg (0.44 to 0.50
+count), adds to it low at every phase, and the bench noise about 0.23 deg rms. pdsm_tran
+reads -0.307 / -0.300 / -0.695 deg at etf -60 / -43.8 / -20 deg (tt), -0.306 deg at
+ss_cold and -0.695 deg at ff_hot, within the 1.5 deg limit (the CI run of 58fbae8).
+With the earlier lag of 0.84 to 0.87 deg the -20 deg end read -1.575 deg (failure log,
+items 28 and 29). The short geometry's pair spans 33.75 deg, so a count is 0.53 deg;
+short_agree reads -0.504 deg at tt (-0.002 and -0.499 deg at ss_cold and ff_hot in the
+CI of be346b9).
 
 Integrating capacitor
 ---------------------
@@ -106,7 +119,16 @@ C_int is 48 pF a side (cap_cmim, eight 6 pF units); the model benches measure 48
 52.8 / 43.2 pF at tt / ss_cold / ff_hot. The specification's 3-sigma offset of 1.5 mV
 gives Gm * 1.5 mV a side, chopped, and with the signal and the delta-sigma state the
 outputs must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss,
-1.08 V, -40 C with the passives at bcs (1.75 mS over 43.2 pF), where model_swing reads
-191 mV over a whole conversion; at the locked corners it reads 331 / 313 / 317 mV, and
-the headroom deck on the transistors 308 mV at ss_cold (32 periods). The sizing went
-24, 36 and 48 pF as the model found the worst case (failure log, items 31 and 39).
+1.08 V, -40 C with the passives at bcs (1.75 mS over 43.2 pF), where model_swing read
+191 mV over a whole conversion on the previous round's circuit. The sizing went 24, 36
+and 48 pF as the model found the worst case (failure log, items 31 and 39).
+
+A CH2 toggle inverts the drive, so the heater stays low or high for 32 ticks, and the
+ETF's transient in that period took the integrator within 140 mV of a rail at that
+crossing. The logic holds the integrator in reset through that period, so no swing
+figure depends on where the toggle falls, and C_int stays 48 pF. model_swing now runs
+both offset signs, a conversion in each CH2 state and 1024 toggles at as many loop
+states, in both geometries: 330.0 / 290.2 / 331.1 mV (long, 400 uVpp) and 361.2 /
+328.7 / 361.7 mV (short, 1 mVpp) at tt / ss_cold / ff_hot. The headroom deck on the
+transistors, 64 periods at ss_cold with -1.5 mV and CH2 toggling at period 32, reads
+282.6 mV (the CI run of 58fbae8).

@@ -353,3 +353,54 @@ Margins, logic and the second geometry
     1017 to 582, ff_hot 947 to 578 (37 to 43 % less), 30,000 instead of 52,000
     accepted points, the same bits at the three corners, err_deg within 0.005 deg.
     The goal of 480 CPU-s is not met.
+
+44. **Op-amp stage 1 in triode at 1.08 V and 125 C** (design review M2). Biased by the
+    bias cell's 17.3 uA at ff, 1.08 V, 125 C instead of an ideal 12 uA, the stage-1
+    cascodes sat 85 mV in triode and the op-amp gave 61.8 dB. Cause: between the
+    virtual ground (0.58 vdd) and the stage-2 gate, a pair, a cascode and a load do not
+    fit at 1.08 V with 50 mV over Vdsat each. Fix: stage 1 is a plain NMOS pair
+    (16/2 um) with long PMOS loads (12/4 um), and the gain the cascode gave comes from
+    stage 2: PMOS 96/2 um into a cascoded NMOS sink (83.2/2 um under an 80/1 um cascode
+    whose gate is a narrow diode at 20 times its density). opamp_ac now runs on
+    pdsm_bias: 74.0 / 75.7 / 71.3 dB, and every stage-1 device keeps 132.7 / 109.8 mV
+    over Vdsat at ss and ff, 1.08 V, 125 C (loops; CI run of 58fbae8). The planted
+    fault of the earlier stage-1 cascode was planted again on the stage-2 cascode's
+    diode.
+
+45. **gm-stage stacks under 50 mV at 1.08 V and 125 C** (design review M3). At ff,
+    1.08 V, 125 C the N-booster's output cascode sat at its floor, its sinks kept 61 to
+    67 mV, the P-booster pairs 8 mV and the top sources 38.5 mV; no bench measured
+    them. Cause: the reference ladder and the booster devices had been set for the
+    folding sources alone. Fix: the ladder's split set at that crossing (vrefp 0.76,
+    vcm 0.555, vrefn 0.33 of vdd), the P-boosters' top-source drop 0.24 V, the
+    P-booster pairs 1.4/0.35 um and the NMOS cascodes 16/0.25 um for their higher Vt,
+    the N-booster pairs 45/1.4 um in three fingers and their mirrors 4.2/1.4 um; loops
+    measures every device of the stacks. The smallest margin is 95.9 / 67.0 / 72.4 mV
+    at the corners and 65.6 / 59.5 mV at ss and ff, 1.08 V, 125 C, and the front-end
+    phase spread 17.5 mdeg (CI run of 58fbae8).
+
+46. **Op-amp without a stage-1 cascode lost its gain** (first cut of item 44): 59.3 dB
+    at tt and 56.3 dB at ss and ff, 1.08 V, 125 C; 62.3 / 59.1 / 59.1 dB with a 32/4 um
+    pair and a 48/1 um stage 2 (opamp_ac, schematic). Cause: the kit's lv NMOS has a
+    gds/ID of about 0.6 /V in weak inversion at every L from 0.5 to 8 um, so an
+    uncascoded NMOS drain on a high-impedance node holds a stage near 30 dB. Fix: the
+    cascoded stage-2 sink, stage 2 at L = 2 um and CMFB sense resistors of 3.7 MOhm.
+
+47. **Stage-2 cascode gate from a long diode.** With 1/4 and 0.7/4 um diodes the gate
+    moved 80 mV over the corners, because the diode runs in strong inversion and its Vgs
+    follows the mobility: the sinks kept 45 mV at ss, -40 C, or the cascode went 42 mV
+    into triode at ff, 1.08 V, 125 C (loops). Fix: the sinks at a quarter of bn's
+    density from their own diode, and a 0.5/1 um diode for the cascode gate.
+
+48. **N-booster pair widened to 128/2 um to keep its tail saturated** (item 45):
+    pm_boost fell to 45 deg at ff_hot (loops, extracted core). Cause of the tail's
+    trouble: the pair was one 32 um finger, and the kit's PMOS model reads about 85 mV
+    more Vsg on one 32 um finger than on 16 um fingers at the same W/L. Fix: 45/1.4 um
+    in three 15 um fingers at the old area, and 4.2/1.4 um mirrors (pm_boost 60.4 deg
+    at ff_hot, 58.0 deg at the worst crossing).
+
+49. **gm_offset's servo at ss_cold.** With a 100 uS differential servo the operating
+    point converged only through the transient fallback; the servo's 1 F capacitor then
+    held it at zero and the outputs stood 30.7 mV apart. Fix: 10 uS a side, which
+    converges through gmin stepping at every corner and crossing, and dc sweeps in
+    place of repeated operating points.

@@ -30,6 +30,19 @@ benches/whole.inc, benches/etf.inc and the decks.
 - The maximum step is 1 us instead of 100 ns. The clock's events, every half tick
   (372 ns), bound the step anyway.
 
+A profile of this round found the rest of the cost on the bench side too: the PULSE
+edges of the ideal demodulation references fell femtoseconds after the clock's events
+and restarted the step each time, and the XSPICE devices cut trtol from 7 to 1. The
+references are now divided from the bench clock (``d_fdiv``), the decks set
+``xtrtol=7``, and whole.inc selects KLU. A 64-period run takes 570 to 600 CPU-s
+instead of 900 to 1030, with the same bits at the three corners (failure log,
+item 43).
+
+The tables below were made on earlier circuits, each named in its section, and were not
+run again on this round's circuit. Since this round the logic holds the integrator in
+reset through the first period after each CH2 toggle, so pdsm_ch2's second half now
+starts with one period in reset.
+
 To run a whole-circuit bench noise-free, add ``--at noise_scale=0``. pdsm_ch2 runs
 noise-free by default, and ``--at noise_scale=1`` adds the noise. pdsm_tran's
 bitstream_tt row sweeps etf_deg, so give the corner's own value to get one run, for
