@@ -389,7 +389,10 @@ model_agree runs (``signoff sim``) at the three corners on the circuit of this t
 Each reading is decoded as you
 are told to above: mu = reading / 2^34, the ETF phase through mu*(phi) of the
 geometry's pair, the typical lag (tt's) taken off, and the ETF's line back to
-temperature. What is left is the front end's own untrimmed error: @READING@. It is
+temperature. What is left is the front end's own untrimmed error: with tt's parameters -0.004 to +0.052 C (long) and
++0.03 to +0.14 C (short), with ss_cold's +0.12 to +0.17 C and +0.27 to +0.38 C, and
+with ff_hot's -0.09 to -0.03 C and -0.15 to -0.03 C. Most of it is the lag's spread over
+the corners (0.39 to 0.44 deg), which weighs twice as much in the short geometry. It is
 made by ``python doc/plots.py reading doc/reading.png --params PARAMS``, where PARAMS
 is a model_swing folder with the three corners.
 
