@@ -140,10 +140,10 @@ At the end it prints each check's time and each bench's run time
 (`benches/run_times.py`: the wall time of every single-thread run, from its folder's
 first to last file).
 
-The CI run of commit 58fbae8 on 8 cores took @CITIME@, which is over the 45 minutes that
-CI must hold: `signoff run signoff/pdsm.toml` spent @SPEC@ s in its spec check and
-@FAULTS@ s in its faults check, and `signoff/pdsm_gm.toml` @GM@ s. The runs' wall times, in
-minutes summed over their corners (longest run in brackets): @RUNS@. Ten whole-circuit
+The CI run of commit 58fbae8 on 8 cores took 53 min 20 s, with nothing else running for most of it, which is over the 45 minutes that
+CI must hold: `signoff run signoff/pdsm.toml` spent 2418 s in its spec check and
+549 s in its faults check, and `signoff/pdsm_gm.toml` 38 s. The runs' wall times, in
+minutes summed over their corners (longest run in brackets): pdsm_tran 104.0 (21.9), model_agree 48.5 (16.9), gm_offset 25.9 (1.0), headroom 25.5 (25.5), loops 25.4 (6.0), model_res 21.7 (7.4), short_agree 13.9 (13.9), model_swing 13.6 (4.6), flow 11.4 (11.4), every other bench under 5. Ten whole-circuit
 runs (five pdsm_tran, one headroom, three model_agree and one short_agree) take most of
 it. Each now takes 570 to 600 CPU-s alone instead of 900 to 1030 (KLU, ngspice's own
 trtol, and demodulation references that share the clock's events; failure log, item
