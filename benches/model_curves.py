@@ -54,35 +54,36 @@ def ideal_mu(etf_deg, geometry=pm.LONG, lag_deg=0.0):
     return big_d0 / (big_d0 - big_d1)
 
 
+def bisect(function, target, low, high, steps=60):
+    """The x in low..high where a monotonic function meets target, by bisection; the caller
+    checks that target lies between the function's values at the ends."""
+    rising = function(high) > function(low)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if (function(middle) < target) == rising:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def phase_of_mu(mu, geometry=pm.LONG):
-    """The ETF phase whose ideal mu* is mu: the decode the datasheet gives, by bisection
-    over the geometry's line and 2 deg beyond each end."""
+    """The ETF phase whose ideal mu* is mu: the decode the datasheet gives, over the
+    geometry's line and 2 deg beyond each end."""
     low = geometry.etf_cold_deg - SEARCH_DEG
     high = min(geometry.etf_hot_deg + SEARCH_DEG, -1e-3)
     if not (math.isfinite(mu) and ideal_mu(low, geometry) <= mu <= ideal_mu(high, geometry)):
         raise ms.ModelError(f"mu = {mu} lies outside the {geometry.name} geometry's decode range")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if ideal_mu(middle, geometry) < mu:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return bisect(lambda phase: ideal_mu(phase, geometry), mu, low, high)
 
 
 def lag_of_mu(mu, etf_deg, geometry=pm.LONG, most_deg=2.0):
     """The delay of the EMF (deg, 0 to most_deg) at which mu* of the ETF phase is mu: the
-    front end's lag as the model takes it, by bisection (mu* falls as the lag grows)."""
-    low, high = 0.0, most_deg
-    if not (math.isfinite(mu) and ideal_mu(etf_deg, geometry, high) <= mu <= ideal_mu(etf_deg, geometry, low)):
+    front end's lag as the model takes it (mu* falls as the lag grows)."""
+    if not (math.isfinite(mu)
+            and ideal_mu(etf_deg, geometry, most_deg) <= mu <= ideal_mu(etf_deg, geometry, 0.0)):
         raise ms.ModelError(f"mu = {mu} needs a lag outside 0 to {most_deg} deg at {etf_deg} deg")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if ideal_mu(etf_deg, geometry, middle) > mu:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return bisect(lambda lag: ideal_mu(etf_deg, geometry, lag), mu, 0.0, most_deg)
 
 
 def decoded_temperature(value, geometry=pm.LONG, lag_deg=0.0):

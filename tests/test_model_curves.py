@@ -181,3 +181,10 @@ def test_decode_outside_range_fails():
             mc.phase_of_mu(mu, pm.SHORT)
     with pytest.raises(ms.ModelError):
         mc.phase_of_mu(float("nan"))
+
+
+def test_bisect_rising_and_falling():
+    print("bisect: x^3 meets 8 at 2; -x meets -0.5 at 0.5")
+    assert mc.bisect(lambda x: x ** 3, 8.0, 0.0, 3.0) == pytest.approx(2.0, abs=1e-9)
+    assert mc.bisect(lambda x: -x, -0.5, 0.0, 1.0) == pytest.approx(0.5, abs=1e-9)
+    assert mc.bisect(lambda x: 1.0 - x, 0.25, 0.0, 1.0) == pytest.approx(0.75, abs=1e-9)
