@@ -4,7 +4,7 @@
 #   make signoff   signoff run on every configuration in signoff/
 #   make layout    the drawn gm-stage core, build/layout/pdsm_gm_core.gds
 #   make logic     the logic's testbench around the model; make flow: pdsm_digital through ORFS
-#   make crossings, short-corners, mismatch-corners, mismatch-whole   runs outside CI, in doc/
+#   make crossings, mismatch-corners, mismatch-whole   runs outside CI, in doc/
 BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
@@ -151,24 +151,6 @@ mismatch-corners: venv layout
 	  echo "signoff exit status $$?" >> build/mismatch/$$corner.log; \
 	done
 	$(PYTHON) sweeps/tables.py mismatch doc/mismatch.rst "$(CIRCUIT)" $(MISMATCH_CORNERS:%=build/mismatch/%.log)
-
-# The short geometry's whole-circuit rows at ss_cold and ff_hot, outside CI (CI runs them
-# at tt): doc/short_corners.rst, failed runs too.
-SHORT_CORNERS := ss_cold ff_hot
-
-.PHONY: short-corners
-
-short-corners: rtl venv layout
-	rm -rf build/short_corners
-	mkdir -p build/short_corners
-	for corner in $(SHORT_CORNERS); do \
-	  echo "short-corners: short_agree at $$corner"; \
-	  signoff sim signoff/pdsm.toml short_agree --corner $$corner --samples 0 -j 1 \
-	    --out build/short_corners/$$corner > build/short_corners/short_agree.$$corner.log 2>&1; \
-	  echo "signoff exit status $$?" >> build/short_corners/short_agree.$$corner.log; \
-	done
-	$(PYTHON) sweeps/tables.py short doc/short_corners.rst "$(CIRCUIT)" \
-	  $(SHORT_CORNERS:%=build/short_corners/short_agree.%.log)
 
 # Whole-circuit mismatch runs in both CH2 states, outside CI: doc/whole_runs.rst.
 # Ten runs, four at once; the table records failed runs too.

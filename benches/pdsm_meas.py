@@ -136,6 +136,7 @@ def tran_figures(path, vdd, n_bits=64):
     mu = bitstream_mean(bits)
     mu_star = ideal_mu(t, d0, d1, t_start, t_start + n_bits * T_PERIOD)
     return {
+        "reset_release_s": t_start,
         "bits": bits,
         "mu": mu,
         "mu_star": mu_star,

@@ -46,7 +46,7 @@ let reset_diff_mv = vrel * 1000
 let power_mw = -iavg * vddv * 1000
 echo "reset_diff_mv = $&reset_diff_mv"
 echo "power_mw = $&power_mw"
-* Record for benches/pdsm_tran_post.py
+* Record for the bench's measurements
 linearize v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst)
 wrdata pdsm_tran.dat v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst)
 .endc

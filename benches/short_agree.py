@@ -7,4 +7,4 @@ import model_agree as ma  # noqa: E402
 import pdsm_meas as pm  # noqa: E402
 
 if __name__ == "__main__":
-    ma.main(pm.SHORT, "short_agree")
+    ma.main(pm.SHORT, "short_agree", noise=False)

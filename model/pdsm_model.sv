@@ -13,6 +13,7 @@ module pdsm_model (
 );
     real delay, area_early, area_late, emf;
     real current, conductance;
+    logic input_ended;
     real cp, cn;
 
     pdsm_etf_model u_etf (
@@ -20,7 +21,7 @@ module pdsm_model (
     );
 
     pdsm_gm_model u_gm (
-        .clk, .ch1, .area_early, .area_late, .delay, .current, .conductance
+        .clk, .ch1, .area_early, .area_late, .delay, .current, .conductance, .input_ended
     );
 
     pdsm_integ_model u_integ (

@@ -66,6 +66,10 @@ module pdsm_run #(
         #(5.0 * HALF_TICK) rst_n = 1'b1;
     end
 
+    // Log when the integrator reset releases, where a transistor run's input record is
+    // aligned
+    always @(negedge int_rst) $display("reset_release_ns = %.3f", $realtime);
+
     // Count the bitstream r_k at the end of every period
     always @(posedge clk) begin
         if (period_end) begin
@@ -91,6 +95,8 @@ module pdsm_run #(
     // the comparator reads it, 1 ns after the edge
     always @(posedge cmp_clk) begin
         #1;
+        if (u_model.input_ended && strobes < bits_shown)
+            $fatal(1, "the input record ended before strobe %0d", strobes);
         if (strobes < bits_shown) $display("state %0d = %.9f", strobes, vop - von);
 
         // Decide r_(k+1) of the replay at strobe k, where the comparator would

@@ -183,8 +183,7 @@ def main(argv):
     kind, doc, circuit, logs = argv[1], argv[2], argv[3], argv[4:]
     if not logs:
         raise LogError("no logs given")
-    kinds = {"crossings": (crossings, "crossings"), "short": (crossings, "short-corners"),
-             "mismatch": (mismatch, "mismatch-corners")}
+    kinds = {"crossings": (crossings, "crossings"), "mismatch": (mismatch, "mismatch-corners")}
     if kind not in kinds:
         raise LogError(f"unknown table {kind}")
     table_of, target = kinds[kind]

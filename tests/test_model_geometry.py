@@ -179,8 +179,8 @@ wrdata pdsm_tran.dat v(bs)
 
 def test_state_record_written_before_linearize():
     lines = ma.with_state_record(DECK).splitlines()
-    assert lines.index(".save v(cmpclk)") < lines.index(".control")
-    record = lines.index(f"wrdata {ma.STATE_RECORD} v(xtop.vop) v(xtop.von) v(cmpclk)")
+    assert lines.index(".save v(cmpclk) v(xetf.nz)") < lines.index(".control")
+    record = lines.index(f"wrdata {ma.STATE_RECORD} v(xtop.vop) v(xtop.von) v(cmpclk) v(xetf.nz)")
     assert lines.index(".control") < record < lines.index("linearize v(bs)")
     with pytest.raises(ma.AgreeError):
         ma.with_state_record(DECK.replace("linearize v(bs)\n", ""))
@@ -197,28 +197,33 @@ def test_geometry_deck_sets_the_short_pair_last():
         ma.geometry_deck(DECK.replace(".control\n", ""), pm.SHORT)
 
 
+def record_text(rows):
+    return "".join(f"{t} {a} {t} {b} {t} {c} {t} {n}\n" for t, a, b, c, n in rows)
+
+
 def test_state_record_keeps_the_last_of_a_repeated_time(tmp_path):
     path = tmp_path / "state.dat"
-    rows = [(k * 1e-9, 0.6 + k * 1e-3, 0.6 - k * 1e-3, 0.0) for k in range(12)]
-    rows.insert(5, (4e-9, 0.5, 0.7, 0.0))
-    path.write_text("".join(f"{t} {a} {t} {b} {t} {c}\n" for t, a, b, c in rows))
-    t, (vop, von, clk) = ma.read_state_record(str(path))
+    rows = [(k * 1e-9, 0.6 + k * 1e-3, 0.6 - k * 1e-3, 0.0, k * 1e-6) for k in range(12)]
+    rows.insert(5, (4e-9, 0.5, 0.7, 0.0, 0.0))
+    path.write_text(record_text(rows))
+    t, (vop, von, clk, noise) = ma.read_state_record(str(path))
     assert len(t) == 12 and np.all(np.diff(t) > 0)
     assert vop[4] == pytest.approx(0.5) and von[4] == pytest.approx(0.7)
     assert vop[3] == pytest.approx(0.603)
+    assert noise[3] == pytest.approx(3e-6) and noise[4] == 0.0
 
 
 def test_state_record_garbled_fails(tmp_path):
     path = tmp_path / "state.dat"
-    rows = [(k * 1e-9, 0.6, 0.6, 0.0) for k in range(12)]
-    rows[6] = (1e-9, 0.6, 0.6, 0.0)
-    path.write_text("".join(f"{t} {a} {t} {b} {t} {c}\n" for t, a, b, c in rows))
+    rows = [(k * 1e-9, 0.6, 0.6, 0.0, 0.0) for k in range(12)]
+    rows[6] = (1e-9, 0.6, 0.6, 0.0, 0.0)
+    path.write_text(record_text(rows))
     with pytest.raises(ma.AgreeError):
         ma.read_state_record(str(path))
-    path.write_text("".join(f"{k} 0.6 {k} 0.6\n" for k in range(12)))
+    path.write_text("".join(f"{k} 0.6 {k} 0.6 {k} 0\n" for k in range(12)))
     with pytest.raises(ma.AgreeError):
         ma.read_state_record(str(path))
-    path.write_text("".join(f"{k} 0.6 {k + 1} 0.6 {k} 0\n" for k in range(12)))
+    path.write_text("".join(f"{k} 0.6 {k} 0.6 {k} 0 {k + 1} 0\n" for k in range(12)))
     with pytest.raises(ma.AgreeError):
         ma.read_state_record(str(path))
     with pytest.raises(ma.AgreeError):

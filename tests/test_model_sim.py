@@ -141,9 +141,9 @@ TRAN = """pdsm_tran: the whole front end
 
 
 def test_transistor_deck_noise_free_on_the_corner():
-    deck = ma.transistor_deck(TRAN, "/run/ctl.vvp", "/proj/benches")
+    deck = ma.transistor_deck(TRAN, "/run/ctl.vvp", "/proj/benches", "short_agree")
     lines = deck.splitlines()
-    assert lines[0].startswith("model_agree transistors")
+    assert lines[0].startswith("short_agree transistors")
     assert lines[1] == ".include cells.spice"
     assert ".param vos_in=0 noise_scale=0" in lines
     assert not any("vdd=1.2" in line for line in lines)
@@ -151,6 +151,15 @@ def test_transistor_deck_noise_free_on_the_corner():
     assert ".include /proj/spice/pdsm_gm.spice" in lines
     assert ".include /proj/benches/whole.inc" in lines
     assert 'sim_args=["/run/ctl.vvp"]' in deck
+
+
+def test_transistor_deck_keeps_the_bench_noise():
+    deck = ma.transistor_deck(TRAN, "/run/ctl.vvp", "/proj/benches", "pdsm_tran", noise=True)
+    lines = deck.splitlines()
+    assert lines[0].startswith("pdsm_tran transistors")
+    assert ".param vos_in=0 noise_scale=1" in lines
+    with pytest.raises(ma.AgreeError):
+        ma.transistor_deck(TRAN.replace(" noise_scale=1", ""), "/x.vvp", "/b", noise=True)
 
 
 def test_transistor_deck_fails_when_a_line_is_missing():
