@@ -3,6 +3,7 @@
 #   make test      the project's tests (pytest)
 #   make signoff   signoff run on every configuration in signoff/
 #   make layout    the drawn gm-stage core, build/layout/pdsm_gm_core.gds
+#   make reduced   each drawn cell's reduced extraction, build/reduced/CELL.spice
 #   make logic     the logic's testbench around the model; make flow: pdsm_digital through ORFS
 #   make crossings, short-corners, mismatch-corners, mismatch-whole   runs outside CI, in doc/
 BUILD  := build
@@ -15,7 +16,7 @@ VVP_SHORT := $(BUILD)/rtl/pdsm_ctrl_cosim_short.vvp
 RTL    := rtl/pdsm_ctrl.sv rtl/pdsm_ctrl_cosim.sv
 GM_GDS := $(BUILD)/layout/pdsm_gm_core.gds
 
-.PHONY: all venv rtl tran test signoff gmid layout clean
+.PHONY: all venv rtl tran test signoff gmid layout reduced clean
 all: rtl
 
 # pinned Python packages in a project venv; benches' scripts find it first on PATH
@@ -56,7 +57,7 @@ $(MODEL_BIN): $(MODEL_SRC)
 	verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style -j 1 \
 	  --top-module pdsm_run --Mdir $(dir $@) -o pdsm_run $(MODEL_SRC)
 
-tran: rtl venv
+tran: rtl venv reduced
 	signoff sim signoff/pdsm.toml pdsm_tran --corner tt
 
 # the logic around the model in Icarus, and pdsm_digital through the ORFS flow
@@ -73,7 +74,7 @@ CURVES := $(BUILD)/curves
 CURVES_TRAN ?= $(BUILD)/signoff/pdsm/spec/pdsm_tran
 
 .PHONY: curves
-curves: venv layout
+curves: venv reduced
 	$(PYTHON) doc/plots.py noise doc/noise.png
 	rm -rf $(CURVES)/params
 	signoff sim signoff/pdsm.toml model_swing --corner tt,ss_cold,ff_hot -j 3 --out $(CURVES)/params
@@ -87,7 +88,7 @@ curves: venv layout
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl venv layout
+signoff: rtl venv reduced
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 gmid: venv
@@ -96,6 +97,17 @@ gmid: venv
 layout: venv $(GM_GDS)
 $(GM_GDS): layout/gm_core.py layout/pcell.py spice/pdsm_gm_core.spice
 	$(PYTHON) layout/gm_core.py $@
+
+# Magic's netlist of each cell listed in layout/reduced.toml, with parallel fingers merged
+REDUCED_CONFIG := layout/reduced.toml
+REDUCED_CELLS := $(shell python3 -c "import tomllib; print(*tomllib.load(open('$(REDUCED_CONFIG)', 'rb'))['library']['cells'])")
+REDUCED := $(REDUCED_CELLS:%=$(BUILD)/reduced/%.spice)
+
+reduced: layout $(REDUCED)
+	$(if $(REDUCED_CELLS),,$(error no cells read from $(REDUCED_CONFIG)))
+$(BUILD)/reduced/%.spice: $(BUILD)/layout/%.gds spice/%.spice $(REDUCED_CONFIG) layout/reduce.py
+	signoff extract $(REDUCED_CONFIG) $*
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
 
 clean:
 	rm -rf $(BUILD)
@@ -128,7 +140,7 @@ CIRCUIT = commit $(shell git log -1 --format=%h 2>/dev/null)$(if $(shell git sta
 
 .PHONY: crossings mismatch-corners $(CROSSING_LOGS)
 
-crossings: rtl venv layout
+crossings: rtl venv reduced
 	rm -rf build/crossings
 	$(MAKE) -j$(SIM_JOBS) $(CROSSING_LOGS)
 	$(PYTHON) sweeps/tables.py crossings doc/crossings.rst "$(CIRCUIT)" $(CROSSING_LOGS)
@@ -141,7 +153,7 @@ $(CROSSING_LOGS): build/crossings/%.log:
 	  --out build/crossings/$* > $@.part 2>&1; echo "signoff exit status $$?" >> $@.part
 	@mv $@.part $@
 
-mismatch-corners: venv layout
+mismatch-corners: venv reduced
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	for corner in $(MISMATCH_CORNERS); do \
@@ -158,7 +170,7 @@ SHORT_CORNERS := ss_cold ff_hot
 
 .PHONY: short-corners
 
-short-corners: rtl venv layout
+short-corners: rtl venv reduced
 	rm -rf build/short_corners
 	mkdir -p build/short_corners
 	for corner in $(SHORT_CORNERS); do \
@@ -176,7 +188,7 @@ MISMATCH_WHOLE_OUT := build/mismatch_whole
 
 .PHONY: mismatch-whole
 
-mismatch-whole: rtl venv
+mismatch-whole: rtl venv reduced
 	status=0; \
 	signoff sim sweeps/pdsm_mismatch.toml pdsm_ch2 --corner ss_cold,ff_hot --samples 5 -j 4 \
 	  --out $(MISMATCH_WHOLE_OUT) || status=$$?; \
