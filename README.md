@@ -37,7 +37,11 @@ Leaf blocks, one a file in `spice/`: `pdsm_bias`, `pdsm_gm_core`, `pdsm_gm_aux`,
 `pdsm_integ`, `pdsm_ch2`, `pdsm_comp`; `spice/pdsm_gm.spice` joins the gm-stage's two
 cells and `spice/pdsm_top.spice` wires the front end. `layout/gm_core.py` draws
 `pdsm_gm_core` with gdstk and the kit's PCells (`make layout`, picture in
-`doc/gm_core.png`). The logic is `rtl/pdsm_digital.sv` (`pdsm_ctrl` and the decimator
+`doc/gm_core.png`). `make reduced` extracts each drawn cell listed in
+`layout/reduced.toml` and merges its parallel fingers (same four nets, model and length)
+into one instance of their summed size, keeping every capacitance
+(`build/reduced/CELL.spice`, by `layout/reduce.py`); `signoff/pdsm.toml` simulates the
+core from that netlist, and `signoff/pdsm_gm.toml` signs it off on Magic's own. The logic is `rtl/pdsm_digital.sv` (`pdsm_ctrl` and the decimator
 `pdsm_sinc2`); transistor runs use `pdsm_ctrl` through ngspice's d_cosim. `model/` is
 the real-number SystemVerilog model of the front end (`model/README.rst`), which the
 real logic runs in Icarus and Verilator. `flow/` takes `pdsm_digital` through the
@@ -111,6 +115,7 @@ ss_cold and ff_hot (`doc/mismatch.rst`); neither was rerun on this round's circu
 
 Other targets:
 
+    make reduced            # the layout and each drawn cell's reduced extraction
     make model              # the model with the logic, Icarus and Verilator builds
     make logic              # the logic's testbench around the model (the logic bench)
     make flow               # pdsm_digital through the ORFS flow (about 10 minutes)
@@ -135,7 +140,7 @@ which CI prints.
 
 `.ci/run` installs what Debian serves where it is missing (Verilator and Yosys
 included), checks for OpenROAD and `$FLOW_HOME`, prints `signoff/pending`, runs `make
-test` and `make layout`, and then `signoff run` on every configuration in `signoff/`.
+test` and `make reduced`, and then `signoff run` on every configuration in `signoff/`.
 At the end it prints each check's time and each bench's run time
 (`benches/run_times.py`: the wall time of every single-thread run, from its folder's
 first to last file).
