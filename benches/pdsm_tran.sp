@@ -23,7 +23,9 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim.vvp"]
 .include whole.inc
 
-.options method=gear reltol=1e-4
+* reltol is looser than the block benches' 1e-4 to take 8 % fewer time points, with the
+* same bits. At 5e-4 the run stopped at ss_cold with 'timestep too small'.
+.options method=gear reltol=1.5e-4
 .save v(bs) v(d0) v(d1) v(emf0) v(drive) v(intrst) v(xtop.vop) v(xtop.von) i(vdd)
 
 .control
