@@ -404,3 +404,51 @@ Margins, logic and the second geometry
     held it at zero and the outputs stood 30.7 mV apart. Fix: 10 uS a side, which
     converges through gmin stepping at every corner and crossing, and dc sweeps in
     place of repeated operating points.
+
+One whole-circuit run a corner
+------------------------------
+
+50. **Model states 35 % from the transistors' once fed the bench noise** (pdsm_tran at
+    tt, extracted core, the model replaying the transistors' references: state_error_pct
+    34.6, where the noise-free comparison had read 0.6). Cause: the model's logic
+    releases the integrator reset at tick 36 and the transistor bench's at tick 34,
+    because the bench clock and the model's clock start two ticks apart; the bits do not
+    see it, but a record read by absolute tick fed each tick the noise of two ticks
+    later. Trying each shift of -2 to +2 ticks and both signs on the same run gave 0.94 %
+    only at two ticks. Fix: the model logs the time of its reset release and the bench
+    moves the record by the difference of the two release ticks. The same run then reads
+    0.94 % at -43.8 deg, 1.07 % at -60 deg and 0.35 % at -20 deg, 0 counts at all three.
+    The record's last tick was first dropped too, because ngspice stops at the stop time
+    as it prints it (six digits, 1.2 ns before the tick's end); a tick that ends within
+    1 % of the stop time now counts, and the model stops if a strobe follows a tick
+    without input.
+
+51. **The reduced core drifts from Magic's netlist over 64 periods** (pdsm_tran's deck at
+    tt with its bench noise, run by hand on both netlists: Magic's extraction of the
+    core with 286 MOS instances, 601.1 CPU-s and 31,108 points; the reduced one with
+    111, 390.2 CPU-s and 32,180 points; one run each, alone, on a machine loaded six to
+    eight deep). The strobe states move apart by about 20 uV a period, 1.37 mV at strobe
+    63 (noise-free: 2.05 mV), against the 0.2 mV that an 8-period copy had shown. In the
+    noisy run bits 22 and 23 traded places, where the state lay 0.8 mV from the decision
+    level; the mean is the same. The static offset is the same on both netlists (gm_offset
+    at tt: -3.033 and -3.038 uV), and a reltol of 5e-5 moves the states by under 7 uV, so
+    the drift is no numerical error: about 1.5 fC a period on C_int comes from the
+    switching run. Its cause was not found; the kit's multi-finger junctions of the
+    merged instances are the suspect. Kept: the reduced netlist, because the drift is
+    60 pA of unchopped current against a loop margin of 7.2 nA, and its bits agree.
+
+52. **Whole-circuit run over its 300 CPU-s goal with the reduced core** (8-period copy of
+    pdsm_tran at tt, reduced core, bench noise: 4,594 points, 60.4 CPU-s on the loaded
+    machine). The time points fall at the comparator's strobe and the CH1 edges, which are
+    the circuit's own, and at the bench noise's step at every tick, about five points a
+    quiet tick; the bench clock, the bridges and the references cost none. Attempts:
+    reference edges of 2 ns, the unused pend output left digital and maxord 3 changed
+    nothing; a ring clock in place of d_osc found no operating point at dclk; a
+    noise-free run with no noise steps made Icarus report time reversal and stop with
+    "timestep too small", because those steps are the breakpoints that hold the
+    co-simulation to the ticks; reltol 1e-3 (tt) and 5e-4 (ss_cold) stopped with
+    "timestep too small" in the first 0.5 us; reltol 2e-4 moved a strobe state by
+    0.218 mV over 64 periods. Kept: reltol 1.5e-4 in the whole-circuit decks, 7.9 % fewer
+    points (64 periods at tt: 29,624 points, 331.7 CPU-s, same bits, strobe states within
+    0.105 mV; 8 periods at ss_cold and ff_hot: 5.7 and 6.6 % fewer, same bits). The goal
+    of 300 CPU-s is not met.
