@@ -278,7 +278,7 @@ Cq q 0 5f
 .options method=gear reltol=1e-4
 .save v(clk) v(q) v(ap) v(an)
 .control
-tran 2n {tstop} 0 2n
+tran 2n {tstop} 0 50n
 linearize v(clk) v(q) v(ap) v(an)
 wrdata comp.dat v(clk) v(q) v(ap) v(an)
 .endc
