@@ -6,14 +6,15 @@ xbias vdd vss ib bn pdsm_integ_bias
 xota  vdd vss vgp vgn vop von cmc ib bn rst rstb pdsm_integ_ota
 xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
 xrst  vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
-* C_int, 48 pF a side: a current into vgp makes vop fall
+* C_int, 64 pF a side: a current into vgp makes vop fall
 xcp vgp vop pdsm_integ_cint
 xcn vgn von pdsm_integ_cint
 * wire loads: array routing on the virtual grounds, the Metal5 bottom plates on the outputs
-XCWGP vgp vss cparasitic c=40f
-XCWGN vgn vss cparasitic c=40f
-XCWOP vop vss cparasitic c=240f
-XCWON von vss cparasitic c=240f
+* (42,500 um^2 a side at 7.5 aF/um^2)
+XCWGP vgp vss cparasitic c=53f
+XCWGN vgn vss cparasitic c=53f
+XCWOP vop vss cparasitic c=320f
+XCWON von vss cparasitic c=320f
 .ends pdsm_integ
 
 * Bias
@@ -100,7 +101,7 @@ XMI2N rst rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd
 XMI2P rst rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * Differential shorts of vop-von and vgp-vgn, symmetric so that their injection is common
 * mode. At ss_cold Ron is 3.0 kOhm at mid-rail and 1.1 kOhm at the virtual grounds, so
-* tau = (Ron,o + Ron,g) x 24 pF = 0.1 us: 0.8 V of state falls below 10 mV in 0.5 us of
+* tau = (Ron,o + Ron,g) x 32 pF = 0.13 us: 0.8 V of state falls below 10 mV in 0.6 us of
 * the 23.8 us that int_rst lasts.
 XMSON vop rst von vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMSOP vop rstb von vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
@@ -111,16 +112,17 @@ XCWRB rstb vss cparasitic c=15f
 .ends pdsm_integ_rst
 
 * C_int of one side
-* eight 6 pF units, because the PCell allows at most 8 pF a unit; 48 pF (43.2 pF with the
-* passives at bcs) sets the swing, which is widest at ss, 1.08 V, -40 C with bcs passives,
-* where Gm reaches 1.75 mS; top plate on the virtual ground
+* eight 8 pF units, the PCell's largest (72.9 um: 7.98 pF), so the common centroid stays
+* 4 x 4 for both sides; 64 pF (57.5 pF with the passives at bcs) keeps the chopped 1.5 mV
+* offset's triangle, 0.56 V p-p at Gm 1.75 mS (ss, 1.08 V, -40 C, bcs), and the signal
+* over 150 mV inside the rails in both signs; top plate on the virtual ground
 .subckt pdsm_integ_cint vg vo
-XC1 vg vo cap_cmim w=63.2u l=63.2u
-XC2 vg vo cap_cmim w=63.2u l=63.2u
-XC3 vg vo cap_cmim w=63.2u l=63.2u
-XC4 vg vo cap_cmim w=63.2u l=63.2u
-XC5 vg vo cap_cmim w=63.2u l=63.2u
-XC6 vg vo cap_cmim w=63.2u l=63.2u
-XC7 vg vo cap_cmim w=63.2u l=63.2u
-XC8 vg vo cap_cmim w=63.2u l=63.2u
+XC1 vg vo cap_cmim w=72.9u l=72.9u
+XC2 vg vo cap_cmim w=72.9u l=72.9u
+XC3 vg vo cap_cmim w=72.9u l=72.9u
+XC4 vg vo cap_cmim w=72.9u l=72.9u
+XC5 vg vo cap_cmim w=72.9u l=72.9u
+XC6 vg vo cap_cmim w=72.9u l=72.9u
+XC7 vg vo cap_cmim w=72.9u l=72.9u
+XC8 vg vo cap_cmim w=72.9u l=72.9u
 .ends pdsm_integ_cint
