@@ -116,6 +116,8 @@ crossing_ff_hot_wcs := sweeps/pdsm_crossings.toml --corner ff_hot_wcs
 # gm_noise's row runs it at 125 C, where ff at 1.32 V is the locked ff_hot
 # The whole circuit runs at the two crossings where the integrator swings most (ss, 1.08 V,
 # -40 C, passives bcs) and where the front-end phase moves most (ff, 1.08 V, 125 C).
+# headroom runs twice there: its deck's -1.5 mV, and +1.5 mV from the at of the
+# int_headroom_positive row.
 CROSSING_WHOLE := pdsm_tran.ss_cold_bcs pdsm_tran.ff_low_hot headroom.ss_cold_bcs \
   short_agree.ss_cold_bcs short_agree.ff_low_hot
 # the whole-circuit runs come first, so that they start first
