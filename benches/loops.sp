@@ -31,10 +31,10 @@ Xicm vdd 0 vop von xcmc bn pdsm_integ_cmfb
 Xrst vdd 0 irst vgp vgn vop von rst rstb pdsm_integ_rst
 Xcp vgp vop pdsm_integ_cint
 Xcn vgn von pdsm_integ_cint
-XCWGP vgp 0 cparasitic c=20f
-XCWGN vgn 0 cparasitic c=20f
-XCWOP vop 0 cparasitic c=120f
-XCWON von 0 cparasitic c=120f
+XCWGP vgp 0 cparasitic c=53f
+XCWGN vgn 0 cparasitic c=53f
+XCWOP vop 0 cparasitic c=320f
+XCWON von 0 cparasitic c=320f
 V6 xop vop dc 0 ac 0
 I6 0 xop dc 0 ac 0
 V7 xon von dc 0 ac 0
