@@ -115,20 +115,104 @@ CI of be346b9).
 Integrating capacitor
 ---------------------
 
-C_int is 48 pF a side (cap_cmim, eight 6 pF units); the model benches measure 48.0 /
-52.8 / 43.2 pF at tt / ss_cold / ff_hot. The specification's 3-sigma offset of 1.5 mV
-gives Gm * 1.5 mV a side, chopped, and with the signal and the delta-sigma state the
-outputs must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss,
-1.08 V, -40 C with the passives at bcs (1.75 mS over 43.2 pF), where model_swing read
-191 mV over a whole conversion on the previous round's circuit. The sizing went 24, 36
-and 48 pF as the model found the worst case (failure log, items 31 and 39).
+C_int is 64 pF a side (cap_cmim, eight 8 pF units, the largest unit that the PCell
+draws), so the two arrays still fill one 4 x 4 common centroid. model_swing measures
+70.2 pF at ss_cold (commit 3cdcda4). The specification's 3-sigma offset of 1.5 mV gives
+Gm * 1.5 mV, chopped by CH1, and with the signal and the delta-sigma state the outputs
+must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss, 1.08 V, -40 C
+with the passives at bcs (1.75 mS over 57.5 pF). The sizing went 24, 36 and 48 pF as
+the model found the worst case (failure log, items 31 and 39), and then 64 pF when the
+headroom deck at that crossing read 146.3 mV with +1.5 mV.
+
+The chopped offset integrates to a triangle on the differential state whose corners
+fall on the CH1 edges. The comparator decides at tick 31, one tick after the CH1 edge
+of the reference that the loop selects most at -60 deg (theta0 = 14), so the triangle
+lies on one side of the decision level and costs its whole height: about 0.75 V p-p on
+43.2 pF, and 0.56 V on 57.5 pF. Three fixes were weighed, and the larger C_int was
+taken:
+
+* A larger C_int scales the whole swing by 48/64. It costs 21,000 um^2 of MIM over
+  the sixteen units and nothing in the loop, because a first-order loop with a one-bit
+  quantizer does not depend on the integrator's gain.
+* A decision instant at the middle of the triangle cannot serve both references,
+  because the CH1 edges move with theta (ticks 14 and 30, or 9 and 25), and it would
+  move the logic, the flow and the model.
+* An auto-zeroed gm-stage removes its own offset, but not the offset in series with
+  the thermopile that the headroom rows apply. It adds noise folding against the
+  14 nV/rtHz row and a redraw of the core.
 
 A CH2 toggle inverts the drive, so the heater stays low or high for 32 ticks, and the
-ETF's transient in that period took the integrator within 140 mV of a rail at that
+ETF's transient in that period took the integrator within 140 mV of a rail at the
 crossing. The logic holds the integrator in reset through that period, so no swing
-figure depends on where the toggle falls, and C_int stays 48 pF. model_swing now runs
-both offset signs, a conversion in each CH2 state and 1024 toggles at as many loop
-states, in both geometries: 330.0 / 290.2 / 331.1 mV (long, 400 uVpp) and 361.2 /
-328.7 / 361.7 mV (short, 1 mVpp) at tt / ss_cold / ff_hot. The headroom deck on the
-transistors, 64 periods at ss_cold with -1.5 mV and CH2 toggling at period 32, reads
-282.6 mV (the CI run of 58fbae8).
+figure depends on where the toggle falls. The headroom deck runs 64 periods with
+CH2 toggling at period 32, extracted core and the other blocks as schematics, with
+the bench noise. It prints the smallest distance of either output from a rail in each
+CH2 state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - C_int a side
+     - corner
+     - offset
+     - CH2 = 0
+     - CH2 = 1
+     - headroom
+   * - commit ec9e2de
+     - 48 pF
+     - ss_cold_bcs
+     - -1.5 mV
+     - 150.75 mV
+     - 182.75 mV
+     - 150.75 mV
+   * - commit ec9e2de, step capped at 100 ns
+     - 48 pF
+     - ss_cold_bcs
+     - +1.5 mV
+     - 180.48 mV
+     - 146.25 mV
+     - 146.25 mV (missed)
+   * - commit 0155174
+     - 64 pF
+     - ss_cold_bcs
+     - -1.5 mV
+     - 243.76 mV
+     - 269.92 mV
+     - 243.76 mV
+   * - commit 0155174
+     - 64 pF
+     - ss_cold_bcs
+     - +1.5 mV
+     - 265.45 mV
+     - 242.34 mV
+     - 242.34 mV
+   * - commit 0155174
+     - 64 pF
+     - ss_cold
+     - -1.5 mV
+     - 345.98 mV
+     - 361.00 mV
+     - 345.98 mV
+   * - commit 0155174
+     - 64 pF
+     - ss_cold
+     - +1.5 mV
+     - 358.44 mV
+     - 342.90 mV
+     - 342.90 mV
+
+With 48 pF the deck read 282.6 mV at ss_cold with -1.5 mV (the CI run of 58fbae8). The
+run of commit ec9e2de at ss_cold_bcs with +1.5 mV and the step capped at 1 us stopped
+at 143.6 us with "timestep too small", so the deck now caps the step at 100 ns, which
+costs about 28 % more time points (31,302 before, 40,147 to 40,161 after, at
+ss_cold_bcs).
+
+model_swing runs both offset signs, a conversion in each CH2 state and 1024 toggles at
+as many loop states, in both geometries. With 64 pF it reads 351.1 mV (long, 400 uVpp)
+and 380.0 mV (short, 1 mVpp) at ss_cold (commit 3cdcda4). With 48 pF it read 330.0 /
+290.2 / 331.1 mV (long) and 361.2 / 328.7 / 361.7 mV (short) at tt / ss_cold / ff_hot.
+The larger load moves the op-amp's loops little (loops, commit 3cdcda4): the integrator
+loop's phase margin is 88.0 / 89.6 / 86.9 deg (89.4 / 91.1 / 88.2 with 48 pF) and the
+common-mode loops' worst 71.2 / 73.4 / 67.7 deg, and opamp_ac's DC gain is unchanged at
+74.0 / 75.7 / 71.3 dB.
