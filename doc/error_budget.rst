@@ -173,6 +173,13 @@ CH2 state:
      - 180.48 mV
      - 146.25 mV
      - 146.25 mV (missed)
+   * - commit ec9e2de, step capped at 100 ns
+     - 48 pF
+     - ss_cold
+     - +1.5 mV
+     - 303.17 mV
+     - 280.18 mV
+     - 280.18 mV
    * - commit 0155174
      - 64 pF
      - ss_cold_bcs
@@ -206,7 +213,9 @@ With 48 pF the deck read 282.6 mV at ss_cold with -1.5 mV (the CI run of 58fbae8
 run of commit ec9e2de at ss_cold_bcs with +1.5 mV and the step capped at 1 us stopped
 at 143.6 us with "timestep too small", so the deck now caps the step at 100 ns, which
 costs about 28 % more time points (31,302 before, 40,147 to 40,161 after, at
-ss_cold_bcs).
+ss_cold_bcs). The runs with the 100 ns cap took 734 to 891 CPU-s and the one with the
+1 us cap 827 CPU-s, all on a machine shared with other runs, so these times do not
+separate the cap's cost from the load.
 
 model_swing runs both offset signs, a conversion in each CH2 state and 1024 toggles at
 as many loop states, in both geometries. With 64 pF it reads 351.1 mV (long, 400 uVpp)
