@@ -117,7 +117,7 @@ Integrating capacitor
 
 C_int is 64 pF a side (cap_cmim, eight 8 pF units, the largest unit that the PCell
 draws), so the two arrays still fill one 4 x 4 common centroid. model_swing measures
-70.2 pF at ss_cold (commit 3cdcda4). The specification's 3-sigma offset of 1.5 mV gives
+63.9 / 70.2 / 57.5 pF at tt / ss_cold / ff_hot. The specification's 3-sigma offset of 1.5 mV gives
 Gm * 1.5 mV, chopped by CH1, and with the signal and the delta-sigma state the outputs
 must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss, 1.08 V, -40 C
 with the passives at bcs (1.75 mS over 57.5 pF). The sizing went 24, 36 and 48 pF as
@@ -218,9 +218,10 @@ ss_cold_bcs). The runs with the 100 ns cap took 734 to 891 CPU-s and the one wit
 separate the cap's cost from the load.
 
 model_swing runs both offset signs, a conversion in each CH2 state and 1024 toggles at
-as many loop states, in both geometries. With 64 pF it reads 351.1 mV (long, 400 uVpp)
-and 380.0 mV (short, 1 mVpp) at ss_cold (commit 3cdcda4). With 48 pF it read 330.0 /
-290.2 / 331.1 mV (long) and 361.2 / 328.7 / 361.7 mV (short) at tt / ss_cold / ff_hot.
+as many loop states, in both geometries. With 64 pF it reads 395.8 / 351.1 / 411.2 mV
+(long, 400 uVpp) and 419.2 / 380.0 / 434.2 mV (short, 1 mVpp) at tt / ss_cold / ff_hot
+(ss_cold on commit 3cdcda4, tt and ff_hot on commit e07edd1, the same circuit). With
+48 pF it read 330.0 / 290.2 / 331.1 mV (long) and 361.2 / 328.7 / 361.7 mV (short).
 The larger load moves the op-amp's loops little (loops, commit 3cdcda4): the integrator
 loop's phase margin is 88.0 / 89.6 / 86.9 deg (89.4 / 91.1 / 88.2 with 48 pF) and the
 common-mode loops' worst 71.2 / 73.4 / 67.7 deg, and opamp_ac's DC gain is unchanged at
