@@ -117,9 +117,9 @@ Integrating capacitor
 
 C_int is 64 pF a side (cap_cmim, eight 8 pF units, the largest unit that the PCell
 draws), so the two arrays still fill one 4 x 4 common centroid. model_swing measures
-63.9 / 70.2 / 57.5 pF at tt / ss_cold / ff_hot. The specification's 3-sigma offset of 1.5 mV gives
-Gm * 1.5 mV, chopped by CH1, and with the signal and the delta-sigma state the outputs
-must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss, 1.08 V, -40 C
+63.9 / 70.2 / 57.5 pF at tt / ss_cold / ff_hot. The specification's 3-sigma offset of
+1.5 mV gives Gm * 1.5 mV, chopped by CH1, and with the signal and the delta-sigma state
+the outputs must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss, 1.08 V, -40 C
 with the passives at bcs (1.75 mS over 57.5 pF). The sizing went 24, 36 and 48 pF as
 the model found the worst case (failure log, items 31 and 39), and then 64 pF when the
 headroom deck at that crossing read 146.3 mV with +1.5 mV.
@@ -224,5 +224,5 @@ as many loop states, in both geometries. With 64 pF it reads 395.8 / 351.1 / 411
 48 pF it read 330.0 / 290.2 / 331.1 mV (long) and 361.2 / 328.7 / 361.7 mV (short).
 The larger load moves the op-amp's loops little (loops, commit 3cdcda4): the integrator
 loop's phase margin is 88.0 / 89.6 / 86.9 deg (89.4 / 91.1 / 88.2 with 48 pF) and the
-common-mode loops' worst 71.2 / 73.4 / 67.7 deg, and opamp_ac's DC gain is unchanged at
+common-mode loops' worst 71.2 / 73.4 / 67.7 deg (70.6 / 72.8 / 67.0), and opamp_ac's DC gain is unchanged at
 74.0 / 75.7 / 71.3 dB.
