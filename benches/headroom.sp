@@ -15,9 +15,8 @@ headroom: integrator outputs against the rails through a CH2 toggle, -1.5 mV inp
 .include ../spice/pdsm_top.spice
 .include etf.inc
 
-* 3-sigma gm-stage offset in series with the thermopile
-* One sign covers both: the toggle inverts the loop, so the offset pushes the state
-* to one rail before it and to the other after it.
+* 3-sigma gm-stage offset in series with the thermopile; the project's row
+* int_headroom_positive runs +1.5 mV
 .param vos_in=-1.5m noise_scale=1
 * long geometry
 .param etf_vpp=400u theta0=14 theta1=9
