@@ -185,11 +185,13 @@ the CI run that the README quotes.
      - The command bench model_swing runs the block simulations and then the model over
        a whole conversion (2^17 periods) with a 1.5 mV input offset, and prints the
        smallest distance of either integrator output from a rail. The planted fault
-       integ_half_cint (C_int of four units instead of eight) fails the row. The row
+       integ_cint_half_side (every C_int unit drawn at half its side, 16 pF a side)
+       fails the row; with 64 pF a side, half the units (32 pF) keeps 166.6 mV and
+       would pass, so the fault was planted again. The row
        found two real misses first: 142.8 mV at ff_hot on the transistors with 24 pF,
        and 75.5 mV at a crossing with 36 pF (failure log, items 31 and 39).
      - project row model_headroom (model_swing, three corners); [[fault]]
-       integ_half_cint.
+       integ_cint_half_side.
    * - P2
      - CI cannot stay near 30 minutes with nine whole-circuit runs and the faults'
        reruns.

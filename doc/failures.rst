@@ -452,3 +452,37 @@ One whole-circuit run a corner
     points (64 periods at tt: 29,624 points, 331.7 CPU-s, same bits, strobe states within
     0.105 mV; 8 periods at ss_cold and ff_hot: 5.7 and 6.6 % fewer, same bits). The goal
     of 300 CPU-s is not met.
+
+53. **Integrator 146.25 mV from a rail at the worst crossing** (design review Q7;
+    headroom at ss, 1.08 V, -40 C with the passives at bcs, +1.5 mV, 64 periods with
+    CH2 toggling at period 32, bench noise on, extracted core; 180.48 mV with CH2 = 0,
+    146.25 mV with CH2 = 1; -1.5 mV gave 150.75 mV). Cause: the chopped 1.5 mV offset
+    integrates into a 0.75 V p-p differential triangle on 43 pF at Gm 1.75 mS, whose
+    corners sit on the CH1 edges; the decision falls at tick 31, one tick after an edge,
+    so the loop holds the triangle on one side of the decision level and the outputs
+    swing its whole height one way. Three fixes were weighed. A decision instant that
+    centres the triangle cannot serve every reference, because the CH1 edges move with
+    the reference (ticks 14 and 30 or 9 and 25, and 11 and 27 or 8 and 24 in the short
+    geometry). Auto-zeroing the gm-stage removes its own offset but not the bench's
+    input offset that the rows place in series with the thermopile, adds noise folding
+    against the 14 nV/rtHz row and means redrawing the core. Fix: C_int 64 pF a side,
+    eight units of 8 pF (72.9 um, the PCell's largest), which keeps the 4 x 4 common
+    centroid of the plan and costs about 21,000 um^2 more MIM; a first-order loop with
+    a one-bit quantizer does not depend on the integrator's gain. Now 242.34 mV (+1.5 mV)
+    and 243.76 mV (-1.5 mV) at that crossing, 342.90 and 345.98 mV at ss_cold (headroom,
+    extracted core, before the supply ramp and the reduced extraction).
+
+54. **headroom stopped with "timestep too small" at 143.6 us** (ss_cold_bcs, +1.5 mV,
+    48 pF). The step needed at a clock edge of tick 31 was 1.25e-18 s, under the least
+    step of 1e-17 s that a 1 us step cap gives (1e-11 of the cap). The likely cause is a
+    breakpoint of the bench noise, which steps at every tick, landing next to an XSPICE
+    clock event; this was not proven. Fix: the step capped at 100 ns in headroom, where
+    all six runs then finished, at about 28 % more time points.
+
+55. **The planted C_int fault stopped being caught.** With 64 pF a side, C_int of half
+    the units (32 pF) keeps model_headroom at 166.6 mV at ss_cold. The fault was planted
+    again as every unit drawn at half its side (36.45 um, 16 pF a side): 7.1 mV.
+
+56. **loops' integrator wire loads were those of the 24 pF arrays** (20 and 120 fF).
+    They now match the cell (53 and 320 fF): pm_integrator 88.0 / 89.6 / 86.9 deg and
+    pm_cm 71.2 / 73.4 / 67.7 deg at tt / ss_cold / ff_hot.
