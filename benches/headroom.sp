@@ -31,7 +31,7 @@ headroom: integrator outputs against the rails through a CH2 toggle, -1.5 mV inp
 .control
 * keep ngspice's default trtol of 7, which the XSPICE parts would cut to 1
 set xtrtol=7
-tran 20n $&tstop 0 1u
+tran 20n $&tstop 0 1u uic
 
 * cost of the run
 let time_points = length(time)

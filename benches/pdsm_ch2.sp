@@ -25,7 +25,7 @@ pdsm_ch2: the whole front end in both CH2 states, 32 periods each
 .control
 * keep ngspice's default trtol of 7, which the XSPICE parts would cut to 1
 set xtrtol=7
-tran 20n $&tstop 0 1u
+tran 20n $&tstop 0 1u uic
 
 * cost of the run
 let time_points = length(time)

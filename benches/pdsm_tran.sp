@@ -29,7 +29,7 @@ pdsm_tran: the whole front end on transistors, 64 periods after reset
 .control
 * keep ngspice's default trtol of 7, which the XSPICE parts would cut to 1
 set xtrtol=7
-tran 20n $&tstop 0 1u
+tran 20n $&tstop 0 1u uic
 
 * cost of the run
 let time_points = length(time)

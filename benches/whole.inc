@@ -2,7 +2,13 @@
 
 * The including deck sets vdd, tck, vos_in, noise_scale, the geometry's etf_deg, etf_vpp,
 * theta0 and theta1, and the logic as .model ctl.
-Vdd vdd 0 {vdd}
+
+* Supply ramp
+* The run starts from 0 V (tran uic), because ngspice finds no DC operating point of the
+* whole circuit at every corner. The supply is full 0.37 us before rst_n is released at
+* 2.5 ticks, and the logic holds int_rst from its first event.
+.param tramp = {2*tck}
+Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 * rst_n released at 2.5 ticks
 Vrst rstn 0 PWL(0 0 {2.5*tck} 0 {2.5*tck+1n} {vdd})
 
@@ -56,5 +62,6 @@ Rd0 d0 0 1e15
 Bd1 0 d1 I = 1e-6*v(emf0)*v(s1)
 Cd1 d1 0 1p
 Rd1 d1 0 1e15
-.ic v(d0)=0 v(d1)=0
+* ETF poles at the drive's low level, demodulation integrals at zero
+.ic v(d0)=0 v(d1)=0 v(xetf.t1)=-1 v(xetf.t2)=-1
 
