@@ -128,7 +128,13 @@ GM_DEMOD = """\
 .param tper = {{32*tck}}
 .csparam tper={{tper}}
 .csparam tstop={{5*tper}}
-Vdd vdd 0 {{vdd}}
+* Supply ramp
+* The run starts from 0 V (uic). At the zero first guess of an operating point the CH1
+* drivers' c and cb are both low, so every chopper switch around the boosters' mirror
+* nodes is off, and gmin and source stepping failed at some ETF phases.
+Vdd vdd 0 PWL(0 0 {{2*tck}} {{vdd}})
+* ETF poles at the drive's low level
+.ic v(xetf.t1)=-1 v(xetf.t2)=-1
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 
 * the bench ETF, noise-free, driven high in ticks 0 to 15 of every period
@@ -145,13 +151,11 @@ Vch chs 0 PULSE(0 {{vdd}} {{{theta}*tck}} 2n 2n {{16*tck-2n}} {{tper}})
 Rch chs ch1 500
 Vrst rsts 0 PWL(0 {{vdd}} {{tper}} {{vdd}} {{tper+2n}} 0)
 Rrst rsts int_rst 500
-.nodeset v(xbias.ng)=0.22 v(xbias.pg)={{vdd-0.55}} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07
-+ v(xbias.nrc)=0.14 v(vop)={{vdd/2}} v(von)={{vdd/2}} v(vgp)={{vdd/2}} v(vgn)={{vdd/2}}
 .options klu
 .save v(vop) v(von)
 
 .control
-tran 20n $&tstop 0 1u
+tran 20n $&tstop 0 1u uic
 
 * Differential state at the strobes of periods 2 to 4 after the start
 let vdiff = v(vop) - v(von)
