@@ -6,7 +6,8 @@
 * Supply ramp
 * The run starts from 0 V (tran uic), because ngspice finds no DC operating point of the
 * whole circuit at every corner. The supply is full 0.37 us before rst_n is released at
-* 2.5 ticks, and the logic holds int_rst from its first event.
+* 2.5 ticks. The logic asserts int_rst at its first event, and while the supply rises the
+* bridges drive only int_rst (into gates) and the bench's drive high, at the full vdd.
 .param tramp = {2*tck}
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 * rst_n released at 2.5 ticks
