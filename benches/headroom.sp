@@ -33,7 +33,7 @@ set xtrtol=7
 * Cap the step at 100 ns, because the least step is 1e-11 of the cap. With a 1 us cap the
 * run at ss_cold_bcs and +1.5 mV needed a step of 1.25e-18 s at a clock edge, under its
 * least step of 1e-17 s, and stopped with "timestep too small".
-tran 20n $&tstop 0 100n
+tran 20n $&tstop 0 100n uic
 
 * cost of the run
 let time_points = length(time)
