@@ -486,3 +486,36 @@ One whole-circuit run a corner
 56. **loops' integrator wire loads were those of the 24 pF arrays** (20 and 120 fF).
     They now match the cell (53 and 320 fF): pm_integrator 88.0 / 89.6 / 86.9 deg and
     pm_cm 71.2 / 73.4 / 67.7 deg at tt / ss_cold / ff_hot.
+
+57. **No DC operating point of the whole circuit** (design review Q4; op decks of the
+    whole circuit at tt and ss_cold with static controls, blocks left out one at a
+    time). Three causes, none of them a fault of the circuit. Before the logic's first
+    event every bridge output is 0, so int_rst is low and the integrator is out of reset:
+    its virtual grounds are then held apart at DC only by the boosted cascodes' output
+    resistance (about 200 MOhm) and the op-amp multiplies their difference by about
+    75 dB, where gmin and source stepping fail (with int_rst high and the comparator left
+    out, gmin stepping converges at both corners). The comparator's SR latch has three
+    equilibria with its clock low; at ss_cold gmin stepping settled on the unstable
+    midpoint (qi = qbi = 0.556 V). And the CH1 chopper nodes have no DC path at Newton's
+    first guess (item 58). Fix: every whole-circuit run starts from a supply ramp with
+    uic, 0 to vdd in two ticks (1.49 us), 0.37 us before rst_n is released; the logic
+    raises int_rst within 20 ns, and while the supply rises only int_rst (into gates)
+    and the bench's drive are high. The ETF's poles start at the drive's low level, as
+    the DC point held them. At tt the run gives the same bits, err_deg, reset state and
+    power as from the DC point (pdsm_tran: -0.2999 deg, 0.0031 mV, 0.43093 mW); an
+    8-period copy moved the strobe states by 0.9 uV at tt and 2.4 uV at ss_cold, where
+    the old start had come from the transient fallback.
+
+58. **Demodulation decks without an operating point at some ETF phases** (design review
+    Q8; short_agree at tt, short geometry at -15 deg: "Transient op" and a singular
+    matrix at xgm.xcore.xpbb_mb in gm_demod_11). Cause: at the zero first guess the
+    local CH1 drivers' c and cb are both 0 V, so every chopper switch around the
+    P-boosters' chopped mirror and input nodes (xpbb_mb, xpba_ma, xpbb_gb) is off and
+    those nodes have no DC path; the ETF phase only decides, chaotically, where the
+    stepping fails. A nodeset of c = 0 and cb = vdd made that operating point converge,
+    still only by gmin stepping, with the same states at periods 2 to 4 as a ramp start.
+    Fix: the two demodulation decks start from the same supply ramp with uic. The lag
+    then reads 0.411 to 0.420 deg at tt over -60 to -20 deg (long geometry) and 0.409
+    to 0.414 deg over -30 to -10 deg (short), and 0.390 to 0.399 deg (ss_cold) and
+    0.431 to 0.443 deg (ff_hot) at both ends of each range; -15 deg in the short
+    geometry at tt, which had failed, reads 0.409 deg.
