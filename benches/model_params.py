@@ -196,10 +196,10 @@ Xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
 Xrst vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
 Xcp vcm vop pdsm_integ_cint
 Xcn vcm von pdsm_integ_cint
-XCWGP vgp vss cparasitic c=20f
-XCWGN vgn vss cparasitic c=20f
-XCWOP vop vss cparasitic c=120f
-XCWON von vss cparasitic c=120f
+XCWGP vgp vss cparasitic c=53f
+XCWGN vgn vss cparasitic c=53f
+XCWOP vop vss cparasitic c=320f
+XCWON von vss cparasitic c=320f
 
 * input at the virtual ground's common mode, DC feedback of 1/1000 through 1 GH
 Vcm vcm 0 {vcm_vg}
