@@ -58,7 +58,7 @@ $(MODEL_BIN): $(MODEL_SRC)
 	  --top-module pdsm_run --Mdir $(dir $@) -o pdsm_run $(MODEL_SRC)
 
 tran: rtl venv reduced
-	signoff sim signoff/pdsm.toml pdsm_tran --corner tt
+	signoff sim signoff/pdsm.toml pdsm_tran --corner tt --at etf_deg=-43.8
 
 # the logic around the model in Icarus, and pdsm_digital through the ORFS flow
 .PHONY: logic flow
@@ -132,6 +132,10 @@ crossing_ff_hot_wcs := sweeps/pdsm_crossings.toml --corner ff_hot_wcs
 # int_headroom_positive row.
 CROSSING_WHOLE := pdsm_tran.ss_cold_bcs pdsm_tran.ff_low_hot headroom.ss_cold_bcs \
   short_agree.ss_cold_bcs short_agree.ff_low_hot
+# pdsm_tran at the crossing's own ETF phase only: without it, bitstream_tt's two phases
+# would run there too
+crossing_only_pdsm_tran.ss_cold_bcs := --at etf_deg=-60.0
+crossing_only_pdsm_tran.ff_low_hot := --at etf_deg=-20.0
 # the whole-circuit runs come first, so that they start first
 CROSSING_LOGS := $(CROSSING_WHOLE:%=build/crossings/%.log) build/crossings/fe_ac.tt.log \
   $(filter-out build/crossings/gm_noise.ff_high_cold.log, \
@@ -151,8 +155,8 @@ crossings: rtl venv reduced
 $(CROSSING_LOGS): build/crossings/%.log:
 	@mkdir -p build/crossings
 	@echo "crossings: $(word 1,$(subst ., ,$*)) at $(word 2,$(subst ., ,$*))"
-	@signoff sim $(crossing_$(word 2,$(subst ., ,$*))) $(word 1,$(subst ., ,$*)) --samples 0 -j 1 \
-	  --out build/crossings/$* > $@.part 2>&1; echo "signoff exit status $$?" >> $@.part
+	@signoff sim $(crossing_$(word 2,$(subst ., ,$*))) $(crossing_only_$*) $(word 1,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "signoff exit status $$?" >> $@.part
 	@mv $@.part $@
 
 mismatch-corners: venv reduced

@@ -6,8 +6,10 @@ any circuit), a second review of the plan (the project's issue "Cases from a sec
 review of the plan"), the review of the first landing (L1 to L7, measured on the
 landed schematic), the cases met while the core was drawn (D1 to D6), the review of
 the revised plan for the model, the logic and CI (P1 to P4), the review of the
-signed-off landing (M1 to M10, measured) and the review of the plan for the second
-geometry and the drawn front end (N1 to N3) found the cases below. Each line: the
+signed-off landing (M1 to M10, measured), the review of the plan for the second
+geometry and the drawn front end (N1 to N3), the review of the landing with the second
+geometry (Q1 to Q9, measured) and the review of plan revision 4 (U1 to U4) found the
+cases below. Each line: the
 failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures name their run (bench, corner, and whether the gm-stage core was
 schematic or extracted). Figures of R1 to P4 come from the runs named in their lines,
@@ -326,5 +328,107 @@ the CI run that the README quotes.
      - Drawing the integrator breaks the model's parameter decks and the integrator
        faults, which wire or patch its sub-circuits.
      - high
+     - Open: it belongs to the next issue, which draws the integrator.
+     - open (signoff/pending, pdsm_integ_layout).
+   * - Q1
+     - bitstream_short and model_agreement_short had been narrowed to tt to fit CI.
+     - high
+     - Both rows run at tt, ss_cold and ff_hot again; make short-corners is gone. The
+       time comes from Q2 and Q3.
+     - rows bitstream_short and model_agreement_short (short_agree, three corners):
+       @Q1@.
+   * - Q2
+     - The whole-circuit run spent 85 % of its time evaluating the drawn core's 286
+       single fingers.
+     - high
+     - ``make reduced`` extracts each drawn cell on a build-only configuration
+       (layout/reduced.toml) and merges its parallel fingers (layout/reduce.py, with
+       tests); pdsm.toml names the result as the core's ``extracted`` netlist, and
+       pdsm_gm.toml still signs the core off on Magic's own: 286 MOS instances become
+       111. On pdsm_tran's deck at tt the run took 390.2 instead of 601.1 CPU-s with the
+       same mean; the strobe states drift apart by about 20 uV a period (failure log,
+       item 51).
+     - tests/test_reduce.py; pdsm_tran's cpu_s (README).
+   * - Q3
+     - model_agree repeated pdsm_tran's circuit and stimulus at three corners.
+     - medium
+     - pdsm_tran is a command bench: one whole-circuit run with its bench noise, then
+       the model twice on the corner's block parameters, fed that run's noise tick by
+       tick (free for diff_counts, references replayed for state_error_pct). The
+       model_agree bench is gone; its code is the module that pdsm_tran and short_agree
+       share.
+     - rows model_agreement and model_state_error (pdsm_tran): @Q3@;
+       tests/test_model_agree.py (the free run replays nothing, half the Gm reads over
+       10 %).
+   * - Q4
+     - The whole circuit had no DC operating point at ss_cold; runs started from the
+       transient fallback.
+     - medium
+     - Every whole-circuit run starts from a supply ramp with uic, two ticks long. The
+       causes were the integrator out of reset at the bench's DC point, the comparator
+       latch's three equilibria and the CH1 chopper nodes with no DC path at the first
+       guess (failure log, item 57).
+     - every whole-circuit run's log ("Operating point simulation skipped by 'uic'");
+       row reset_state: @Q4@.
+   * - Q5
+     - make crossings and make mismatch-corners had not run on this circuit.
+     - medium
+     - Both ran on the circuit of the final commit; doc/crossings.rst and
+       doc/mismatch.rst were generated again.
+     - doc/crossings.rst, doc/mismatch.rst.
+   * - Q6
+     - CI time depends on the machine.
+     - low
+     - pdsm_tran and short_agree print the CPU-s of their whole-circuit run (cpu_s);
+       the README gives them beside the CI time.
+     - README, CI section.
+   * - Q7
+     - At ss, 1.08 V, -40 C with the passives at bcs the integrator kept 147.75 mV from
+       a rail with +1.5 mV of offset, and headroom stopped there with "timestep too
+       small".
+     - high
+     - C_int 64 pF a side, eight 8 pF units; the step capped at 100 ns in the
+       whole-circuit decks (failure log, items 53 and 54). The project's row
+       int_headroom_positive runs +1.5 mV beside the locked -1.5 mV.
+     - rows int_headroom and int_headroom_positive (ss_cold): @Q7CI@; make crossings:
+       @Q7X@.
+   * - Q8
+     - The demodulation decks lost their operating point at ETF phases that no row
+       names.
+     - medium
+     - They start from the same supply ramp (failure log, item 58); the lag was taken
+       over both geometries' whole phase ranges.
+     - failure log, item 58 (the lag at five phases of each geometry at tt and at both
+       ends at ss_cold and ff_hot).
+   * - Q9
+     - make tran in a fresh clone stopped for want of the layout.
+     - medium
+     - make tran, signoff, crossings, curves and mismatch-corners build the layout and
+       the reduced extraction; make tran runs the typical point alone.
+     - a fresh clone with an empty HOME: make reduced in 4 min 51 s, then make tran.
+   * - U1
+     - A replayed model run takes the transistors' bits, so a diff_counts taken from it
+       cannot fail.
+     - high
+     - diff_counts comes from the free model run; the replayed run gives only the
+       strobe states.
+     - tests/test_model_agree.py, test_free_run_replays_nothing.
+   * - U2
+     - With the extracted key set, signoff extract returns the given file, so a clean
+       clone could not build it, and a circuit fault's copy would hold the clean netlist.
+     - medium
+     - One make target builds it from a configuration without the key. No circuit fault
+       patches a drawn cell yet; the layout fault of pdsm_gm keeps make layout.
+     - make reduced in CI; the next issue's faults of the drawn integrator take make
+       reduced as their build.
+   * - U3
+     - The CI budget stood at its limit before more blocks are drawn.
+     - medium
+     - Each whole-circuit bench prints its CPU-s; the run-cost attempts are in the failure
+       log (item 52).
+     - README, CI section: @U3@.
+   * - U4
+     - A 4 x 4 C_int centroid ringed by whole units would hold more MIM than C_int.
+     - low
      - Open: it belongs to the next issue, which draws the integrator.
      - open (signoff/pending, pdsm_integ_layout).

@@ -23,7 +23,7 @@ virtual ground of the gm-stage's boosting amplifiers.
  thermopile inp/inn ─► pdsm_gm ──────────────────────────► pdsm_integ ──► pdsm_ch2 ──► pdsm_comp ──► q
    (inn = vcmi)        pdsm_gm_core (drawn):              two-stage Miller op-amp   TG swap     StrongARM
                          PMOS pair 2 x 400/1 um, 120 uA,  (cascoded stage-2 sink),  quad        + SR latch
-                         folding sources ─ CH1n ─ NMOS    C_int 48 pF a side, CMFB,
+                         folding sources ─ CH1n ─ NMOS    C_int 64 pF a side, CMFB,
                          cascodes (N-boosters); top       reset by differential shorts
                          sources ─ CH1p ─ PMOS cascodes
                          (P-boosters); every booster
@@ -41,15 +41,15 @@ cells and `spice/pdsm_top.spice` wires the front end. `layout/gm_core.py` draws
 `layout/reduced.toml` and merges its parallel fingers (same four nets, model and length)
 into one instance of their summed size, keeping every capacitance
 (`build/reduced/CELL.spice`, by `layout/reduce.py`); `signoff/pdsm.toml` simulates the
-core from that netlist, and `signoff/pdsm_gm.toml` signs it off on Magic's own. The logic is `rtl/pdsm_digital.sv` (`pdsm_ctrl` and the decimator
+core from that netlist, and `signoff/pdsm_gm.toml` signs it off on Magic's own. The
+logic is `rtl/pdsm_digital.sv` (`pdsm_ctrl` and the decimator
 `pdsm_sinc2`); transistor runs use `pdsm_ctrl` through ngspice's d_cosim. `model/` is
 the real-number SystemVerilog model of the front end (`model/README.rst`), which the
 real logic runs in Icarus and Verilator. `flow/` takes `pdsm_digital` through the
 stock OpenROAD flow scripts. Benches in `benches/` are plain ngspice decks named as the
 locked figures, and command benches in Python where a bench builds its own decks
-(`loops`, `model_agree`, `short_agree`, `model_swing`, `model_res`, `logic`, `flow`);
-the measurements
-written here have tests in `tests/`. Sizing starts from `sizing/gmid_table.txt`, made
+(`pdsm_tran`, `short_agree`, `loops`, `model_swing`, `model_res`, `logic`, `flow`);
+the measurements written here have tests in `tests/`. Sizing starts from `sizing/gmid_table.txt`, made
 by `sizing/gmid.py`.
 
 ## Results
@@ -109,8 +109,10 @@ ss_cold and ff_hot (`doc/mismatch.rst`); neither was rerun on this round's circu
 
 ## Commands
 
-    make tran     # the main job: the whole circuit at typical (pdsm_tran, tt): prints the
-                  # bitstream mean (mu_64), the ETF phase (etf_phase_deg) and the error (err_deg)
+    make tran     # the main job: the whole circuit at typical (pdsm_tran, tt, -43.8 deg),
+                  # after building the logic, the layout and its reduced extraction: prints
+                  # the bitstream mean (mu_64), the ETF phase (etf_phase_deg), the error
+                  # (err_deg), the run's CPU-s and the model's agreement with the run
     make test     # the tests (pytest, in a pinned venv that it builds); .ci/run calls it
 
 Other targets:
@@ -122,7 +124,6 @@ Other targets:
     make curves             # the datasheet's PNGs (doc/plots.py)
     make crossings          # each block's shortest bench at the crossings of the ranges,
                             # and the whole circuit at the two worst crossings
-    make short-corners      # short_agree at ss_cold and ff_hot (CI runs it at tt)
     make mismatch-corners   # gm_offset with 40 seeded samples at tt, ss_cold and ff_hot
     make mismatch-whole     # whole-circuit mismatch runs in both CH2 states
 
@@ -185,6 +186,6 @@ model's parameters), and the decimator raising `valid` with the first reading
   the gm-stage's transconductance; the sizing of C_int.
 - `doc/design_review.rst`: the reviews' cases, their fixes and the runs that cover them.
 - `doc/failures.rst`: every design failure met, its cause and its fix.
-- `doc/crossings.rst`, `doc/short_corners.rst`, `doc/mismatch.rst`, `doc/whole_runs.rst`:
+- `doc/crossings.rst`, `doc/mismatch.rst`, `doc/whole_runs.rst`:
   the runs outside CI.
 - `model/README.rst`: the model's blocks and parameters.
