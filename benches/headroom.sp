@@ -30,9 +30,9 @@ headroom: integrator outputs against the rails through a CH2 toggle, -1.5 mV inp
 .control
 * keep ngspice's default trtol of 7, which the XSPICE parts would cut to 1
 set xtrtol=7
-* Cap the step at 100 ns, because the least step is 1e-11 of the cap. With a 1 us cap the
-* run at ss_cold_bcs and +1.5 mV needed a step of 1.25e-18 s at a clock edge, under its
-* least step of 1e-17 s, and stopped with "timestep too small".
+* Cap the step at 100 ns. Where Newton fails at a clock edge the step is cut eightfold down
+* to the least step, 1e-11 of the cap; with a 1 us cap the run at ss_cold_bcs and +1.5 mV
+* stopped there with "timestep too small".
 tran 20n $&tstop 0 100n uic
 
 * cost of the run

@@ -155,7 +155,8 @@ Rrst rsts int_rst 500
 .save v(vop) v(von)
 
 .control
-tran 20n $&tstop 0 1u uic
+* step capped at 100 ns, as in the whole-circuit decks
+tran 20n $&tstop 0 100n uic
 
 * Differential state at the strobes of periods 2 to 4 after the start
 let vdiff = v(vop) - v(von)

@@ -25,9 +25,9 @@ pdsm_ch2: the whole front end in both CH2 states, 32 periods each
 .control
 * keep ngspice's default trtol of 7, which the XSPICE parts would cut to 1
 set xtrtol=7
-* Cap the step at 100 ns, as headroom does: the least step is 1e-11 of the cap, and with
-* a 1 us cap short_agree at ss_cold met a clock event 1.25e-18 s after a noise step and
-* stopped with "timestep too small".
+* Cap the step at 100 ns, as headroom does. Where Newton fails at a clock edge the step is
+* cut eightfold down to the least step, 1e-11 of the cap; with a 1 us cap short_agree at
+* ss_cold stopped there with "timestep too small".
 tran 20n $&tstop 0 100n uic
 
 * cost of the run

@@ -85,7 +85,10 @@ The gm-stage's transconductance is about 1.4 mS at 42 kHz, higher than a first
 estimate of 600 uS. The input pair runs in deep weak inversion so that its small
 gate area (a low input capacitance, hence a small lag with the 20 kOhm source) still
 meets the input noise row. The loop's currents and C_int scale with it
-(doc/error_budget.rst).
+(doc/error_budget.rst). C_int is 64 pF a side, eight 8 pF MIM units, so that the
+chopped 3-sigma offset of 1.5 mV, whose triangle of 0.56 V p-p hangs on one side of the
+decision level, and the signal keep both outputs over 240 mV inside the rails at the
+worst crossing (ss, 1.08 V, -40 C, passives bcs).
 
 Operating conditions
 --------------------
