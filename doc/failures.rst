@@ -473,11 +473,17 @@ One whole-circuit run a corner
     extracted core, before the supply ramp and the reduced extraction).
 
 54. **headroom stopped with "timestep too small" at 143.6 us** (ss_cold_bcs, +1.5 mV,
-    48 pF). The step needed at a clock edge of tick 31 was 1.25e-18 s, under the least
-    step of 1e-17 s that a 1 us step cap gives (1e-11 of the cap). The likely cause is a
-    breakpoint of the bench noise, which steps at every tick, landing next to an XSPICE
-    clock event; this was not proven. Fix: the step capped at 100 ns in headroom, where
-    all six runs then finished, at about 28 % more time points.
+    48 pF), at a clock edge of tick 31, with a last step of 1.25e-18 s. The same stop
+    came back twice this round: short_agree at ss_cold (191.2 us, tick 257, the reduced
+    core) and, under the planted C_int fault, the demodulation deck gm_demod_9 at ff_hot
+    ("trouble with node xbias.ng"). Cause: where Newton fails at an edge, ngspice cuts
+    the step eightfold until it falls under the least step, 1e-11 of the step cap; with
+    a 1 us cap that is 1e-17 s, and 1.25e-18 s is its eighth. Why Newton fails there was
+    not found. Fix: the step capped at 100 ns in every whole-circuit deck and in the
+    demodulation decks, so the least step is 1e-18 s and the runs get through; every
+    run since has finished. It costs about 28 % more time points, most of them cheap
+    (pdsm_tran at tt, alone: 305 CPU-s and 29,663 points with a 1 us cap; short_agree
+    at ss_cold: 306 CPU-s and 38,416 points with 100 ns).
 
 55. **The planted C_int fault stopped being caught.** With 64 pF a side, C_int of half
     the units (32 pF) keeps model_headroom at 166.6 mV at ss_cold. The fault was planted
@@ -519,3 +525,16 @@ One whole-circuit run a corner
     to 0.414 deg over -30 to -10 deg (short), and 0.390 to 0.399 deg (ss_cold) and
     0.431 to 0.443 deg (ff_hot) at both ends of each range; -15 deg in the short
     geometry at tt, which had failed, reads 0.409 deg.
+
+59. **gm_offset_sigma rose from 0.150 to 0.228 mV on the reduced core** (gm_offset, tt,
+    40 seeded samples, CI run of 5a92469; the same run on Magic's netlist of the core,
+    in a copy without the extracted key, reads 0.1496 mV, and the residual 0.412 uV on
+    both). Likely cause, read from the kit's mismatch model: the threshold and mobility
+    draws of an instance scale with 1/sqrt(w l) of the whole instance, but the width and
+    length draws (4 nm and 2 nm) are one absolute draw an instance. Magic's netlist gave
+    every finger its own length draw, which averages over the fingers; a merged
+    instance takes one draw for all of them, as a multi-finger device of a schematic
+    does. At L = 1 um a 2 nm draw moves the pair's current by 0.2 %, about 70 uV of
+    offset a side in weak inversion, and the top and folding sources add less. Kept: the
+    reduced netlist, because it models the fingers as the kit models a multi-finger
+    device and reads the higher offset; the row holds with 0.228 mV against 0.5 mV.
