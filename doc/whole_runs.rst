@@ -38,17 +38,30 @@ references are now divided from the bench clock (``d_fdiv``), the decks set
 instead of 900 to 1030, with the same bits at the three corners (failure log,
 item 43).
 
+Since then four things changed, none of them in the circuit's function. The drawn core
+is simulated from its reduced extraction (``make reduced``: Magic's netlist with every
+set of parallel fingers merged into one instance), 111 MOS instances instead of 286.
+Every run starts from a supply ramp with ``uic``, 0 to vdd in two ticks, because the
+whole circuit has no DC operating point (failure log, item 57). The step is capped at
+100 ns again, because a 1 us cap leaves a least step of 1e-17 s, which a Newton failure
+at a clock edge ran under (item 54). And pdsm_tran's deck takes reltol 1.5e-4 in place
+of 1e-4 (item 52). pdsm_tran at tt took 390.2 CPU-s (32,180 points) on the reduced
+core against 601.1 CPU-s (31,108 points) on Magic's netlist, and 305 CPU-s (29,663
+points) with the ramp and reltol 1.5e-4, before the cap; each was one run on a machine
+that ran three to seven other simulations. The CPU-s of every
+whole-circuit run of the last CI run stand in the README.
+
 The tables below were made on earlier circuits, each named in its section, and were not
 run again on this round's circuit. Since this round the logic holds the integrator in
 reset through the first period after each CH2 toggle, so pdsm_ch2's second half now
 starts with one period in reset.
 
-To run a whole-circuit bench noise-free, add ``--at noise_scale=0``. pdsm_ch2 runs
+pdsm_tran runs with the bench noise and short_agree without it; pdsm_ch2 runs
 noise-free by default, and ``--at noise_scale=1`` adds the noise. pdsm_tran's
 bitstream_tt row sweeps etf_deg, so give the corner's own value to get one run, for
 example::
 
-    signoff sim signoff/pdsm.toml pdsm_tran --corner ss_cold --at etf_deg=-60 --at noise_scale=0
+    signoff sim signoff/pdsm.toml pdsm_tran --corner ss_cold --at etf_deg=-60
 
 The runs below were made in a copy of the tree with the circuit of commit 08e456c
 (schematic), the old benches against the new, one thread each, at most four at once.
