@@ -283,7 +283,8 @@ Cq q 0 5f
 .options method=gear reltol=1e-4
 .save v(clk) v(q) v(ap) v(an)
 .control
-tran 2n {tstop} 0 50n
+* step held at 2 ns: with 50 ns the run at ff, 1.32 V, -40 C stopped with 'timestep too small'
+tran 2n {tstop} 0 2n
 linearize v(clk) v(q) v(ap) v(an)
 wrdata comp.dat v(clk) v(q) v(ap) v(an)
 .endc

@@ -33,8 +33,8 @@ and one count of 64 periods is 0.879 deg. The bench ETF's EMF (two equal thermal
 driven by a square wave) carries harmonics, so its ideal mean mu*(phi), from an ideal
 demodulation with the same two references, departs from the line by up to 1 deg. You
 should decode mu through mu*(phi) of your ETF, as the bitstream rows do, and subtract
-the front end's lag as the loop demodulates it (0.42 deg at tt, 0.39 to 0.44 deg over
-the corners; the ac phase with CH1 held reads 0.49 to 0.51 deg). The slow chopper CH2 swaps the integrator's
+the front end's lag as the loop demodulates it (0.394 deg at tt, 0.376 to 0.418 deg
+over the corners; the ac phase with CH1 held reads 0.49 to 0.51 deg). The slow chopper CH2 swaps the integrator's
 outputs at the comparator and inverts the heater drive once every 2^17 periods, so
 that the decimator's window weighs both CH2 states equally and the comparator's
 offset and the gm-stage's unchopped residual cancel.
@@ -217,9 +217,10 @@ only half a window, all in one CH2 state, and at tt it decodes about 49 C low.
 Characteristics
 ---------------
 
-The figures are from the CI's ``signoff run`` of commit 58fbae8 (README), unless the
-run column names another. "Extracted" means the extracted gm-stage core with the other
-blocks as schematics, and "schematic" a bench that uses no drawn block.
+The figures are from the CI's ``signoff run`` of commit d193e0f (README), unless the
+run column names another. "Extracted" means the extracted gm-stage core (its reduced
+extraction, with parallel fingers merged) with the other blocks as schematics, and
+"schematic" a bench that uses no drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -230,15 +231,15 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - ff_hot
      - run
    * - bitstream error over 64 periods, err_deg (limit 1.5 deg)
-     - -0.307 deg (etf -60), -0.300 deg (etf -43.8), -0.695 deg (etf -20)
+     - -0.306 deg (etf -60), -0.305 deg (etf -43.8), -0.695 deg (etf -20)
      - -0.306 deg (etf -60)
      - -0.695 deg (etf -20)
      - pdsm_tran, extracted
    * - short geometry: bitstream error over 64 periods, 1 mVpp, noise-free (limit 1.5 deg)
-     - -0.504 deg (etf -21.9)
-     - -0.002 deg (etf -30)
-     - -0.499 deg (etf -10)
-     - short_agree, extracted (ss_cold and ff_hot: CI of be346b9)
+     - +0.022 deg (etf -21.9)
+     - -0.005 deg (etf -30)
+     - -0.498 deg (etf -10)
+     - short_agree, extracted
    * - supply power, heater excluded
      - 0.431 mW
      -
@@ -246,53 +247,54 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - pdsm_tran, extracted
    * - reset state at release, differential
      - 0.003 mV
-     - -0.282 mV
+     - -0.270 mV
      - 0.002 mV
      - pdsm_tran, extracted
-   * - integrator headroom, 64 periods, -1.5 mV input offset, CH2 toggling at period 32
+   * - integrator headroom, 64 periods, -1.5 / +1.5 mV input offset, CH2 toggling at
+       period 32
      -
-     - 282.6 mV
+     - 346.2 / 340.7 mV
      -
      - headroom, extracted
    * - integrator headroom, both offset signs, both CH2 states, 1024 toggles, long / short
-     - 330.0 / 361.2 mV
-     - 290.2 / 328.7 mV
-     - 331.1 / 361.7 mV
+     - 395.8 / 419.2 mV
+     - 351.1 / 380.1 mV
+     - 411.2 / 434.2 mV
      - model_swing, model
-   * - model against transistors, mean of 64 samples, noise-free, long / short
+   * - model against transistors, mean of 64 samples, the model fed the run's input,
+       long (bench noise) / short (noise-free)
      - 0 / 0 counts
      - 0 / 0 counts
      - 0 / 0 counts
-     - model_agree and short_agree, model and extracted (short at ss_cold and ff_hot:
-       CI of be346b9)
-   * - model against transistors, strobe states (rms difference over rms)
-     - 0.62 %
-     - 2.04 %
-     - 0.32 %
-     - model_agree, model and extracted
+     - pdsm_tran and short_agree, model and extracted
+   * - model against transistors, strobe states (rms difference over rms), long
+     - 0.75 %
+     - 2.13 %
+     - 0.36 %
+     - pdsm_tran, model and extracted
    * - resolution in 0.16 Hz, noise from .noise (estimate), long at 400 uVpp / short at
        330 uVpp
-     - 23.0 / 54.7 mK rms
-     - 20.0 / 48.5 mK rms
-     - 22.5 / 46.8 mK rms
+     - 22.0 / 55.0 mK rms
+     - 21.9 / 48.6 mK rms
+     - 21.4 / 53.5 mK rms
      - model_res, model (16 readings)
    * - front-end phase at 42 kHz against the EMF, 20 kOhm source, CH1 held
-     - -0.491 deg
+     - -0.490 deg
      - -0.490 deg
      - -0.508 deg
-     - fe_ac, extracted (spread 17.5 mdeg)
+     - fe_ac, extracted (spread 17.7 mdeg; 17.5 mdeg on Magic's netlist)
    * - front-end lag as the loop demodulates it (model parameter)
-     - 0.42 deg
-     - 0.39 deg
-     - 0.44 deg
-     - model_agree block runs, extracted
+     - 0.394 deg
+     - 0.376 deg
+     - 0.418 deg
+     - pdsm_tran's block runs, extracted
    * - input noise at 42 kHz and 125 C, source noiseless
      - 12.7 nV/rtHz
      - 13.3 nV/rtHz
      - 12.1 nV/rtHz
      - gm_noise, extracted, .noise estimate
    * - input offset sigma before chopping, 40 samples
-     - 0.150 mV
+     - 0.228 mV
      -
      -
      - gm_offset, extracted
@@ -306,15 +308,20 @@ blocks as schematics, and "schematic" a bench that uses no drawn block.
      - 75.7 dB
      - 71.3 dB
      - opamp_ac, schematic
+   * - C_int a side, from the model's block run
+     - 63.9 pF
+     - 70.2 pF
+     - 57.5 pF
+     - pdsm_tran's block runs, schematic
    * - op-amp stage-1 Vds - Vdsat at 1.08 V and 125 C
      -
      - 132.7 mV
      - 109.8 mV
      - loops, extracted
    * - phase margins, integrator / boosters / CM loops (worst)
-     - 89 / 62 / 71 deg
-     - 91 / 63 / 73 deg
-     - 88 / 60 / 67 deg
+     - 88 / 63 / 71 deg
+     - 90 / 65 / 73 deg
+     - 87 / 62 / 68 deg
      - loops, extracted
    * - smallest Vds - Vdsat of the gm-stage's stacks (at 1.08 V and 125 C)
      - 95.9 mV

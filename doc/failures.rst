@@ -538,3 +538,11 @@ One whole-circuit run a corner
     offset a side in weak inversion, and the top and folding sources add less. Kept: the
     reduced netlist, because it models the fingers as the kit models a multi-finger
     device and reads the higher offset; the row holds with 0.228 mV against 0.5 mV.
+
+60. **The comparator's offset deck stopped at a crossing.** To save 15 to 20 CPU-s in every
+    set of the model's block runs, the deck's step was freed from 2 ns to 50 ns, which
+    kept the same 41 decisions at tt and at the three corners in CI. At ff, 1.32 V,
+    -40 C (make crossings, model_swing) it stopped with "timestep too small" at 38 us,
+    with a last step of 6.25e-20 s, an eighth of the least step that a 50 ns cap gives
+    (the mechanism of item 54). Fix: the step held at 2 ns again, as in every earlier
+    crossing run.

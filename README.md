@@ -54,58 +54,67 @@ by `sizing/gmid.py`.
 
 ## Results
 
-Figures from the CI's `signoff run` of commit 58fbae8 (`.ci/run` on a clean clone),
-`build/signoff/pdsm/spec/values.csv` and `build/signoff/pdsm_gm/spec/values.csv`.
-The gm-stage core is simulated from its extracted layout (capacitance only) in every
-bench of both configurations and the other blocks from their schematics (the
-`netlist` column of values.csv says "schematic" for both); opamp_ac and loops wire the
-integrator's sub-blocks themselves. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--40 C, res/cap wcs), ff_hot (ff, 1.32 V, 125 C, bcs). Both configurations end
+Figures from the CI's `signoff run` of commit d193e0f (`.ci/run` on a clean clone with
+an empty HOME), `build/signoff/pdsm/spec/values.csv` and
+`build/signoff/pdsm_gm/spec/values.csv`. The gm-stage core is simulated from its
+extracted layout (capacitance only): in `signoff/pdsm.toml` from the reduced
+extraction, in `signoff/pdsm_gm.toml` from Magic's own netlist. The other blocks are
+schematics (the `netlist` column of pdsm's values.csv says "schematic" for every row);
+opamp_ac and loops wire the integrator's sub-blocks themselves. Corners: tt (1.2 V,
+27 C), ss_cold (ss, 1.08 V, -40 C, res/cap wcs), ff_hot (ff, 1.32 V, 125 C, bcs). Every
+row runs at every corner that the specification names, and both configurations end
 `SIGNOFF PASS`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bitstream_tt (err_deg at etf -60 / -20 deg) | within 1.5 deg | -0.307 / -0.695 | | | pdsm_tran |
-| bitstream (err_deg, etf of the corner) | within 1.5 deg | -0.300 | -0.306 | -0.695 | pdsm_tran |
-| bitstream_short (project row, short geometry, 1 mVpp, noise-free) | within 1.5 deg | -0.504 | | | short_agree |
+| bitstream_tt (err_deg at etf -60 / -20 deg) | within 1.5 deg | -0.306 / -0.695 | | | pdsm_tran |
+| bitstream (err_deg, etf of the corner) | within 1.5 deg | -0.305 | -0.306 | -0.695 | pdsm_tran |
+| bitstream_short (project row, short geometry, 1 mVpp, noise-free) | within 1.5 deg | +0.022 | -0.005 | -0.498 | short_agree |
 | power (heater excluded) | at most 0.8 mW | 0.431 mW | | | pdsm_tran |
-| reset_state (differential state at release) | within 10 mV | 0.003 mV | -0.282 mV | 0.002 mV | pdsm_tran |
-| int_headroom (-1.5 mV offset, 64 periods, CH2 toggling at period 32) | at least 150 mV | | 282.6 mV | | headroom |
-| gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.150 mV | | | gm_offset |
+| reset_state (differential state at release) | within 10 mV | 0.003 mV | -0.270 mV | 0.002 mV | pdsm_tran |
+| int_headroom (-1.5 mV offset, 64 periods, CH2 toggling at period 32) | at least 150 mV | | 346.2 mV | | headroom |
+| int_headroom_positive (project row, +1.5 mV) | at least 150 mV | | 340.7 mV | | headroom |
+| gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.228 mV | | | gm_offset |
 | gm_residual_sigma (project row, 40 samples) | at most 1.7 uV | 0.41 uV | | | gm_offset |
 | input_noise (42 kHz, 125 C) | at most 14 nV/rtHz | 12.69 | 13.33 | 12.06 | gm_noise |
 | core_input_noise (pdsm_gm.toml, same bench) | at most 14 nV/rtHz | 12.69 | 13.33 | 12.06 | gm_noise |
 | opamp_gain (biased by pdsm_bias) | at least 60 dB | 74.0 | 75.7 | 71.3 | opamp_ac |
-| pm_integrator | at least 55 deg | 89.4 | 91.1 | 88.2 | loops |
-| pm_boost (worst of four) | at least 55 deg | 61.8 | 63.1 | 60.4 | loops |
-| pm_cm (worst of two) | at least 55 deg | 70.6 | 72.8 | 67.0 | loops |
+| pm_integrator | at least 55 deg | 88.2 | 89.8 | 87.0 | loops |
+| pm_boost (worst of four) | at least 55 deg | 63.4 | 64.6 | 61.9 | loops |
+| pm_cm (worst of two) | at least 55 deg | 71.2 | 73.3 | 67.7 | loops |
 | fold_saturation (project row, every gm-stage stack device) | at least 50 mV | 95.9 | 67.0 | 72.4 | loops |
 | fold_saturation_low_hot (project row, 1.08 V, 125 C) | at least 50 mV | | 65.6 | 59.5 | loops |
 | integ_saturation_low_hot (project row, op-amp stage 1, 1.08 V, 125 C) | at least 50 mV | | 132.7 | 109.8 | loops |
 | bias_startup (ramp 1 us / 1 ms) | at most 20 us | 0.42 / 0 | 0.59 / 0 | 0 / 0 | startup |
 | comp_errors (project row) | 0 | 0 | 0 | 0 | comp_tran |
-| fe_phase (stretch rows, against the EMF) | | -0.491 deg | -0.490 deg | -0.508 deg | fe_ac |
-| goal fe_phase_spread_mdeg (both configurations) | at most 50 mdeg | 17.5 mdeg | | | fe_ac |
-| model_agreement (model against transistors, noise-free) | at most 1 count of 64 | 0 | 0 | 0 | model_agree |
-| model_state_error (project row, strobe states, references replayed) | at most 10 % | 0.62 | 2.04 | 0.32 | model_agree |
-| model_agreement_short (project row) | at most 1 count of 64 | 0 | | | short_agree |
-| model_headroom (project row, model, both signs, both CH2 states, toggles) | at least 150 mV | 330.0 | 290.2 | 331.1 | model_swing |
-| model_headroom_short (project row, 1 mVpp) | at least 150 mV | 361.2 | 328.7 | 361.7 | model_swing |
-| resolution (stretch, model, 400 uVpp, 0.16 Hz, noise from .noise) | at most 50 mK rms | 23.0 | 20.0 | 22.5 | model_res |
-| resolution_short (stretch, model, 330 uVpp, 0.16 Hz) | at most 50 mK rms | 54.7 (missed) | 48.5 | 46.8 | model_res |
+| fe_phase (stretch rows, against the EMF) | | -0.490 deg | -0.490 deg | -0.508 deg | fe_ac |
+| goal fe_phase_spread_mdeg (pdsm / pdsm_gm) | at most 50 mdeg | 17.7 / 17.5 mdeg | | | fe_ac |
+| model_agreement (model fed the run's input, free) | at most 1 count of 64 | 0 | 0 | 0 | pdsm_tran |
+| model_state_error (project row, strobe states, references replayed) | at most 10 % | 0.75 | 2.13 | 0.36 | pdsm_tran |
+| model_agreement_short (project row, noise-free) | at most 1 count of 64 | 0 | 0 | 0 | short_agree |
+| model_headroom (project row, model, both signs, both CH2 states, toggles) | at least 150 mV | 395.8 | 351.1 | 411.2 | model_swing |
+| model_headroom_short (project row, 1 mVpp) | at least 150 mV | 419.2 | 380.1 | 434.2 | model_swing |
+| resolution (stretch, model, 400 uVpp, 0.16 Hz, noise from .noise) | at most 50 mK rms | 22.0 | 21.9 | 21.4 | model_res |
+| resolution_short (stretch, model, 330 uVpp, 0.16 Hz) | at most 50 mK rms | 55.0 (missed) | 48.6 | 53.5 (missed) | model_res |
 | logic_bench, logic_reset (failures, unknown outputs; both geometries) | 0, 0 | 0, 0 | | | logic |
 | flop_outputs (project row, clocking outputs on a flip-flop) | 5 | 5 | | | flow |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 ns | 591.8 / 0.127 ns | | | flow |
 | flow_violations (routing, antenna, DRC) | 0 | 0 | | | flow |
-| pdsm_gm_core: DRC, LVS, extraction | zero errors, match | pass, 200.1 x 348.3 um | | | signoff/pdsm_gm.toml |
+| pdsm_gm_core: DRC, LVS, extraction | zero errors, match | pass, 69,701 um^2, 2316 fF of wiring | | | signoff/pdsm_gm.toml |
 
-The short geometry's whole-circuit rows run at tt in CI; at ss_cold and ff_hot they ran in
-the CI of be346b9 on the same circuit (doc/short_corners.rst): err_deg -0.0023 and -0.4985
-deg, 0 and 0 counts. Also measured (same runs): the model takes the front end's lag from
-the demodulation on the bench ETF, 0.42 / 0.39 / 0.44 deg (the ac phase with CH1 held is
-0.49 / 0.49 / 0.51 deg, fe_ac). Outside CI, on the signed-off circuit of the previous round
-only: the crossings of the ranges (`doc/crossings.rst`) and the offset and residual at
-ss_cold and ff_hot (`doc/mismatch.rst`); neither was rerun on this round's circuit.
+Each whole-circuit run of that CI prints its CPU time, with eight simulations sharing
+the machine: pdsm_tran 393 / 387 / 389 CPU-s at tt / ss_cold / ff_hot and 367 / 381
+CPU-s at tt, -60 / -20 deg (38,167 to 38,952 time points); short_agree 379 / 398 / 396
+CPU-s; headroom 429 and 431 s of analysis time (-1.5 and +1.5 mV, 40,676 and 40,697
+points; a plain deck prints wall time). The model takes the front end's lag from the
+demodulation on the bench ETF, 0.394 / 0.376 / 0.418 deg (the ac phase with CH1 held is
+0.490 / 0.490 / 0.508 deg, fe_ac), and C_int reads 63.9 / 70.2 / 57.5 pF.
+
+The gm-stage offset sigma rose from 0.150 mV to 0.228 mV with the reduced extraction of
+the core; the same 40 samples on Magic's netlist read 0.150 mV (failure log, item 59).
+Outside CI, on this commit's circuit: the crossings of the ranges (`doc/crossings.rst`,
+with the whole circuit at the two worst crossings) and the offset and residual at
+ss_cold and ff_hot (`doc/mismatch.rst`).
 
 ## Commands
 
@@ -144,26 +153,26 @@ included), checks for OpenROAD and `$FLOW_HOME`, prints `signoff/pending`, runs 
 test` and `make reduced`, and then `signoff run` on every configuration in `signoff/`.
 At the end it prints each check's time and each bench's run time
 (`benches/run_times.py`: the wall time of every single-thread run, from its folder's
-first to last file).
+first to last file; a run that waited for a core counts its wait too).
 
-The CI run of commit 58fbae8 on 8 cores took 53 min 20 s, with nothing else running for most of it, which is over the 45 minutes that
-CI must hold: `signoff run signoff/pdsm.toml` spent 2418 s in its spec check and
-549 s in its faults check, and `signoff/pdsm_gm.toml` 38 s. The runs' wall times, in
-minutes summed over their corners (longest run in brackets): pdsm_tran 104.0 (21.9), model_agree 48.5 (16.9), gm_offset 25.9 (1.0), headroom 25.5 (25.5), loops 25.4 (6.0), model_res 21.7 (7.4), short_agree 13.9 (13.9), model_swing 13.6 (4.6), flow 11.4 (11.4), every other bench under 5. Ten whole-circuit
-runs (five pdsm_tran, one headroom, three model_agree and one short_agree) take most of
-it. Each now takes 570 to 600 CPU-s alone instead of 900 to 1030 (KLU, ngspice's own
-trtol, and demodulation references that share the clock's events; failure log, item
-43), but eight at once on this machine run about twice as long as one alone. The CI run
-of be346b9, with short_agree at all three corners and other simulations beside it,
-took 57 min 30 s, so short_agree's rows run at tt in CI and at ss_cold and ff_hot in
-`make short-corners`. The CI time stays open in `signoff/pending`.
+The CI run of commit d193e0f on 8 cores took 31 min 49 s: `make test` (216 tests)
+34 s, `signoff run signoff/pdsm.toml` 1655 s (spec 1297 s, faults 356 s) and
+`signoff run signoff/pdsm_gm.toml` 40 s. The runs' wall times, in minutes summed over
+their corners (longest run in brackets): pdsm_tran 42.3 (8.7), headroom 37.1 (22.8),
+short_agree 24.8 (8.5), model_res 14.1 (4.8), gm_offset 11.5 (0.4), flow 10.5 (10.5),
+loops 10.0 (2.6), model_swing 9.0 (3.1), every other bench under 4. Ten whole-circuit
+runs (five pdsm_tran, three short_agree, two headroom) run in CI, one for each corner,
+geometry and stimulus: the model's agreement comes from pdsm_tran's own run, the
+drawn core is simulated from its reduced extraction, and the CPU time of each run is
+printed above. The CI run of 58fbae8 had taken 53 min 20 s with the short geometry's
+rows at tt alone.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy,
 are caught: the layout script ties the PMOS wells to vdd (lvs of `pdsm_gm`), the
-stage-2 cascodes' bias diode drawn as a copy of a cascode (opamp_gain, 53.4 dB at
-ff_hot on a copy), C_int of four units instead of eight (model_headroom, through the
-model's parameters), and the decimator raising `valid` with the first reading
-(logic_bench). The two integrator faults were planted again on this round's op-amp.
+stage-2 cascodes' bias diode drawn as a copy of a cascode (opamp_gain), every C_int unit
+drawn at half its side, 16 pF a side (model_headroom, through the model's parameters:
+7.1 mV at ss_cold on a copy), and the decimator raising `valid` with the first reading
+(logic_bench).
 
 ## Notes
 
@@ -175,6 +184,9 @@ model's parameters), and the decimator raising `valid` with the first reading
 - `doc/whole_runs.rst` records whole-circuit mismatch runs of the circuit before the
   previous round's input pair, cascodes and C_int; they were not run again on that
   circuit or on this round's.
+- Every whole-circuit run starts from a supply ramp (0 to vdd in two ticks, `tran ...
+  uic`) with the logic in reset, because ngspice finds no DC operating point of the
+  whole circuit (failure log, item 57); the runs' step is capped at 100 ns (item 54).
 - The bench ETF reads the thermopile's noise temperature on the long geometry's line;
   the short geometry's transistor runs are noise-free, and its resolution comes from
   the model.
