@@ -66,16 +66,17 @@ extraction, whose merged fingers take one length draw an instance; the same samp
 Magic's netlist read 0.150 mV, failure log item 59). The part that keeps its sign when
 CH1 changes state, referred to the input, has a sigma of 0.41 uV at tt (project row
 gm_residual_sigma, limit 1.7 uV at every corner). signoff samples
-mismatch at tt only; ``make mismatch-corners`` gave 0.60 / 0.73 uV at ss_cold /
-ff_hot on the previous round's circuit and was not run on this one. Its largest
+mismatch at tt only; ``make mismatch-corners`` gives 0.66 / 0.54 uV at ss_cold /
+ff_hot, and an offset sigma of 0.217 / 0.250 mV, on this round's circuit
+(doc/mismatch.rst). Its largest
 sources, found by shifting each device's threshold by 1 mV in turn, are the CH1n
 switches (their on-resistance mismatch times the 5 uA branch current moves the folding
 node differently in the two states) and the N-boosters' cascodes, which sit after their
 own folding-node chopper (item 22 of the failure log).
 
-At 3 sigma and the worst corner the residual is 2.2 uV, against the 12 uV loop
-margin at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.2 / 104 of
-the 56.25 deg range, 1.2 deg at 3 sigma; the sinc-squared window over both CH2 states
+At 3 sigma and the worst corner the residual is 2.0 uV, against the 12 uV loop
+margin at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.0 / 104 of
+the 56.25 deg range, 1.1 deg at 3 sigma; the sinc-squared window over both CH2 states
 cancels it.
 
 Noise
