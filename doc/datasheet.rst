@@ -217,7 +217,7 @@ only half a window, all in one CH2 state, and at tt it decodes about 49 C low.
 Characteristics
 ---------------
 
-The figures are from the CI's ``signoff run`` of commit d193e0f (README), unless the
+The figures are from the CI's ``signoff run`` of commit bbac634 (README), unless the
 run column names another. "Extracted" means the extracted gm-stage core (its reduced
 extraction, with parallel fingers merged) with the other blocks as schematics, and
 "schematic" a bench that uses no drawn block.
@@ -351,12 +351,14 @@ extraction, with parallel fingers merged) with the other blocks as schematics, a
      - flow, OpenROAD
 
 The crossings of the ranges (ss and ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, the
-passives' corners against the devices') were run on the previous round's circuit
-(doc/crossings.rst: each block's shortest bench and model_swing, not the whole
-circuit); they were not run again on this round's circuit, whose op-amp and stacks
-changed. ``make crossings`` now also runs pdsm_tran at ss, 1.08 V, -40 C with the
-passives at bcs and at ff, 1.08 V, 125 C, headroom at the first and short_agree at
-both.
+passives' corners against the devices') ran on this round's circuit
+(doc/crossings.rst): each block's shortest bench and model_swing at every crossing,
+and the whole circuit at the two worst. Every row held. At ss, 1.08 V, -40 C with the
+passives at bcs, headroom keeps 244.0 mV (-1.5 mV) and 241.6 mV (+1.5 mV) from a rail,
+pdsm_tran reads -0.306 deg and short_agree -0.005 deg; at ff, 1.08 V, 125 C they read
+-0.695 and -0.498 deg, with the model 0 counts from the transistors in all four runs.
+The offset and residual at ss_cold and ff_hot, 40 samples each, are in doc/mismatch.rst
+(0.217 / 0.250 mV and 0.66 / 0.54 uV).
 
 Curves
 ------

@@ -272,7 +272,7 @@ the CI run that the README quotes.
        the transistors' references replayed in the model. The first run read 69 %,
        which showed the model's lag 0.09 deg too large: the model now takes the lag
        from the demodulation on the bench ETF (failure log, item 42).
-     - project row model_state_error (model_agree, three corners): 0.62 / 2.04 / 0.32 % (CI run of 58fbae8); since Q3 it comes from pdsm_tran's own run: 0.75 / 2.13 / 0.36 % (CI run of d193e0f).
+     - project row model_state_error (model_agree, three corners): 0.62 / 2.04 / 0.32 % (CI run of 58fbae8); since Q3 it comes from pdsm_tran's own run: 0.75 / 2.13 / 0.36 % (CI run of bbac634).
    * - M6
      - res_mk was the spread in the sinc-squared filter's own noise bandwidth (0.107 Hz),
        from eight readings.
@@ -336,7 +336,7 @@ the CI run that the README quotes.
      - Both rows run at tt, ss_cold and ff_hot again; make short-corners is gone. The
        time comes from Q2 and Q3.
      - rows bitstream_short and model_agreement_short (short_agree, three corners):
-       +0.022 / -0.005 / -0.498 deg and 0 / 0 / 0 counts at tt / ss_cold / ff_hot (CI run of d193e0f).
+       +0.022 / -0.005 / -0.498 deg and 0 / 0 / 0 counts at tt / ss_cold / ff_hot (CI run of bbac634).
    * - Q2
      - The whole-circuit run spent 85 % of its time evaluating the drawn core's 286
        single fingers.
@@ -357,7 +357,7 @@ the CI run that the README quotes.
        tick (free for diff_counts, references replayed for state_error_pct). The
        model_agree bench is gone; its code is the module that pdsm_tran and short_agree
        share.
-     - rows model_agreement and model_state_error (pdsm_tran): 0 / 0 / 0 counts and 0.75 / 2.13 / 0.36 % (CI run of d193e0f);
+     - rows model_agreement and model_state_error (pdsm_tran): 0 / 0 / 0 counts and 0.75 / 2.13 / 0.36 % (CI run of bbac634);
        tests/test_model_agree.py (the free run replays nothing, half the Gm reads over
        10 %).
    * - Q4
@@ -369,7 +369,7 @@ the CI run that the README quotes.
        latch's three equilibria and the CH1 chopper nodes with no DC path at the first
        guess (failure log, item 57).
      - every whole-circuit run's log ("Operating point simulation skipped by 'uic'");
-       row reset_state: 0.003 / -0.270 / 0.002 mV (CI run of d193e0f).
+       row reset_state: 0.003 / -0.270 / 0.002 mV (CI run of bbac634).
    * - Q5
      - make crossings and make mismatch-corners had not run on this circuit.
      - medium
@@ -390,8 +390,8 @@ the CI run that the README quotes.
      - C_int 64 pF a side, eight 8 pF units; the step capped at 100 ns in the
        whole-circuit decks (failure log, items 53 and 54). The project's row
        int_headroom_positive runs +1.5 mV beside the locked -1.5 mV.
-     - rows int_headroom and int_headroom_positive (ss_cold): 346.2 and 340.7 mV (CI run of d193e0f); make crossings:
-       @Q7X@.
+     - rows int_headroom and int_headroom_positive (ss_cold): 346.2 and 340.7 mV (CI run of bbac634); make crossings:
+       243.99 mV (-1.5 mV) and 241.63 mV (+1.5 mV) at ss, 1.08 V, -40 C, passives bcs (commit ec23feb).
    * - Q8
      - The demodulation decks lost their operating point at ETF phases that no row
        names.
@@ -426,7 +426,7 @@ the CI run that the README quotes.
      - medium
      - Each whole-circuit bench prints its CPU-s; the run-cost attempts are in the failure
        log (item 52).
-     - README, CI section: CI of d193e0f in 31 min 49 s, each whole-circuit run 367 to 398 CPU-s with eight simulations sharing the machine.
+     - README, CI section: CI of bbac634 in 39 min 39 s (d193e0f: 31 min 49 s), each whole-circuit run 422 to 480 CPU-s with eight simulations sharing the machine.
    * - U4
      - A 4 x 4 C_int centroid ringed by whole units would hold more MIM than C_int.
      - low

@@ -61,7 +61,7 @@ Residual (unchopped) offset
 
 gm_offset, 40 seeded samples, extracted core, with the integrator and a slow
 differential servo at its outputs: input offset sigma before chopping 0.228 mV at tt
-(row gm_offset_sigma, limit 0.5 mV; the CI run of d193e0f, on the core's reduced
+(row gm_offset_sigma, limit 0.5 mV; the CI run of bbac634, on the core's reduced
 extraction, whose merged fingers take one length draw an instance; the same samples on
 Magic's netlist read 0.150 mV, failure log item 59). The part that keeps its sign when
 CH1 changes state, referred to the input, has a sigma of 0.41 uV at tt (project row
@@ -95,7 +95,7 @@ its triangular weights over two conversions of N = 2^17 periods give 1/(3 N T) =
 specification. It reads 22.0 / 21.9 / 21.4 mK rms for the long geometry at 400 uVpp
 (stretch row resolution, 50 mK) and 55.0 / 48.6 / 53.5 mK rms for the short geometry
 at 330 uVpp (stretch row resolution_short, 50 mK: missed at tt and ff_hot; the CI run
-of d193e0f). The short geometry's
+of bbac634). The short geometry's
 phase moves half as far a degree Celsius (0.121 deg/C) and its EMF is 0.83 times the
 long one's, so the same noise weighs 2.4 times as much in Celsius. With 16 readings
 the spread itself is uncertain by about 18 %. This is an estimate: ngspice has no
@@ -110,11 +110,11 @@ to 0.89 count high at the -60 deg end, against the ideal demodulation mu* of the
 ETF. The front-end lag as the loop demodulates it, 0.376 to 0.418 deg (0.43 to 0.48
 count), adds to it low at every phase, and the bench noise about 0.23 deg rms. pdsm_tran
 reads -0.306 / -0.305 / -0.695 deg at etf -60 / -43.8 / -20 deg (tt), -0.306 deg at
-ss_cold and -0.695 deg at ff_hot, within the 1.5 deg limit (the CI run of d193e0f).
+ss_cold and -0.695 deg at ff_hot, within the 1.5 deg limit (the CI run of bbac634).
 With the earlier lag of 0.84 to 0.87 deg the -20 deg end read -1.575 deg (failure log,
 items 28 and 29). The short geometry's pair spans 33.75 deg, so a count is 0.53 deg;
 short_agree reads +0.022 / -0.005 / -0.498 deg at tt / ss_cold / ff_hot (the CI run of
-d193e0f).
+bbac634).
 
 Integrating capacitor
 ---------------------

@@ -54,7 +54,7 @@ by `sizing/gmid.py`.
 
 ## Results
 
-Figures from the CI's `signoff run` of commit d193e0f (`.ci/run` on a clean clone with
+Figures from the CI's `signoff run` of commit bbac634 (`.ci/run` on a clean clone with
 an empty HOME), `build/signoff/pdsm/spec/values.csv` and
 `build/signoff/pdsm_gm/spec/values.csv`. The gm-stage core is simulated from its
 extracted layout (capacitance only): in `signoff/pdsm.toml` from the reduced
@@ -103,12 +103,14 @@ row runs at every corner that the specification names, and both configurations e
 | pdsm_gm_core: DRC, LVS, extraction | zero errors, match | pass, 69,701 um^2, 2316 fF of wiring | | | signoff/pdsm_gm.toml |
 
 Each whole-circuit run of that CI prints its CPU time, with eight simulations sharing
-the machine: pdsm_tran 393 / 387 / 389 CPU-s at tt / ss_cold / ff_hot and 367 / 381
-CPU-s at tt, -60 / -20 deg (38,167 to 38,952 time points); short_agree 379 / 398 / 396
-CPU-s; headroom 429 and 431 s of analysis time (-1.5 and +1.5 mV, 40,676 and 40,697
+the machine: pdsm_tran 436 / 423 / 429 CPU-s at tt / ss_cold / ff_hot and 422 / 424
+CPU-s at tt, -60 / -20 deg (38,167 to 38,952 time points); short_agree 468 / 470 / 480
+CPU-s; headroom 457 and 605 s of analysis time (-1.5 and +1.5 mV, 40,676 and 40,697
 points; a plain deck prints wall time). The model takes the front end's lag from the
 demodulation on the bench ETF, 0.394 / 0.376 / 0.418 deg (the ac phase with CH1 held is
-0.490 / 0.490 / 0.508 deg, fe_ac), and C_int reads 63.9 / 70.2 / 57.5 pF.
+0.490 / 0.490 / 0.508 deg, fe_ac), and C_int reads 63.9 / 70.2 / 57.5 pF. The CI run of
+d193e0f, whose comparator offset deck let its step grow to 50 ns (failure log, item 60),
+gave every figure of the table alike.
 
 The gm-stage offset sigma rose from 0.150 mV to 0.228 mV with the reduced extraction of
 the core; the same 40 samples on Magic's netlist read 0.150 mV (failure log, item 59).
@@ -155,17 +157,19 @@ At the end it prints each check's time and each bench's run time
 (`benches/run_times.py`: the wall time of every single-thread run, from its folder's
 first to last file; a run that waited for a core counts its wait too).
 
-The CI run of commit d193e0f on 8 cores took 31 min 49 s: `make test` (216 tests)
-34 s, `signoff run signoff/pdsm.toml` 1655 s (spec 1297 s, faults 356 s) and
-`signoff run signoff/pdsm_gm.toml` 40 s. The runs' wall times, in minutes summed over
-their corners (longest run in brackets): pdsm_tran 42.3 (8.7), headroom 37.1 (22.8),
-short_agree 24.8 (8.5), model_res 14.1 (4.8), gm_offset 11.5 (0.4), flow 10.5 (10.5),
-loops 10.0 (2.6), model_swing 9.0 (3.1), every other bench under 4. Ten whole-circuit
-runs (five pdsm_tran, three short_agree, two headroom) run in CI, one for each corner,
-geometry and stimulus: the model's agreement comes from pdsm_tran's own run, the
-drawn core is simulated from its reduced extraction, and the CPU time of each run is
-printed above. The CI run of 58fbae8 had taken 53 min 20 s with the short geometry's
-rows at tt alone.
+The CI run of commit bbac634 on 8 cores took 39 min 39 s: `make test` (216 tests)
+34 s, `signoff run signoff/pdsm.toml` 2109 s (spec 1655 s, faults 454 s) and
+`signoff run signoff/pdsm_gm.toml` 44 s. For about four minutes of its spec check one
+more simulation shared the machine (model_swing of `make crossings`). The runs' wall
+times, in minutes summed over their corners (longest run in brackets; a run counts the
+time it waited for a core): pdsm_tran 47.2 (9.7), headroom 41.3 (26.7), short_agree
+37.8 (12.8), model_res 17.1 (5.8), flow 13.3 (13.3), model_swing 12.8 (4.3), gm_offset
+10.8 (0.3), loops 9.5 (2.3), every other bench under 5. Ten whole-circuit runs (five
+pdsm_tran, three short_agree, two headroom) run in CI, one for each corner, geometry and
+stimulus: the model's agreement comes from pdsm_tran's own run, the drawn core is
+simulated from its reduced extraction, and the CPU time of each run is printed above.
+The CI run of d193e0f took 31 min 49 s on the same machine with nothing else running;
+the CI run of 58fbae8 had taken 53 min 20 s with the short geometry's rows at tt alone.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy,
 are caught: the layout script ties the PMOS wells to vdd (lvs of `pdsm_gm`), the
