@@ -379,15 +379,14 @@ mu*) against the ideal demodulation mu* of the same ETF (right, limits 1.5 deg).
 model's curves are 21 runs from -60 to -20 deg, each noise-free from reset, with the
 mean of the first 64 periods (crosses) and of 4096 periods (dashed line). The model
 takes the block parameters that a model bench writes to its run folder (model.params,
-on the extracted core); the PNG was made from ``signoff sim signoff/pdsm.toml
-model_agree --corner tt`` on the circuit of this tree, where ``make curves`` takes
-model_swing's, the same block runs. Its 4096-period error is -0.45 to -0.41 deg over the range,
-which is the front end's lag in those parameters (0.42 deg), and its 64-period error is
--1.00 to +0.12 deg. The points
-are the five pdsm_tran runs of the CI's ``signoff run signoff/pdsm.toml`` of commit
-58fbae8 on the extracted core, with the bench noise, at tt
-(-60, -43.8 and -20 deg), ss_cold (-60 deg) and ff_hot (-20 deg). It is made by
-``python doc/plots.py bitstream doc/bitstream.png --params PARAMS RUN...``, where
+on the extracted core); the PNG was made by ``make curves`` from model_swing's block
+runs at tt on the circuit of commit bbac634. Its 4096-period error is -0.42 to -0.38
+deg over the range, which is the front end's lag in those parameters (0.394 deg), and
+its 64-period error is -1.00 to +0.30 deg. The points are the five pdsm_tran runs of
+the CI's ``signoff run signoff/pdsm.toml`` of commit bbac634 on the extracted core,
+with the bench noise, at tt (-60, -43.8 and -20 deg), ss_cold (-60 deg) and ff_hot
+(-20 deg). It is made by ``python doc/plots.py bitstream doc/bitstream.png --params
+PARAMS RUN...``, where
 PARAMS is the model_swing folder and each RUN a pdsm_tran folder.
 
 .. image:: reading.png
@@ -397,14 +396,14 @@ ETF, for the long geometry (left, 400 uVpp, -60 to -20 deg) and the short one (r
 1 mVpp, -30 to -10 deg), with the block parameters of tt, ss_cold and ff_hot. Each of
 the 12 points a curve is the first valid sinc-squared reading of a noise-free run, made
 by the real pdsm_digital around the model (Verilator), with the block parameters of
-model_agree runs (``signoff sim``) at the three corners on the circuit of this tree.
-Each reading is decoded as you
-are told to above: mu = reading / 2^34, the ETF phase through mu*(phi) of the
-geometry's pair, the typical lag (tt's) taken off, and the ETF's line back to
-temperature. What is left is the front end's own untrimmed error: with tt's parameters -0.004 to +0.052 C (long) and
-+0.03 to +0.14 C (short), with ss_cold's +0.12 to +0.17 C and +0.27 to +0.38 C, and
-with ff_hot's -0.09 to -0.03 C and -0.15 to -0.03 C. Most of it is the lag's spread over
-the corners (0.39 to 0.44 deg), which weighs twice as much in the short geometry. It is
+model_swing runs (``make curves``) at the three corners on the circuit of commit
+bbac634. Each reading is decoded as you are told to above: mu = reading / 2^34, the
+ETF phase through mu*(phi) of the geometry's pair, the typical lag (tt's) taken off,
+and the ETF's line back to temperature. What is left is the front end's own untrimmed
+error: with tt's parameters -0.002 to +0.050 C (long) and +0.026 to +0.132 C (short),
+with ss_cold's +0.074 to +0.122 C and +0.177 to +0.279 C, and with ff_hot's -0.099 to
+-0.045 C and -0.166 to -0.052 C. Most of it is the lag's spread over the corners (0.376
+to 0.418 deg), which weighs twice as much in the short geometry. It is
 made by ``python doc/plots.py reading doc/reading.png --params PARAMS``, where PARAMS
 is a model_swing folder with the three corners.
 
