@@ -2,7 +2,7 @@
 #   make tran      the main job: the whole circuit at typical (bitstream mean, ETF phase, error)
 #   make test      the project's tests (pytest)
 #   make signoff   signoff run on every configuration in signoff/
-#   make layout    the drawn gm-stage core, build/layout/pdsm_gm_core.gds
+#   make layout    every drawn cell, build/layout/CELL.gds from layout/CELL.py
 #   make reduced   each drawn cell's reduced extraction, build/reduced/CELL.spice
 #   make logic     the logic's testbench around the model; make flow: pdsm_digital through ORFS
 #   make crossings, mismatch-corners, mismatch-whole   runs outside CI, in doc/
@@ -14,7 +14,8 @@ VVP    := $(BUILD)/rtl/pdsm_ctrl_cosim.vvp
 VVP_CH2 := $(BUILD)/rtl/pdsm_ctrl_cosim_ch2.vvp
 VVP_SHORT := $(BUILD)/rtl/pdsm_ctrl_cosim_short.vvp
 RTL    := rtl/pdsm_ctrl.sv rtl/pdsm_ctrl_cosim.sv
-GM_GDS := $(BUILD)/layout/pdsm_gm_core.gds
+DRAWN  := pdsm_gm_core
+GDS    := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all venv rtl tran test signoff gmid layout reduced clean
 all: rtl
@@ -83,7 +84,7 @@ curves: venv reduced
 	  "$(CURVES_TRAN)/tt_etf_deg_-20.0:tt, -20 deg" "$(CURVES_TRAN)/ss_cold:ss_cold, -60 deg@1.08" \
 	  "$(CURVES_TRAN)/ff_hot:ff_hot, -20 deg@1.32"
 	$(PYTHON) doc/plots.py reading doc/reading.png --params $(CURVES)/params
-	$(PYTHON) layout/gm_core.py $(GM_GDS) --png doc/gm_core.png
+	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py $(BUILD)/layout/$$cell.gds --png doc/$$cell.png || exit 1; done
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
@@ -94,9 +95,9 @@ signoff: rtl venv reduced
 gmid: venv
 	$(PYTHON) sizing/gmid.py
 
-layout: venv $(GM_GDS)
-$(GM_GDS): layout/gm_core.py layout/pcell.py spice/pdsm_gm_core.spice
-	$(PYTHON) layout/gm_core.py $@
+layout: venv $(GDS)
+$(BUILD)/layout/%.gds: layout/%.py layout/draw.py layout/pcell.py spice/%.spice
+	$(PYTHON) layout/$*.py $@
 
 # Magic's netlist of each cell listed in layout/reduced.toml, with parallel fingers merged
 REDUCED_CONFIG := layout/reduced.toml

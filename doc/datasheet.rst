@@ -411,10 +411,10 @@ is a model_swing folder with the three corners.
 corners afresh and reads the pdsm_tran runs from build/signoff/pdsm (``CURVES_TRAN=``
 names another signoff run's pdsm_tran folder).
 
-.. image:: gm_core.png
+.. image:: pdsm_gm_core.png
 
 The drawn gm-stage core, 200 x 365 um. The tail is at the bottom, with the input pair
 above it as a two-row common centroid and the interdigitated folding sources above
 that. The CH1 quads and cascodes sit beside their boosters, and the four MIM
-compensation capacitors are at the top. It is made by ``python layout/gm_core.py
-build/layout/pdsm_gm_core.gds --png doc/gm_core.png``.
+compensation capacitors are at the top. It is made by ``python layout/pdsm_gm_core.py
+build/layout/pdsm_gm_core.gds --png doc/pdsm_gm_core.png``.

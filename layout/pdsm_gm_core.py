@@ -2,19 +2,16 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPICE = os.path.join(ROOT, 'spice', 'pdsm_gm_core.spice')
-KLAYOUT_PATH = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'klayout')
+from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, ROOT, TOPMETAL1,
+                  TOPVIA1, VIA1, VIA2, VIA3, VIA4, box, flatten, label, picture, read_subckts, square, um, via,
+                  write)
+from draw import pcell as kit_pcell
 
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
-METAL2_TEXT = (10, 25)
+SPICE = os.path.join(ROOT, 'spice', 'pdsm_gm_core.spice')
 
 # grid of the wiring (um)
 GAP = 1.4            # Activ to Activ between items of a row
@@ -27,78 +24,14 @@ TAP_EVERY = 16.0     # LU.a: P+ Activ within 20 um of an n-well tie
 PORTS = 'vdd vss inp inn outp outn ch1 vbp vbn vbnc vbpc vrefn vrefp vtop'.split()
 
 
-# read the schematic
-
-def number(text):
-    scale = {'f': 1e-9, 'p': 1e-6, 'n': 1e-3, 'u': 1.0, 'm': 1e3}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
-
-
-def read_subckts(path):
-    subckts, current = {}, None
-    for line in open(path).read().replace('\n+', ' ').splitlines():
-        words = line.split()
-        if not words or words[0].startswith('*'):
-            continue
-        if words[0].lower() == '.subckt':
-            current = subckts[words[1]] = {'ports': words[2:], 'lines': []}
-        elif words[0].lower() == '.ends':
-            current = None
-        elif current is not None:
-            current['lines'].append(words)
-    return subckts
-
-
-def flatten(subckts, name, prefix='', nets=None):
-    """Devices of a subcircuit, named as 'Xnba.XMN0', nets as in the top cell."""
-    nets = nets or {}
-    devices = {}
-    for words in subckts[name]['lines']:
-        nodes = [word for word in words[1:] if '=' not in word]
-        params = dict(word.split('=') for word in words if '=' in word)
-        model, pins = nodes[-1], [nets.get(node, prefix + node) for node in nodes[:-1]]
-        full = ('%s.%s' % (prefix[:-1].capitalize(), words[0])) if prefix else words[0]
-        if model in subckts:
-            inner = dict(zip(subckts[model]['ports'], pins))
-            devices.update(flatten(subckts, model, words[0].lower() + '_', inner))
-        elif model.startswith('sg13_lv_'):
-            devices[full] = dict(kind=model[8:], d=pins[0], g=pins[1], s=pins[2], b=pins[3],
-                                 w=number(params['w']), l=number(params['l']), ng=int(params.get('ng', 1)))
-        elif model == 'cap_cmim':
-            devices[full] = dict(kind='cmim', top=pins[0], bottom=pins[1],
-                                 w=number(params['w']), l=number(params['l']))
-        elif model != 'cparasitic':
-            raise SystemExit('%s: no layout for %s' % (full, ' '.join(words)))
-        if params.get('m', '1') != '1':
-            raise SystemExit('%s: m is not drawn, give ng instead' % full)
-    return devices
-
-
 DEVICES = flatten(read_subckts(SPICE), 'pdsm_gm_core')
 
-
-# make the PCells, one KLayout run each
 
 PCELL_DIR = os.path.join(ROOT, 'build', 'layout', 'pcells')
 
 
 def pcell(library, name, **params):
-    text = ','.join('%s=%s' % item for item in sorted(params.items()))
-    cell_name = '%s_%s' % (name, text.replace('=', '').replace(',', '_').replace('.', 'p'))
-    if cell_name not in library:
-        path = os.path.join(PCELL_DIR, cell_name + '.gds')
-        if not os.path.exists(path):
-            subprocess.run(['klayout', '-zz', '-rd', 'pcell=' + name, '-rd', 'params=' + text,
-                            '-rd', 'output=' + path, '-r', os.path.join(ROOT, 'layout', 'pcell.py')],
-                           check=True, env=dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH))
-        cell = gdstk.read_gds(path).cells[0]
-        cell.name = cell_name
-        library[cell_name] = cell
-    return library[cell_name]
-
-
-def um(value):
-    return '%gu' % round(value, 4)
+    return kit_pcell(library, PCELL_DIR, name, **params)
 
 
 # describe items: MOS units, dummies and MIM capacitors with the nets of their terminals
@@ -201,23 +134,6 @@ ROWS.append((left + drivers('nmos'), right))
 ROWS.append(symmetric('XMPCA', 'Xpba.XMPCA', 'Xpba.XMPCB', 'XMTA'))
 ROWS.append(symmetric('XMS5', 'XMS8', *['Xpba.XMPS%d' % i for i in range(1, 9)], 'Xpba.XMPKA', 'Xpba.XMPKB'))
 ROWS.append(([capacitor('Xnba.XCC'), capacitor('Xpba.XCC')], [capacitor('Xnbb.XCC'), capacitor('Xpbb.XCC')]))
-
-
-# draw shapes
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via(cell, lower, cut, upper, x, y, lower_size=(0.29, 0.29), upper_size=(0.29, 0.29)):
-    box(cell, lower, x - lower_size[0] / 2, y - lower_size[1] / 2, x + lower_size[0] / 2, y + lower_size[1] / 2)
-    square(cell, cut, x, y, 0.19)
-    box(cell, upper, x - upper_size[0] / 2, y - upper_size[1] / 2, x + upper_size[0] / 2, y + upper_size[1] / 2)
 
 
 class Item:
@@ -474,30 +390,19 @@ def build(output):
         if net in PORTS:
             index, track_y = places[0]
             x = min(riser[1] for riser in risers_by_row[index] if riser[0] == net)
-            top.add(gdstk.Label(net, (x, track_y), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
+            label(top, METAL2, net, x, track_y)
 
     missing = [net for net in PORTS if net not in tracks]
     if missing:
         raise SystemExit('ports without a wire: %s' % ' '.join(missing))
-    out = gdstk.Library('pdsm_gm_core', unit=1e-6, precision=5e-9)
-    out.add(top, *library.values())
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    out.write_gds(output)
+    write(top, library, output)
     count = sum(len(half) for row in rows for half in row)
     (x0, y0), (x1, y1) = top.bounding_box()
     print('pdsm_gm_core: %d items in %d rows, %.1f x %.1f um -> %s' % (count, len(rows), x1 - x0, y1 - y0, output))
 
 
-def picture(gds, png):
-    """Render the layout with the kit's layer colours (doc/gm_core.png)."""
-    subprocess.run(['klayout', '-zz', '-rd', 'gds=' + gds, '-rd', 'png=' + png,
-                    '-rd', 'lyp=' + os.path.join(KLAYOUT_PATH, 'tech', 'sg13g2.lyp'),
-                    '-rd', 'width=480', '-rd', 'height=900', '-r', os.path.join(ROOT, 'layout', 'png.py')],
-                   check=True, env=dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH))
-
-
 if __name__ == '__main__':
-    # usage: gm_core.py [OUT.gds] [--png doc/gm_core.png]
+    # usage: pdsm_gm_core.py [OUT.gds] [--png doc/gm_core.png]
     args = sys.argv[1:]
     png = args.pop(args.index('--png') + 1) if '--png' in args else None
     target = [arg for arg in args if arg != '--png']
@@ -506,4 +411,4 @@ if __name__ == '__main__':
     os.makedirs(PCELL_DIR, exist_ok=True)
     build(target)
     if png:
-        picture(target, png)
+        picture(target, png, 480, 900)

@@ -35,9 +35,9 @@ virtual ground of the gm-stage's boosting amplifiers.
 
 Leaf blocks, one a file in `spice/`: `pdsm_bias`, `pdsm_gm_core`, `pdsm_gm_aux`,
 `pdsm_integ`, `pdsm_ch2`, `pdsm_comp`; `spice/pdsm_gm.spice` joins the gm-stage's two
-cells and `spice/pdsm_top.spice` wires the front end. `layout/gm_core.py` draws
+cells and `spice/pdsm_top.spice` wires the front end. `layout/pdsm_gm_core.py` draws
 `pdsm_gm_core` with gdstk and the kit's PCells (`make layout`, picture in
-`doc/gm_core.png`). `make reduced` extracts each drawn cell listed in
+`doc/pdsm_gm_core.png`). `make reduced` extracts each drawn cell listed in
 `layout/reduced.toml` and merges its parallel fingers (same four nets, model and length)
 into one instance of their summed size, keeping every capacitance
 (`build/reduced/CELL.spice`, by `layout/reduce.py`); `signoff/pdsm.toml` simulates the
