@@ -7,7 +7,9 @@ import sys
 CORE = "pdsm_gm_core"
 BOOSTER_NETS = ["gna", "gnb", "gpa", "gpb"]
 MOS_MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
-OTA = "pdsm_integ_ota"
+INTEG = "pdsm_integ"
+# the integrator's loops, opened at the op-amp's input gates and at the stage-1 loads' gates
+INTEG_NETS = ["vgp", "vgn", "cmc"]
 FIGURES = ["pm_boost_deg", "pm_cm_deg", "pm_integ_deg", "fold_sat_mv", "integ_sat_mv", "gfold_us"]
 
 # Stack devices of the gm-stage: model, block of their nets, gate nets, drain or source nets.
@@ -72,7 +74,10 @@ def mos(line):
 
 
 def open_loops(text, subckt, nets):
-    """Move every MOS gate on each net to net_gate; both become ports (net, net_gate)."""
+    """Move every MOS gate on each net to net_gate; both become ports (net, net_gate).
+
+    A diode-connected device keeps its gate on the net: it loads the driver's side. A net
+    that is a port already adds net_gate alone."""
     lines = logical_lines(text)
     start, end = subckt_span(lines, subckt)
     gates = {net: 0 for net in nets}
@@ -82,7 +87,7 @@ def open_loops(text, subckt, nets):
         device = mos(lines[i])
         if device:
             _, pins, _ = device
-            if pins[1] in gates:
+            if pins[1] in gates and pins[0] != pins[1]:
                 gates[pins[1]] += 1
                 words[2] = pins[1] + "_gate"
             for pin in pins[0:1] + pins[2:]:
@@ -96,7 +101,8 @@ def open_loops(text, subckt, nets):
     for net in nets:
         if gates[net] == 0 or others[net] == 0:
             raise BenchError(f"net {net} of {subckt}: {gates[net]} gates, {others[net]} other pins")
-    lines[start] += " " + " ".join(f"{net} {net}_gate" for net in nets)
+    ports = [word.lower() for word in lines[start].split()[2:] if "=" not in word]
+    lines[start] += " " + " ".join(f"{net}_gate" if net in ports else f"{net} {net}_gate" for net in nets)
     return "\n".join(lines) + "\n"
 
 
@@ -224,9 +230,11 @@ def main():
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
     print("loops: opening the booster loops in", CORE, flush=True)
     cells = open_loops(netlist, CORE, BOOSTER_NETS)
+    print("loops: opening the integrator's loops in", INTEG, flush=True)
+    cells = open_loops(cells, INTEG, INTEG_NETS)
     core = flatten(netlist, CORE, "xcore")
     groups = stack_groups(core)
-    stage1 = stage1_devices(flatten(netlist, OTA, "xota"))
+    stage1 = stage1_devices(flatten(netlist, INTEG, "xint"))
     with open(os.path.join(run_dir, "loops_cells.spice"), "w") as f:
         f.write(header + "\n" + cells)
     deck = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "loops.sp")).read()

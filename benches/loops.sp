@@ -24,21 +24,12 @@ I5 0 xvtop dc 0 ac 0
 XCW1 vgp 0 cparasitic c=15f
 XCW2 vgn 0 cparasitic c=15f
 
-* integrator, as pdsm_integ, probes on the op-amp outputs and on cmc
-Xib vdd 0 ib_int bn pdsm_integ_bias
-Xota vdd 0 vgp vgn xop xon cmco ib_int bn rst rstb pdsm_integ_ota
-Xicm vdd 0 vop von xcmc bn pdsm_integ_cmfb
-Xrst vdd 0 irst vgp vgn vop von rst rstb pdsm_integ_rst
-Xcp vgp vop pdsm_integ_cint
-Xcn vgn von pdsm_integ_cint
-XCWGP vgp 0 cparasitic c=53f
-XCWGN vgn 0 cparasitic c=53f
-XCWOP vop 0 cparasitic c=320f
-XCWON von 0 cparasitic c=320f
-V6 xop vop dc 0 ac 0
-I6 0 xop dc 0 ac 0
-V7 xon von dc 0 ac 0
-I7 0 xon dc 0 ac 0
+* integrator, the whole cell, probes at the op-amp's input gates and on the loads' cmc
+Xint vdd 0 vgp vgn vop von irst ib_int gpg gng xcmc cmco pdsm_integ
+V6 vgp gpg dc 0 ac 0
+I6 0 vgp dc 0 ac 0
+V7 vgn gng dc 0 ac 0
+I7 0 vgn dc 0 ac 0
 V8 xcmc cmco dc 0 ac 0
 I8 0 xcmc dc 0 ac 0
 Vrs rsts 0 dc 0
@@ -170,7 +161,7 @@ alter V6 acmag=1
 alter V7 acmag=1
 alter V7 acphase=180
 ac dec 20 10 1g
-let vv = (v(xop) - v(xon))/2
+let vv = (v(vgp) - v(vgn))/2
 let ii = (i(V6) - i(V7))/2
 alter V6 acmag=0
 alter V7 acmag=0
@@ -178,7 +169,7 @@ alter I6 acmag=1
 alter I7 acmag=1
 alter I7 acphase=180
 ac dec 20 10 1g
-let dd = 2*(ac11.ii*(v(xop) - v(xon))/2 - ac11.vv*(i(V6) - i(V7))/2) + ac11.vv + (i(V6) - i(V7))/2
+let dd = 2*(ac11.ii*(v(vgp) - v(vgn))/2 - ac11.vv*(i(V6) - i(V7))/2) + ac11.vv + (i(V6) - i(V7))/2
 alter I6 acmag=0
 alter I7 acmag=0
 let tt = -1/(1 - 1/dd)

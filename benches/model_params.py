@@ -16,6 +16,8 @@ CELLS = ["pdsm_bias", "pdsm_gm_core", "pdsm_gm_aux", "pdsm_integ", "pdsm_ch2", "
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 COMP_STEP_V = 0.1e-3
 COMP_STEPS = 41
+# C_int's test current: 0.31 V of differential swing in 10 us on 64 pF a side
+CINT_CURRENT = 1e-6
 
 
 class BenchError(Exception):
@@ -172,13 +174,44 @@ end
 """
 
 CINT = """\
-* one side's C_int between two sources at the virtual-ground common mode
-Vg vg 0 dc {vdd/2}
-Vo vo 0 dc {vdd/2} ac 1
-Xc vg vo pdsm_integ_cint
+.csparam ic={cint_current}
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
+XMLG ib_gm ib_gm vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* reset released at 1 us, then a known current into vgp and out of vgn, +ic from 2 us and
+* -ic from 12 us
+Vrst rst 0 PWL(0 {{vdd}} 1u {{vdd}} 1.002u 0)
+Xint vdd 0 vgp vgn vop von rst ib_int pdsm_integ
+Idm vgn vgp PWL(0 0 2u 0 2.01u {cint_current} 12u {cint_current} 12.01u -{cint_current})
+Xch2 vdd 0 vop von cp cn ch2 pdsm_ch2
+Vc2 ch2 0 0
+Xcmp vdd 0 cp cn clk q pdsm_comp
+Cq q 0 5f
+Vck clk 0 0
+
+* virtual-ground common mode from 1 GOhm, 0.1 nA at most beside ic
+Vcm vcm 0 {{vcm_vg}}
+Rcp vgp vcm 1G
+Rcn vgn vcm 1G
+.nodeset v(xbias.ng)=0.22 v(xbias.pg)={{vdd-0.55}} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
+.options method=gear reltol=1e-4
+.save v(vop) v(von)
+
 .control
-ac lin 1 42e3 42e3
-let c = imag(i(Vg)) / (2 * pi * 42e3) * 1e12
+tran 20n 22u 0 100n
+let vdiff = v(vop) - v(von)
+meas tran d1 find vdiff at=4u
+meas tran d2 find vdiff at=12u
+meas tran d3 find vdiff at=14u
+meas tran d4 find vdiff at=22u
+
+* slope -2 ic / C with +ic, +2 ic / C with -ic
+let s1 = (d2 - d1) / 8u
+let s2 = (d4 - d3) / 8u
+let c = 4 * ic / (s2 - s1) * 1e12
+echo "slope_pos = $&s1"
+echo "slope_neg = $&s2"
 echo "cint_pf = $&c"
 .endc
 .end
@@ -186,21 +219,20 @@ echo "cint_pf = $&c"
 
 OPAMP = """\
 Vdd vdd 0 {vdd}
-Vss vss 0 0
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 XMLG ib_gm ib_gm vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* whole integrator, int_rst held low behind 1 kOhm, loaded by CH2 and the comparator
 Vrst rsts 0 0
 Rrst rsts int_rst 1k
-Xib vdd vss ib_int bn pdsm_integ_bias
-Xota vdd vss vgp vgn vop von cmc ib_int bn rst rstb pdsm_integ_ota
-Xcmfb vdd vss vop von cmc bn pdsm_integ_cmfb
-Xrst vdd vss int_rst vgp vgn vop von rst rstb pdsm_integ_rst
-Xcp vcm vop pdsm_integ_cint
-Xcn vcm von pdsm_integ_cint
-XCWGP vgp vss cparasitic c=53f
-XCWGN vgn vss cparasitic c=53f
-XCWOP vop vss cparasitic c=320f
-XCWON von vss cparasitic c=320f
+Xint vdd 0 vgp vgn vop von int_rst ib_int pdsm_integ
+Xch2 vdd 0 vop von cp cn ch2 pdsm_ch2
+Xcmp vdd 0 cp cn clk q pdsm_comp
+Cq q 0 5f
+Vc2 c2s 0 0
+Rc2 c2s ch2 1k
+Vck cks 0 0
+Rck cks clk 1k
 
 * input at the virtual ground's common mode, DC feedback of 1/1000 through 1 GH
 Vcm vcm 0 {vcm_vg}
@@ -214,6 +246,7 @@ Rfap vop fbp 1G
 Rfan von fbn 1G
 Rfbp fbp vcm 1Meg
 Rfbn fbn vcm 1Meg
+.nodeset v(xbias.ng)=0.22 v(xbias.pg)={vdd-0.55} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
 .options method=gear reltol=1e-4
 .control
 op
@@ -473,7 +506,8 @@ def block_parameters(run_dir, vdd, geometry=pm.LONG, etf_deg=None, noise=False):
     prepare(run_dir)
     ac = figures(ngspice(run_dir, "gm_ac", GM_AC), ["vcm_out", "vcm_vg", "phase_deg", "gm_us"])
     dc = figures(ngspice(run_dir, "gm_dc", GM_DC), ["i_state0", "i_state0_step", "i_state1", "gout_us"])
-    cint = figures(ngspice(run_dir, "cint", CINT), ["cint_pf"])
+    cint = figures(ngspice(run_dir, "cint", CINT.format(cint_current=CINT_CURRENT), {"vcm_vg": ac["vcm_vg"]}),
+                   ["cint_pf"])
     amp = figures(ngspice(run_dir, "opamp", OPAMP, {"vcm_vg": ac["vcm_vg"]}), ["gain_db"])
     lim = figures(ngspice(run_dir, "limits", LIMITS, {"vcm_vg": ac["vcm_vg"]}),
                   ["vop_neg", "von_neg", "vop_pos", "von_pos"])

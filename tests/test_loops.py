@@ -54,8 +54,8 @@ XMPMA ma da vss vss sg13_lv_nmos w=2u l=2u
 .ends pbst
 """
 
-OTA = """* op-amp
-.subckt pdsm_integ_ota vdd vss vgp vgn vop von cmc bp bn rst rstb
+INTEG = """* integrator
+.subckt pdsm_integ vdd vss vgp vgn vop von int_rst ib
 XMT   tail bn vss vss sg13_lv_nmos w=15.6u l=4u ng=3  $ 3 units
 XM1A  x1a vgp tail vss sg13_lv_nmos w=16u l=2u ng=2
 XM1B  x1b vgn tail vss sg13_lv_nmos w=16u l=2u ng=2
@@ -63,7 +63,11 @@ XM3A  x1a cmc vdd vdd sg13_lv_pmos w=12u l=4u ng=1
 XM3B  x1b cmc vdd vdd sg13_lv_pmos w=12u l=4u ng=1
 XM2A  von x1a vdd vdd sg13_lv_pmos w=96u l=2u ng=8
 XMSXN x1a rst x1b vss sg13_lv_nmos w=2u l=0.13u ng=1
-.ends pdsm_integ_ota
+XMCD1 cmc cmc vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+XMC1 cmc vs ct vss sg13_lv_nmos w=4u l=1u ng=1
+XCP1 vgp vop cap_cmim w=72.9u l=72.9u
+XMSGN vgp rst vgn vss sg13_lv_nmos w=32u l=0.13u ng=16
+.ends pdsm_integ
 """
 
 
@@ -75,6 +79,26 @@ def test_gate_moves_and_ports_grow():
     assert "Xnba vdd vss fx ref gna nbst" in out
     assert "XCC gna vss" in out
     assert "XMX a gna a a" in out
+
+
+def test_integrator_opens_at_input_gates_and_loads():
+    print("opening vgp, vgn and cmc in a flat integrator")
+    out = loops.open_loops(INTEG, "pdsm_integ", ["vgp", "vgn", "cmc"])
+    assert ".subckt pdsm_integ vdd vss vgp vgn vop von int_rst ib vgp_gate vgn_gate cmc cmc_gate" in out
+    assert "XM1A x1a vgp_gate tail vss" in out
+    assert "XM1B x1b vgn_gate tail vss" in out
+    assert "XM3A x1a cmc_gate vdd vdd" in out
+    assert "XM3B x1b cmc_gate vdd vdd" in out
+    # the diode stays with its driver, the caps and switches with the net
+    assert "XMCD1 cmc cmc vdd vdd" in out
+    assert "XCP1 vgp vop" in out
+    assert "XMSGN vgp rst vgn vss" in out
+
+
+def test_diode_alone_is_no_gate():
+    text = INTEG.replace("XM3A  x1a cmc", "XM3A  x1a cmx").replace("XM3B  x1b cmc", "XM3B  x1b cmx")
+    with pytest.raises(loops.BenchError):
+        loops.open_loops(text, "pdsm_integ", ["cmc"])
 
 
 def test_continuation_lines_are_joined():
@@ -114,7 +138,7 @@ def test_flatten_names_inner_nets_as_the_layout_does():
 
 def test_flatten_missing_subckt_fails():
     with pytest.raises(loops.BenchError):
-        loops.flatten(SCHEMATIC, "pdsm_integ_ota", "xota")
+        loops.flatten(SCHEMATIC, "pdsm_integ", "xint")
 
 
 def test_every_group_found_once_in_the_schematic():
@@ -154,13 +178,13 @@ def test_missing_group_fails():
 
 
 def test_stage1_devices():
-    stage1 = [path[-1] for path, _ in loops.stage1_devices(loops.flatten(OTA, "pdsm_integ_ota", "xota"))]
+    stage1 = [path[-1] for path, _ in loops.stage1_devices(loops.flatten(INTEG, "pdsm_integ", "xint"))]
     assert stage1 == ["xmt", "xm1a", "xm1b", "xm3a", "xm3b"]
 
 
 def test_stage1_missing_devices_fail():
     with pytest.raises(loops.BenchError):
-        loops.stage1_devices(loops.flatten(OTA.replace("XM3B  x1b", "XM3B  x1c"), "pdsm_integ_ota", "xota"))
+        loops.stage1_devices(loops.flatten(INTEG.replace("XM3B  x1b", "XM3B  x1c"), "pdsm_integ", "xint"))
 
 
 # the saturation figures, run in ngspice on two NMOS devices of known state
@@ -215,7 +239,7 @@ def test_minimum_of_two_saturated_devices(tmp_path, order):
 
 def test_saturation_lines_name_every_figure():
     groups = loops.stack_groups(loops.flatten(SCHEMATIC, "pdsm_gm_core", "xcore"))
-    stage1 = loops.stage1_devices(loops.flatten(OTA, "pdsm_integ_ota", "xota"))
+    stage1 = loops.stage1_devices(loops.flatten(INTEG, "pdsm_integ", "xint"))
     text = loops.saturation_lines(groups, stage1, loops.flatten(SCHEMATIC, "pdsm_gm_core", "xcore"))
     for figure in ["fold_sat_mv", "integ_sat_mv", "gfold_us"] + [f"{name}_mv" for name in groups]:
         assert f'echo "{figure} = $&{figure}"' in text
