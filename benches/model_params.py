@@ -443,6 +443,14 @@ def chopped_offset(i_state0, i_state1, i_state0_step, step=1e-3):
     return gm, (i_state0 - i_state1) / (2 * gm), (i_state0 + i_state1) / 2
 
 
+def integrator_capacitance(text):
+    """C_int a side (pF) from the C_int deck's output; fails unless it is positive."""
+    value = figures(text, ["cint_pf"])["cint_pf"]
+    if not value > 0:
+        raise BenchError(f"C_int {value:.4g} pF is not positive: the state moved against the test current")
+    return value
+
+
 def output_limits(vop_neg, von_neg, vop_pos, von_pos, vcm):
     """Lowest and highest integrator output from both polarities of an open-loop drive;
     each output must swing across the common mode in both."""
@@ -506,8 +514,8 @@ def block_parameters(run_dir, vdd, geometry=pm.LONG, etf_deg=None, noise=False):
     prepare(run_dir)
     ac = figures(ngspice(run_dir, "gm_ac", GM_AC), ["vcm_out", "vcm_vg", "phase_deg", "gm_us"])
     dc = figures(ngspice(run_dir, "gm_dc", GM_DC), ["i_state0", "i_state0_step", "i_state1", "gout_us"])
-    cint = figures(ngspice(run_dir, "cint", CINT.format(cint_current=CINT_CURRENT), {"vcm_vg": ac["vcm_vg"]}),
-                   ["cint_pf"])
+    cint_pf = integrator_capacitance(ngspice(run_dir, "cint", CINT.format(cint_current=CINT_CURRENT),
+                                             {"vcm_vg": ac["vcm_vg"]}))
     amp = figures(ngspice(run_dir, "opamp", OPAMP, {"vcm_vg": ac["vcm_vg"]}), ["gain_db"])
     lim = figures(ngspice(run_dir, "limits", LIMITS, {"vcm_vg": ac["vcm_vg"]}),
                   ["vop_neg", "von_neg", "vop_pos", "von_pos"])
@@ -525,7 +533,7 @@ def block_parameters(run_dir, vdd, geometry=pm.LONG, etf_deg=None, noise=False):
         "vos_mv": vos * 1e3,
         "ires_na": ires * 1e9,
         "gout_us": dc["gout_us"],
-        "cint_pf": cint["cint_pf"],
+        "cint_pf": cint_pf,
         "gain_db": amp["gain_db"],
         "vout_min": vout_min,
         "vout_max": vout_max,

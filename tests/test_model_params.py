@@ -145,3 +145,87 @@ def test_write_parameters_round_trip(tmp_path, capsys):
     mp.write_parameters(str(tmp_path), {"gm_us": 1088.8, "phase_deg": -0.84})
     assert (tmp_path / "model.params").read_text() == "+gm_us=1088.8\n+phase_deg=-0.84\n"
     assert "gm_us = 1088.8" in capsys.readouterr().out
+
+
+# C_int from the integrator's slope, on an ideal integrator of known capacitors
+STAND_INS = """\
+.param vdd=1.2
+.lib {models}/cornerMOSlv.lib mos_tt
+.subckt pdsm_bias vdd vss ib_gm ib_int vcmi
+Rg ib_gm vss 100k
+Ri ib_int vss 100k
+Rv vcmi vss 100k
+Rng ng vss 1Meg
+Rpg pg vss 1Meg
+Rnc ncas vss 1Meg
+Rnd nd2 vss 1Meg
+Rns ns vss 1Meg
+Rrc nrc vss 1Meg
+.ends pdsm_bias
+.subckt pdsm_integ vdd vss vgp vgn vop von int_rst ib
+Ep ep 0 vgn vgp 1e4
+En en 0 vgp vgn 1e4
+Vcm cmo 0 0.6
+Rop ep xop 1k
+Ron en xon 1k
+Eop vop cmo xop 0 1
+Eon von cmo xon 0 1
+Cp {side_p} {cp}
+Cn {side_n} {cn}
+Sout xop xon int_rst vss reset
+Sin vgp vgn int_rst vss reset
+.model reset sw vt=0.6 ron=10 roff=1e12
+.ends pdsm_integ
+.subckt pdsm_ch2 vdd vss ap an bp bn ch2
+Ra ap bp 1k
+Rb an bn 1k
+.ends pdsm_ch2
+.subckt pdsm_comp vdd vss inp inn clk q
+Rq q vss 1Meg
+.ends pdsm_comp
+"""
+
+
+def run_cint(tmp_path, cp, cn, sides=("vgp vop", "vgn von"), names=("cint_pf", "slope_pos", "slope_neg")):
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    stand_ins = STAND_INS.format(models=models, cp=cp, cn=cn, side_p=sides[0], side_n=sides[1])
+    (tmp_path / "cells.spice").write_text(stand_ins)
+    (tmp_path / ".spiceinit").write_text(mp.spiceinit())
+    text = mp.ngspice(str(tmp_path), "cint", mp.CINT.format(cint_current=mp.CINT_CURRENT), {"vcm_vg": 0.6})
+    return text, mp.figures(text, list(names))
+
+
+def test_cint_of_equal_sides(tmp_path):
+    print("C_int deck on 64 pF a side, ideal op-amp")
+    text, got = run_cint(tmp_path, "64p", "64p")
+    assert mp.integrator_capacitance(text) == got["cint_pf"]
+    assert got["cint_pf"] == pytest.approx(64.0, rel=2e-3)
+    assert got["slope_pos"] < 0 < got["slope_neg"]
+
+
+def test_cint_of_unequal_sides_is_their_series_mean(tmp_path):
+    print("C_int deck on 40 and 60 pF, then 60 and 40 pF")
+    for cp, cn in (("40p", "60p"), ("60p", "40p")):
+        _, got = run_cint(tmp_path, cp, cn)
+        assert got["cint_pf"] == pytest.approx(48.0, rel=2e-3)
+
+
+def test_cint_with_crossed_capacitors_is_negative(tmp_path):
+    print("C_int deck with each capacitor on the other side's output: positive feedback")
+    text, _ = run_cint(tmp_path, "64p", "64p", sides=("vgp von", "vgn vop"))
+    with pytest.raises(mp.BenchError):
+        mp.integrator_capacitance(text)
+
+
+def test_cint_garbled_output_fails():
+    with pytest.raises(mp.BenchError):
+        mp.integrator_capacitance("cint_pf = nan\n")
+    with pytest.raises(mp.BenchError):
+        mp.integrator_capacitance("slope_pos = -3e4\n")
+
+
+def test_cint_without_output_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / ".spiceinit").write_text(mp.spiceinit())
+    with pytest.raises(mp.BenchError):
+        mp.ngspice(str(tmp_path), "cint", mp.CINT.format(cint_current=mp.CINT_CURRENT), {"vcm_vg": 0.6})
