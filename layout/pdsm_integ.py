@@ -177,7 +177,7 @@ class Item:
         for role, y, chosen in (('s', low, strips[0::2]), ('d', high, strips[1::2])):
             for x in chosen:
                 via(top, METAL1, VIA1, METAL2, gx(x), gy(y), (0.25, 0.31), (0.3, 0.3))
-            box(top, METAL2, gx(chosen[0] - 0.15), gy(y - 0.15), gx(chosen[-1] + 0.15), gy(y + 0.15))
+            box(top, METAL2, gx(chosen[0] - 0.25), gy(y - 0.15), gx(chosen[-1] + 0.25), gy(y + 0.15))
             terminals.append((nets[role], gx(chosen[0]), gy(y), 'm2'))
         return terminals
 
@@ -255,7 +255,7 @@ def resistor_string(top, library, name, count, x, y_top, outward):
 
 def contact_up(top, net, x, y, y_top, outward):
     """A resistor's head contact to a Metal3 terminal; a bottom head steps 1 um outward first."""
-    via(top, METAL1, VIA1, METAL2, x, y, (0.36, 0.26), (0.3, 0.3))
+    via(top, METAL1, VIA1, METAL2, x, y, (0.36, 0.26), (0.4, 0.4))
     if y < y_top:
         step = x + outward * 1.0
         box(top, METAL2, min(x, step) - 0.15, y - 0.15, max(x, step) + 0.15, y + 0.15)
@@ -362,12 +362,12 @@ def tie_strip(top, x, y, dx, dy, ring):
     """Join a strip's plates outward and drop them on the vss ring."""
     far = ring
     if dx:
-        box(top, TOPMETAL1, x - dx * 0.6, y - 5.0, x + dx * 3.6, y + 5.0)
+        box(top, TOPMETAL1, x - dx * 0.6, y - 5.0, x + dx * 3.8, y + 5.0)
         box(top, METAL5, x, y - 5.0, far + dx * 0.4, y + 5.0)
         square(top, TOPVIA1, x + dx * 3.0, y, 0.42)
         via(top, METAL4, VIA4, METAL5, far, y, (0.5, 0.5), (0.5, 0.5))
     else:
-        box(top, TOPMETAL1, x - 5.0, y - dy * 0.6, x + 5.0, y + dy * 3.6)
+        box(top, TOPMETAL1, x - 5.0, y - dy * 0.6, x + 5.0, y + dy * 3.8)
         box(top, METAL5, x - 5.0, y, x + 5.0, far + dy * 0.4)
         square(top, TOPVIA1, x, y + dy * 3.0, 0.42)
         via(top, METAL4, VIA4, METAL5, x, far, (0.5, 0.5), (0.5, 0.5))

@@ -9,7 +9,6 @@
 XMPB ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   $ diode, 10 uA from the bias cell
 XMPN bn ib vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ 5 uA into the NMOS diode
 XMNB bn bn vss vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.12p ad=3.12p ps=21.4u pd=21.4u $ 2 units: NMOS gate bias
-XCWBN bn vss cparasitic c=20f
 
 * Op-amp core, vop = -A (vgp - vgn)
 * stage 1: NMOS pair, PMOS loads on the CMFB's cmc; stage 2: PMOS common source into a
@@ -48,9 +47,6 @@ XCCB  nzb vop cap_cmim w=49u l=49u
 * the output short, and with it the C_int charge. Ron << 4 MOhm is enough: small devices.
 XMSXN x1a rst x1b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMSXP x1a rstb x1b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XCWX1A x1a vss cparasitic c=10f
-XCWX1B x1b vss cparasitic c=10f
-XCWCMC cmc vss cparasitic c=10f
 
 * CMFB
 * sense: 3.7 MOhm each, 7x the stage-2 output resistance, so the DM gain loses ~1 dB;
@@ -68,7 +64,6 @@ XMC1 cmc vs ct vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMC2 cd2 vr ct vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMCD1 cmc cmc vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u      $ diode, mirrors 1.5x into the stage-1 loads
 XMCD2 cd2 cd2 vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-XCWVS vs vss cparasitic c=10f
 
 * Reset, int_rst high
 * local inverters
@@ -84,8 +79,6 @@ XMSON vop rst von vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u 
 XMSOP vop rstb von vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 XMSGN vgp rst vgn vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XMSGP vgp rstb vgn vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
-XCWR rst vss cparasitic c=15f
-XCWRB rstb vss cparasitic c=15f
 
 * C_int, 64 pF a side: a current into vgp makes vop fall
 * eight 8 pF units, the PCell's largest (72.9 um: 7.98 pF), so the common centroid stays
@@ -109,10 +102,4 @@ XCN6 vgn von cap_cmim w=72.9u l=72.9u
 XCN7 vgn von cap_cmim w=72.9u l=72.9u
 XCN8 vgn von cap_cmim w=72.9u l=72.9u
 
-* wire loads: array routing on the virtual grounds, the Metal5 bottom plates on the outputs
-* (42,500 um^2 a side at 7.5 aF/um^2)
-XCWGP vgp vss cparasitic c=53f
-XCWGN vgn vss cparasitic c=53f
-XCWOP vop vss cparasitic c=320f
-XCWON von vss cparasitic c=320f
 .ends pdsm_integ
