@@ -27,11 +27,9 @@ TAP_EVERY = 16.0     # LU.a: P+ Activ within 20 um of an n-well tie
 SIDE_GAP = 3.0
 
 # C_int array (um)
-UNIT = 72.9          # MIM side of one 8 pF unit
-CHANNEL = 9.2        # MIM to MIM across a column channel
+CHANNEL = 9.2        # MIM to MIM across a column channel, at least
 ROW_GAP = 4.0        # MIM to MIM between rows
 STRIP = 3.0          # edge strips on vss
-PITCH = UNIT + CHANNEL
 
 PORTS = 'vdd vss vgp vgn vop von int_rst ib'.split()
 SUPPLIES = ('vdd', 'vss')
@@ -305,7 +303,11 @@ def array_layout(library, top, y0):
             if (device['w'], device['l']) != (DEVICES['XCP1']['w'], DEVICES['XCP1']['l']):
                 raise SystemExit('%s%d: C_int units differ' % (side, index))
     size = DEVICES['XCP1']['w']
-    pitch = size + CHANNEL
+
+    # keep the tracks 1.64 um (TM1.b) from the top plates, which small units draw past the MIM
+    plate = min(p.bounding_box()[0][0] for p in unit_cell.polygons if (p.layer, p.datatype) == TOPMETAL1)
+    channel = max(CHANNEL, 2 * (3.0 + 1.74 - plate))
+    pitch = size + channel
     channel_x = [(k - 2) * pitch for k in range(5)]
     row_y = [y0 + r * (size + ROW_GAP) for r in range(4)]
     y_end = row_y[-1] + size
@@ -314,7 +316,7 @@ def array_layout(library, top, y0):
     tracks = []
     for c in range(4):
         for r in range(4):
-            x = channel_x[c] + CHANNEL / 2
+            x = channel_x[c] + channel / 2
             top.add(gdstk.Reference(unit_cell, (x, row_y[r])))
             p_side = (c + r) % 2 == 0
             mid = row_y[r] + size / 2
@@ -333,7 +335,7 @@ def array_layout(library, top, y0):
             tracks.append(('vgn', 'von', channel_x[k] - 2.0))
 
     # edge strips, top and bottom plates joined to an M4 ring on vss
-    outer = channel_x[0] - CHANNEL / 2 - STRIP
+    outer = channel_x[0] - channel / 2 - STRIP
     ring_x = outer - 3.5
     ring_y0, ring_y1 = y0 - ROW_GAP - STRIP - 3.5, y_end + ROW_GAP + STRIP + 3.5
     long_strip = pcell(library, 'cmim', w=um(STRIP), l=um(size))
@@ -345,10 +347,10 @@ def array_layout(library, top, y0):
             top.add(gdstk.Reference(long_strip, (x, row_y[r])))
             tie_strip(top, x + STRIP / 2 if sign > 0 else x + STRIP / 2, mid, sign, 0, ring_x * -sign)
     for c in range(4):
-        mid = channel_x[c] + CHANNEL / 2 + size / 2
+        mid = channel_x[c] + channel / 2 + size / 2
         for sign in (-1, 1):
             y = y0 - ROW_GAP - STRIP if sign < 0 else y_end + ROW_GAP
-            top.add(gdstk.Reference(wide_strip, (channel_x[c] + CHANNEL / 2, y)))
+            top.add(gdstk.Reference(wide_strip, (channel_x[c] + channel / 2, y)))
             tie_strip(top, mid, y + STRIP / 2, 0, sign, ring_y0 if sign < 0 else ring_y1)
     for x0, y0_, x1, y1_ in ((ring_x - 0.75, ring_y0 - 0.75, ring_x + 0.75, ring_y1 + 0.75),
                              (-ring_x - 0.75, ring_y0 - 0.75, -ring_x + 0.75, ring_y1 + 0.75),
@@ -531,4 +533,4 @@ if __name__ == '__main__':
     os.makedirs(PCELL_DIR, exist_ok=True)
     build(target)
     if png:
-        picture(target, png, 600, 900)
+        picture(target, png, 600, 800)
