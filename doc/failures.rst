@@ -546,3 +546,23 @@ One whole-circuit run a corner
     with a last step of 6.25e-20 s, an eighth of the least step that a 50 ns cap gives
     (the mechanism of item 54). Fix: the step held at 2 ns again, as in every earlier
     crossing run.
+
+Drawn integrator
+----------------
+
+61. **Metal2 pads under the minimum area** (DRC M2.d, 40 places, first draw of
+    pdsm_integ). The source and drain straps of one-finger devices were cut 0.15 um past
+    the contact (0.3 x 0.3 um) and the resistor heads had 0.3 x 0.3 um via pads, under
+    the 0.144 um² that Metal2 needs. Fix: straps reach 0.25 um past their end contacts
+    (0.5 x 0.3 um), as in the core, and the heads' pads are 0.4 x 0.4 um.
+
+62. **TopVia1 too close to the edge of TopMetal1 at the vss strips** (DRC TV1.d, 16
+    places). The tie that joins a strip's two plates ended 0.39 um past its TopVia1,
+    against 0.42 um. Fix: the TopMetal1 of each tie reaches 0.59 um past the via.
+
+63. **C_int channels too narrow for small units** (DRC TM1.b, 56 places, in the copy
+    with 36.45 um units). The kit's cmim PCell insets the top plate 0.54 um inside the
+    MIM at 72.9 um but draws it 0.045 um past the MIM at 36.45 um, so a channel sized
+    for the large unit left 1.56 um between a plate and the next track. Fix: the
+    channel width is taken from the unit's own top plate, 9.2 um at least, which keeps
+    1.64 um for any unit size.
