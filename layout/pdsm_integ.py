@@ -35,7 +35,6 @@ PORTS = 'vdd vss vgp vgn vop von int_rst ib'.split()
 SUPPLIES = ('vdd', 'vss')
 
 
-
 def read_schematic(path):
     """The schematic's subcircuits without the sizing comments after '$'."""
     subckts = read_subckts(path)
@@ -72,19 +71,29 @@ def dummy(name):
     return item
 
 
-# rows from the bottom, each as (left half, right half) from the gutter outward; the left
-# half is drawn mirrored, so A devices sit left and B devices right of the axis
+# rows from the bottom, each as (left half, right half) from the gutter outward, the left
+# half drawn mirrored. A reset switch is split in two halves with drain and source
+# exchanged, so that vop and von (vgp and vgn) see the same diffusion.
 ROWS = [
+    # tail and NMOS bias
     ([unit('XMT')], [unit('XMNB'), unit('XMCT')]),
+    # input pair, D A B B A D
     ([unit('XM1B', 2), unit('XM1A', 2), dummy('XM1A')], [unit('XM1B', 2), unit('XM1A', 2), dummy('XM1B')]),
+    # stage-2 sinks
     ([unit('XM4A'), unit('XMNS')], [unit('XM4B'), unit('XMB')]),
+    # cascodes and the CMFB pair
     ([unit('XM4CA'), unit('XMC1')], [unit('XM4CB'), unit('XMC2')]),
+    # NMOS reset switches
     ([unit('XMSON', 2), unit('XMSGN', 2), unit('XMSXN'), unit('XMI1N')],
      [unit('XMSON', 2, swap=True), unit('XMSGN', 2, swap=True), unit('XMI2N')]),
+    # PMOS reset switches
     ([unit('XMSOP', 2), unit('XMSGP', 2), unit('XMSXP'), unit('XMI1P')],
      [unit('XMSOP', 2, swap=True), unit('XMSGP', 2, swap=True), unit('XMI2P')]),
+    # stage 2
     ([unit('XM2A')], [unit('XM2B')]),
-    ([unit('XM3A'), unit('XMCD1'), unit('XMPB'), unit('XMPN')], [unit('XM3B'), unit('XMCD2'), unit('XMPS'), unit('XMPC')]),
+    # loads and PMOS mirrors
+    ([unit('XM3A'), unit('XMCD1'), unit('XMPB'), unit('XMPN')],
+     [unit('XM3B'), unit('XMCD2'), unit('XMPS'), unit('XMPC')]),
 ]
 
 # passives beside the rows, from the rows outward: Rz, Cc, the CMFB's sense capacitor,
@@ -109,7 +118,7 @@ SPINES = 'vgp von x1a y4a vdd bn tail ct cmc rst vss rstb vs vr cd2 bs vbc int_r
 
 
 class Item:
-    """One placed MOS, tap, capacitor or resistor: its PCell and its terminals (net, x, y, layer)."""
+    """One placed MOS, tap or capacitor: its PCell and its terminals (net, x, y, layer)."""
 
     def __init__(self, library, spec, mirror):
         self.spec, self.mirror = spec, mirror
@@ -118,11 +127,9 @@ class Item:
             self.cell = pcell(library, kind, w=um(spec['w']), l=um(spec['l']), ng=str(spec['ng']))
         elif kind == 'cmim':
             self.cell = pcell(library, 'cmim', w=um(spec['w']), l=um(spec['l']))
-        elif kind in ('rhigh', 'rppd'):
-            self.cell = pcell(library, kind, w=um(spec['w']), l=um(spec['l']))
         else:
             self.cell = pcell(library, kind, w=um(1.0 if kind == 'ntap1' else 0.78), l=um(spec['height']))
-        layer = {'cmim': MIM, 'rhigh': (128, 0), 'rppd': (128, 0)}.get(kind, ACTIV)
+        layer = MIM if kind == 'cmim' else ACTIV
         boxes = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == layer]
         (self.x0, self.y0), (self.x1, self.y1) = boxes[0]
         for (x0, y0), (x1, y1) in boxes:
@@ -130,7 +137,7 @@ class Item:
         self.width, self.height = self.x1 - self.x0, self.y1 - self.y0
 
     def place(self, x, y):
-        """Put the body's lower left (right, when mirrored) corner at x, y."""
+        """Put the body's lower left corner at x, y."""
         self.x, self.y = x, y
 
     def gx(self, x):
@@ -147,8 +154,6 @@ class Item:
             return self.draw_mos(top)
         if kind == 'cmim':
             return self.draw_cap(top)
-        if kind in ('rhigh', 'rppd'):
-            return []
         return self.draw_tap(top)
 
     def draw_mos(self, top):
