@@ -28,7 +28,7 @@ def number(text):
 def read_subckts(path):
     subckts, current = {}, None
     for line in open(path).read().replace('\n+', ' ').splitlines():
-        words = line.split()
+        words = line.split(' $')[0].split()
         if not words or words[0].startswith('*'):
             continue
         if words[0].lower() == '.subckt':

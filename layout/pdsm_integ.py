@@ -35,15 +35,7 @@ PORTS = 'vdd vss vgp vgn vop von int_rst ib'.split()
 SUPPLIES = ('vdd', 'vss')
 
 
-def read_schematic(path):
-    """The schematic's subcircuits without the sizing comments after '$'."""
-    subckts = read_subckts(path)
-    for subckt in subckts.values():
-        subckt['lines'] = [words[:words.index('$')] if '$' in words else words for words in subckt['lines']]
-    return subckts
-
-
-DEVICES = flatten(read_schematic(SPICE), 'pdsm_integ')
+DEVICES = flatten(read_subckts(SPICE), 'pdsm_integ')
 
 PCELL_DIR = os.path.join(ROOT, 'build', 'layout', 'pcells')
 
