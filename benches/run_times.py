@@ -8,10 +8,13 @@ class RunTimeError(ValueError):
 
 
 def run_seconds(folder):
-    """Wall time of one run: from the first file written in its folder to the last."""
+    """Wall time of one run: from the first file written in its folder to the last.
+
+    A link (the logic's build, which a whole-circuit run links in) counts by its own
+    time, never by its target's, which was built before the run."""
     times = []
     for base, _, files in os.walk(folder):
-        times += [os.stat(os.path.join(base, name)).st_mtime for name in files]
+        times += [os.lstat(os.path.join(base, name)).st_mtime for name in files]
     if len(times) < 2:
         raise RunTimeError(f"{folder}: fewer than two files")
     return max(times) - min(times)

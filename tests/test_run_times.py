@@ -21,6 +21,18 @@ def test_run_seconds_known(tmp_path):
     assert rt.run_seconds(tmp_path / "r") == pytest.approx(600.0)
 
 
+def test_run_seconds_link_counts_by_its_own_time(tmp_path):
+    print("a run with a link to a file built 20 minutes before it")
+    make_run(tmp_path / "r", 1000.0, 1600.0)
+    target = tmp_path / "logic.vvp"
+    target.write_text("x\n")
+    os.utime(target, (-200.0, -200.0))
+    link = tmp_path / "r" / "cosim1"
+    os.symlink(target, link)
+    os.utime(link, (1000.0, 1000.0), follow_symlinks=False)
+    assert rt.run_seconds(tmp_path / "r") == pytest.approx(600.0)
+
+
 def test_run_seconds_needs_two_files(tmp_path):
     os.makedirs(tmp_path / "r")
     (tmp_path / "r" / "run.sp").write_text("x\n")
