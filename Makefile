@@ -14,7 +14,7 @@ VVP    := $(BUILD)/rtl/pdsm_ctrl_cosim.vvp
 VVP_CH2 := $(BUILD)/rtl/pdsm_ctrl_cosim_ch2.vvp
 VVP_SHORT := $(BUILD)/rtl/pdsm_ctrl_cosim_short.vvp
 RTL    := rtl/pdsm_ctrl.sv rtl/pdsm_ctrl_cosim.sv
-DRAWN  := pdsm_gm_core
+DRAWN  := pdsm_gm_core pdsm_comp
 GDS    := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all venv rtl tran test signoff gmid layout reduced clean

@@ -2,11 +2,12 @@
 
 .subckt pdsm_comp vdd vss inp inn clk q
 * Local clock drivers
-* small first inverter, the bridge's only load; ck drives the tail and four precharge
-* gates, ~15 fF with wire
-XI1 ckb clk vdd vss pdsm_comp_inv wn=0.74u wp=1.12u
-XI2 ck ckb vdd vss pdsm_comp_inv wn=2u wp=4u
-XCW1 ck vss cparasitic c=5f
+* small first inverter, the bridge's only load
+XMCN1 ckb clk vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMCP1 ckb clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+* ck drives the tail and four precharge gates, ~15 fF with wire
+XMCN2 ck ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCP2 ck ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * StrongARM latch, evaluating while clk is high
 * tail: on-resistance well below the pair's 1/gm
@@ -27,36 +28,32 @@ XM7 oa ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XM8 ob ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM9 xa ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM10 xb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCW2 oa vss cparasitic c=2f
-XCW3 ob vss cparasitic c=2f
 
 * Output inverters, oa falling when inp > inn
 * equal loads on oa and ob; strong NMOS and weak PMOS put the threshold below vdd/2, so the
 * common-mode dip of oa and ob before regeneration does not trip both
-XI3 na oa vdd vss pdsm_comp_inv wn=1u wp=0.5u
-XI4 nb ob vdd vss pdsm_comp_inv wn=1u wp=0.5u
+XMAN na oa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAP na oa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBN nb ob vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP nb ob vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* SR latch, holding q through precharge
-XG1 qi nb qbi vdd vss pdsm_comp_nor2
-XG2 qbi na qi vdd vss pdsm_comp_nor2
+* SR latch of two NOR2, holding q through precharge
+* series PMOS twice as wide as the NMOS
+XMSN1 qi nb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMSN2 qi qbi vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMSP1 sm nb vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
+XMSP2 qi qbi sm vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
+XMRN1 qbi na vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMRN2 qbi qi vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMRP1 rm na vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
+XMRP2 qbi qi rm vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
 
 * Output buffer
+XMQN1 q1 qi vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMQP1 q1 qi vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMQN2 q q1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMQP2 q q1 vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
 * dummy inverter on qbi for equal latch loads
-XI5 q1 qi vdd vss pdsm_comp_inv wn=0.74u wp=1.12u
-XI6 q q1 vdd vss pdsm_comp_inv wn=1.5u wp=2.24u
-XI7 qdum qbi vdd vss pdsm_comp_inv wn=0.74u wp=1.12u
+XMDN qdum qbi vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMDP qdum qbi vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 .ends pdsm_comp
-
-* Local inverter
-.subckt pdsm_comp_inv y a vdd vss wn=0.74u wp=1.12u
-XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends pdsm_comp_inv
-
-* NOR2, series PMOS twice as wide
-.subckt pdsm_comp_nor2 y a b vdd vss
-XMNA y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMNB y b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMPA m a vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
-XMPB y b m vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
-.ends pdsm_comp_nor2
