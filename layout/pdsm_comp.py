@@ -25,36 +25,47 @@ M3_SPACE = 0.21
 PITCH = 2.01         # one logic column: a device, its gate contact and a gap
 
 # placement: each row from the bottom, items as (name, x of the Activ's left edge, mirrored);
-# the StrongARM is mirrored about x = 0, the inputs enter from below, the clock drivers stand
-# on the left and the SR latch and output buffer on the right
-LOGIC = 9.5
+# the StrongARM is mirrored about x = 0 (the tail has a gate contact on both sides), the
+# inputs enter from below, the clock drivers stand on the left, the output inverters are
+# mirrored about their own axis and the SR latch and output buffer follow on the right
 CLOCK = -12.21
+OUTPUT = 11.0
+LOGIC = 14.22
 ROWS = [
     dict(kind='nmos', gate='below', items=[
         ('ptap', -4.56, False, 4.0), ('XM1', -2.38, True), ('XM2', 1.2, False), ('ptap', 3.78, False, 4.0)]),
     dict(kind='nmos', gate='above', items=[
         ('ptap', CLOCK - 1.78, False, 2.0), ('XMCN1', CLOCK, False), ('XMCN2', CLOCK + PITCH, False),
-        ('ptap', -5.59, False, 2.0), ('XM3', -4.02, True), ('XM0', -0.405, False), ('XM4', 3.21, False),
-        ('ptap', 4.81, False, 2.0)]
+        ('ptap', -5.59, False, 2.0), ('XM3', -4.02, True), ('XM0', -0.66, 'both'), ('XM4', 3.21, False),
+        ('ptap', 4.81, False, 2.0), ('XMAN', OUTPUT - 2.01, True), ('XMBN', OUTPUT + 1.2, False)]
         + [(name, LOGIC + PITCH * column, False) for column, name in enumerate(
-            'XMAN XMBN XMRN1 XMRN2 XMSN1 XMSN2 XMDN XMQN1 XMQN2'.split())]
-        + [('ptap', LOGIC + PITCH * 9 - 0.2, False, 2.0)]),
+            'XMRN1 XMRN2 XMSN1 XMSN2 XMDN XMQN1 XMQN2'.split())]
+        + [('ptap', LOGIC + PITCH * 7 - 0.2, False, 2.0)]),
     dict(kind='pmos', gate='below', items=[
         ('ntap', CLOCK - 2.0, False, 2.0), ('XMCP1', CLOCK, False), ('XMCP2', CLOCK + PITCH, False),
         ('ntap', -8.03, False, 2.0), ('XM9', -6.03, True), ('XM7', -4.02, True), ('XM5', -2.01, True),
-        ('XM6', 1.2, False), ('XM8', 3.21, False), ('XM10', 5.22, False), ('ntap', 7.03, False, 2.0)]
+        ('XM6', 1.2, False), ('XM8', 3.21, False), ('XM10', 5.22, False), ('ntap', 7.03, False, 2.0),
+        ('XMAP', OUTPUT - 2.01, True), ('XMBP', OUTPUT + 1.2, False)]
         + [(name, LOGIC + PITCH * column, False) for column, name in enumerate(
-            'XMAP XMBP XMRP1 XMRP2 XMSP1 XMSP2 XMDP XMQP1 XMQP2'.split())]
-        + [('ntap', LOGIC + PITCH * 9 - 0.2, False, 2.0)]),
+            'XMRP1 XMRP2 XMSP1 XMSP2 XMDP XMQP1 XMQP2'.split())]
+        + [('ntap', LOGIC + PITCH * 7 - 0.2, False, 2.0)]),
 ]
 
-# track table: each channel from the bottom, a level as (nets side by side, width); channel k
-# lies below row k. oa and ob have the clock on their outer sides, once each.
+# track table: each channel from the bottom, a level as (nets side by side, width), a net
+# given as (net, x0, x1) where its track must reach further than its pins; channel k lies
+# below row k. oa and ob run over one span with the clock beside each, once, over one span
+# too, and the spines of xa and xb cross the same tracks. na and nb keep off oa and ob.
+CLOCK_SPAN = (-9.79, 6.5)
+OUT_SPAN = (-6.5, OUTPUT + 0.85)
 CHANNELS = [
     [(['inp', 'inn'], TRACK_W)],
     [(['tl'], TRACK_W), (['xa', 'xb'], TRACK_W), (['vss'], 0.6)],
-    [(['clk', 'ck', 'na', 'qi', 'q1', 'q'], TRACK_W), (['ckb', 'oa', 'nb', 'qdum'], TRACK_W),
-     (['ob', 'qbi'], TRACK_W), (['ck', 'rm', 'sm'], TRACK_W), (['xa', 'xb'], TRACK_W)],
+    [(['clk', ('ck',) + CLOCK_SPAN, 'qi', 'q1', 'q'], TRACK_W),
+     (['ckb', ('oa',) + OUT_SPAN, 'qbi'], TRACK_W),
+     ([('ob',) + OUT_SPAN, 'qdum'], TRACK_W),
+     ([('ck',) + CLOCK_SPAN, 'rm', 'sm'], TRACK_W),
+     (['xa', 'xb', 'na'], TRACK_W),
+     (['nb'], TRACK_W)],
     [(['vdd'], 1.0)],
 ]
 
@@ -62,7 +73,7 @@ CHANNELS = [
 SPINES = {'xa': [-5.88], 'xb': [5.88], 'ck': [CLOCK + PITCH + 0.66]}
 
 # nets whose tracks are drawn over one common span
-SAME_SPAN = [('oa', 'ob')]
+SAME_SPAN = [('oa', 'ob'), ('ck',)]
 
 # ports that run out to the cell's edge
 EDGE = {'clk': 'left', 'q': 'right'}
@@ -76,7 +87,8 @@ class Item:
     """One placed PCell, with its pins (net, x, y, direction)."""
 
     def __init__(self, library, row, name, x, mirror, height=None):
-        self.name, self.mirror, self.row = name, mirror, row
+        self.name, self.row = name, row
+        self.mirror, self.both = mirror is True, mirror == 'both'
         if name in ('ptap', 'ntap'):
             self.device = None
             self.cell = pcell(library, name + '1', w=um(1.0 if name == 'ntap' else 0.78), l=um(height))
@@ -126,22 +138,27 @@ class Item:
         strips = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
                          for p in self.cell.polygons if (p.layer, p.datatype) == METAL1})
 
-        # gate bar beyond the Activ on the gate's side, contact beside the Activ
+        # gate bar beyond the Activ on the gate's side, contacts beside the Activ
         if self.row['gate'] == 'below':
             bar0, bar1, end, direction = -0.64, -0.30, -0.18, 'down'
         else:
             bar0, bar1, end, direction = h + 0.30, h + 0.64, h + 0.18, 'up'
         for x in fingers:
             box(top, GATPOLY, gx(x - l / 2), gy(end), gx(x + l / 2), gy(bar1 if direction == 'up' else bar0))
-        box(top, GATPOLY, gx(-GATE_X - 0.2), gy(bar0), gx(fingers[-1] + l / 2), gy(bar1))
-        cx, cy = gx(-GATE_X), gy((bar0 + bar1) / 2)
-        square(top, CONT, cx, cy, 0.16)
-        via(top, METAL1, VIA1, METAL2, cx, cy, (0.36, 0.36), (0.3, 0.5))
-        pins = [(device['g'], cx, cy, direction)]
+        contacts = [-GATE_X, self.width + GATE_X] if self.both else [-GATE_X]
+        box(top, GATPOLY, gx(-GATE_X - 0.2), gy(bar0),
+            gx(self.width + GATE_X + 0.2 if self.both else fingers[-1] + l / 2), gy(bar1))
+        pins = []
+        for x in contacts:
+            cx, cy = gx(x), gy((bar0 + bar1) / 2)
+            square(top, CONT, cx, cy, 0.16)
+            via(top, METAL1, VIA1, METAL2, cx, cy, (0.36, 0.36), (0.3, 0.5))
+            pins.append((device['g'], cx, cy, direction))
 
-        # source and drain: away from the gate where the net has a track there
+        # source and drain strips: away from the gate where the net has a track there
         away, toward = ((above, below) if direction == 'down' else (below, above))
-        for role, x in (('s', strips[0]), ('d', strips[1])):
+        for index, x in enumerate(strips):
+            role = 'sd'[index % 2]
             net = device[role]
             if net in away:
                 side = 'up' if direction == 'down' else 'down'
@@ -155,8 +172,12 @@ class Item:
         return pins
 
 
+def net_of(entry):
+    return entry if isinstance(entry, str) else entry[0]
+
+
 def level_nets(channel):
-    return {net for nets, _ in channel for net in nets}
+    return {net_of(entry) for nets, _ in channel for entry in nets}
 
 
 def build(output):
@@ -214,7 +235,7 @@ def build(output):
     for channel, pins in enumerate(pins_by_channel):
         levels = CHANNELS[channel]
         for net, x, py, side in pins:
-            found = [k for k, (nets, _) in enumerate(levels) if net in nets]
+            found = [k for k, (nets, _) in enumerate(levels) if net in map(net_of, nets)]
             if not found:
                 raise SystemExit('%s: no track in channel %d' % (net, channel))
             k = found[-1] if side == 'down' else found[0]
@@ -238,9 +259,13 @@ def build(output):
 
     # draw the tracks, nets of one group over one span, ports out to the edge
     (cell_x0, _), (cell_x1, _) = top.bounding_box()
+    reach = {(channel, k, entry[0]): entry[1:] for channel, levels in enumerate(CHANNELS)
+             for k, (nets, _) in enumerate(levels) for entry in nets if not isinstance(entry, str)}
     extent = {}
     for (channel, k, net), xs in spans.items():
         x0, x1 = min(xs) - 0.25, max(xs) + 0.25
+        if (channel, k, net) in reach:
+            x0, x1 = min(x0, reach[channel, k, net][0]), max(x1, reach[channel, k, net][1])
         x0, x1 = min(x0, (x0 + x1) / 2 - 0.4), max(x1, (x0 + x1) / 2 + 0.4)
         if EDGE.get(net) == 'left':
             x0 = cell_x0
