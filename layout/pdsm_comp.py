@@ -25,55 +25,68 @@ M3_SPACE = 0.21
 PITCH = 2.01         # one logic column: a device, its gate contact and a gap
 
 # placement: each row from the bottom, items as (name, x of the Activ's left edge, mirrored);
-# the StrongARM is mirrored about x = 0 (the tail has a gate contact on both sides), the
-# inputs enter from below, the clock drivers stand on the left, the output inverters are
-# mirrored about their own axis and the SR latch and output buffer follow on the right
-CLOCK = -12.21
-OUTPUT = 11.0
-LOGIC = 14.22
+# the StrongARM, its output inverters and the two NOR2 of the SR latch are mirrored about
+# x = 0 (the tail has a gate contact on both sides), with the dummy inverter on qbi facing
+# the buffer on qi; the inputs enter from below, the clock drivers stand at the left end
+# and the output buffer at the right
+OUTPUT = 9.2
+CLOCK = -OUTPUT - 4 * PITCH - 2.65
+COLUMNS = [('XMBN', 'XMBP'), ('XMSN1', 'XMSP1'), ('XMSN2', 'XMSP2'), ('XMQN1', 'XMQP1'), ('XMQN2', 'XMQP2')]
+MIRRORED = [('XMAN', 'XMAP'), ('XMRN1', 'XMRP1'), ('XMRN2', 'XMRP2'), ('XMDN', 'XMDP')]
+
+
+def logic(row):
+    right = [(column[row], OUTPUT + PITCH * index, False) for index, column in enumerate(COLUMNS)]
+    left = [(column[row], -OUTPUT - 0.81 - PITCH * index, True) for index, column in enumerate(MIRRORED)]
+    clock = [(name, CLOCK + PITCH * index, False) for index, name in enumerate(
+        ('XMCN1', 'XMCN2') if row == 0 else ('XMCP1', 'XMCP2'))]
+    return clock + left[::-1], right
+
+
+LEFT_N, RIGHT_N = logic(0)
+LEFT_P, RIGHT_P = logic(1)
+END = OUTPUT + PITCH * len(COLUMNS) - 0.2
 ROWS = [
     dict(kind='nmos', gate='below', items=[
         ('ptap', -4.56, False, 4.0), ('XM1', -2.38, True), ('XM2', 1.2, False), ('ptap', 3.78, False, 4.0)]),
-    dict(kind='nmos', gate='above', items=[
-        ('ptap', CLOCK - 1.78, False, 2.0), ('XMCN1', CLOCK, False), ('XMCN2', CLOCK + PITCH, False),
+    dict(kind='nmos', gate='above', items=[('ptap', CLOCK - 1.78, False, 2.0)] + LEFT_N + [
         ('ptap', -5.59, False, 2.0), ('XM3', -4.02, True), ('XM0', -0.66, 'both'), ('XM4', 3.21, False),
-        ('ptap', 4.81, False, 2.0), ('XMAN', OUTPUT - 2.01, True), ('XMBN', OUTPUT + 1.2, False)]
-        + [(name, LOGIC + PITCH * column, False) for column, name in enumerate(
-            'XMRN1 XMRN2 XMSN1 XMSN2 XMDN XMQN1 XMQN2'.split())]
-        + [('ptap', LOGIC + PITCH * 7 - 0.2, False, 2.0)]),
-    dict(kind='pmos', gate='below', items=[
-        ('ntap', CLOCK - 2.0, False, 2.0), ('XMCP1', CLOCK, False), ('XMCP2', CLOCK + PITCH, False),
+        ('ptap', 4.81, False, 2.0)] + RIGHT_N + [('ptap', END, False, 2.0)]),
+    dict(kind='pmos', gate='below', items=[('ntap', CLOCK - 2.0, False, 2.0)] + LEFT_P + [
         ('ntap', -8.03, False, 2.0), ('XM9', -6.03, True), ('XM7', -4.02, True), ('XM5', -2.01, True),
-        ('XM6', 1.2, False), ('XM8', 3.21, False), ('XM10', 5.22, False), ('ntap', 7.03, False, 2.0),
-        ('XMAP', OUTPUT - 2.01, True), ('XMBP', OUTPUT + 1.2, False)]
-        + [(name, LOGIC + PITCH * column, False) for column, name in enumerate(
-            'XMRP1 XMRP2 XMSP1 XMSP2 XMDP XMQP1 XMQP2'.split())]
-        + [('ntap', LOGIC + PITCH * 7 - 0.2, False, 2.0)]),
+        ('XM6', 1.2, False), ('XM8', 3.21, False), ('XM10', 5.22, False), ('ntap', 7.03, False, 2.0)]
+        + RIGHT_P + [('ntap', END, False, 2.0)]),
 ]
 
 # track table: each channel from the bottom, a level as (nets side by side, width), a net
-# given as (net, x0, x1) where its track must reach further than its pins; channel k lies
-# below row k. oa and ob run over one span with the clock beside each, once, over one span
-# too, and the spines of xa and xb cross the same tracks. na and nb keep off oa and ob.
-CLOCK_SPAN = (-9.79, 6.5)
-OUT_SPAN = (-6.5, OUTPUT + 0.85)
+# given as (net, x0, x1) where its track reaches from x0 to x1 and serves the pins there;
+# channel k lies below row k. oa and ob run over one span between two vss shields, with the
+# clock beyond each shield; na and nb, qi and qbi, rm and sm are drawn as mirror images, so
+# that oa and ob meet the same wires.
+CLOCK_END = -CLOCK - PITCH - 0.41
+SHIELD = (-9.1, 9.1)
 CHANNELS = [
     [(['inp', 'inn'], TRACK_W)],
     [(['tl'], TRACK_W), (['xa', 'xb'], TRACK_W), (['vss'], 0.6)],
-    [(['clk', ('ck',) + CLOCK_SPAN, 'qi', 'q1', 'q'], TRACK_W),
-     (['ckb', ('oa',) + OUT_SPAN, 'qbi'], TRACK_W),
-     ([('ob',) + OUT_SPAN, 'qdum'], TRACK_W),
-     ([('ck',) + CLOCK_SPAN, 'rm', 'sm'], TRACK_W),
-     (['xa', 'xb', 'na'], TRACK_W),
-     (['nb'], TRACK_W)],
+    [(['clk', ('ck', -CLOCK_END, CLOCK_END)], TRACK_W),
+     ([('vss',) + SHIELD], TRACK_W),
+     (['ckb', 'oa'], TRACK_W),
+     (['ob'], TRACK_W),
+     ([('vss',) + SHIELD], TRACK_W),
+     ([('ck',) + SHIELD], TRACK_W),
+     (['xa', 'xb'], TRACK_W),
+     (['na', 'nb'], TRACK_W),
+     (['qi', 'q1', 'q'], TRACK_W),
+     (['qbi', 'qdum'], TRACK_W),
+     (['rm', 'sm'], TRACK_W)],
     [(['vdd'], 1.0)],
 ]
 
 # vertical Metal3 joining a net's tracks in different levels
-SPINES = {'xa': [-5.88], 'xb': [5.88], 'ck': [CLOCK + PITCH + 0.66]}
+SPINES = {'xa': [-5.88], 'xb': [5.88], 'ck': [-6.9, 6.9], 'vss': [-5.2, 5.2]}
 
 # nets whose tracks are drawn over one common span
-SAME_SPAN = [('oa', 'ob'), ('ck',)]
+SAME_SPAN = [('oa', 'ob')]
 
 # ports that run out to the cell's edge
 EDGE = {'clk': 'left', 'q': 'right'}
@@ -126,7 +139,7 @@ class Item:
         below, above = channels_of
         if self.device is None:
             net = 'vdd' if self.name == 'ntap' else 'vss'
-            up = net in above
+            up = (net in above) if self.row['gate'] == 'below' else (net not in below)
             x, y = self.gx((self.x0 + self.x1) / 2), self.gy(self.y1 - 0.4 if up else self.y0 + 0.4)
             via(top, METAL1, VIA1, METAL2, x, y, (0.29, 0.31), (0.3, 0.5))
             return [(net, x, y, 'up' if up else 'down')]
@@ -174,6 +187,12 @@ class Item:
 
 def net_of(entry):
     return entry if isinstance(entry, str) else entry[0]
+
+
+def serves(entry, net, x):
+    """A track of the net that a pin at x may use: a track with its own reach serves
+    only the pins within it."""
+    return net_of(entry) == net and (isinstance(entry, str) or entry[1] <= x <= entry[2])
 
 
 def level_nets(channel):
@@ -235,7 +254,7 @@ def build(output):
     for channel, pins in enumerate(pins_by_channel):
         levels = CHANNELS[channel]
         for net, x, py, side in pins:
-            found = [k for k, (nets, _) in enumerate(levels) if net in map(net_of, nets)]
+            found = [k for k, (nets, _) in enumerate(levels) if any(serves(entry, net, x) for entry in nets)]
             if not found:
                 raise SystemExit('%s: no track in channel %d' % (net, channel))
             k = found[-1] if side == 'down' else found[0]
