@@ -546,3 +546,27 @@ One whole-circuit run a corner
     with a last step of 6.25e-20 s, an eighth of the least step that a 50 ns cap gives
     (the mechanism of item 54). Fix: the step held at 2 ns again, as in every earlier
     crossing run.
+
+Drawn comparator (pdsm_comp)
+----------------------------
+
+61. **Wrong decisions at ±1 mV on the first extraction** (comp_tran on Magic's netlist, 4
+    errors at ss_cold and at ff_hot; at tt the run stopped with "timestep too small" at
+    3.95 us on node ap). Cause: the clock coupled 0.99 fF to oa and 1.65 fF to ob. Its
+    track beside oa ended at the tail's gate, the one beside ob ran on to the outer
+    precharge gates, and the output inverters stood side by side, so na coupled to both
+    oa and ob. Fix: the tail drawn in two fingers with its drain on the axis and a gate
+    contact on each side, and both clock tracks drawn over one span. Errors fell to 0 at
+    the three corners and the tt run completed.
+
+62. **Trip point 0.25 to 0.85 mV off the schematic's** (a hand-run deck outside signoff:
+    the input ramped from -2 to +2 mV in 0.1 mV steps through CH2, one decision a
+    microsecond, on Magic's netlist; ff_hot, where the schematic trips between 0 and
+    +0.1 mV). Cause: near metastability, na and nb rise together and kick oa and ob
+    through their couplings, which differed (0.45 against 0.50 fF, with loads of 4.8
+    against 3.3 fF on na and nb). Any clock imbalance also counts: 0.03 fF more on ob
+    moved the trip point by -0.5 mV, and 0.35 fF more on oa put it beyond +2 mV. Fix:
+    the output inverters and the two NOR2 drawn as mirror images about the StrongARM's
+    axis, oa and ob run between two vss shields, and the clock runs beyond each shield.
+    The clock now couples 2.163 and 2.168 fF, and the trip point is in the schematic's
+    0.1 mV step at tt, ss_cold and ff_hot.
