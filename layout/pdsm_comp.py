@@ -24,11 +24,9 @@ MARGIN = 0.5         # from a row's last pad to its channel's first track
 M3_SPACE = 0.21
 PITCH = 2.01         # one logic column: a device, its gate contact and a gap
 
-# placement: each row from the bottom, items as (name, x of the Activ's left edge, mirrored);
-# the StrongARM, its output inverters and the two NOR2 of the SR latch are mirrored about
-# x = 0 (the tail has a gate contact on both sides), with the dummy inverter on qbi facing
-# the buffer on qi; the inputs enter from below, the clock drivers stand at the left end
-# and the output buffer at the right
+# placement, rows from the bottom: (name, left edge of the Activ, mirrored)
+# The StrongARM, its output inverters and the two NOR2 are mirror images about x = 0, so
+# that oa and ob, xa and xb carry equal loads. The inputs enter from below.
 OUTPUT = 9.2
 CLOCK = -OUTPUT - 4 * PITCH - 2.65
 COLUMNS = [('XMBN', 'XMBP'), ('XMSN1', 'XMSP1'), ('XMSN2', 'XMSP2'), ('XMQN1', 'XMQP1'), ('XMQN2', 'XMQP2')]
@@ -36,6 +34,7 @@ MIRRORED = [('XMAN', 'XMAP'), ('XMRN1', 'XMRP1'), ('XMRN2', 'XMRP2'), ('XMDN', '
 
 
 def logic(row):
+    """A logic row's items left and right of the StrongARM (row 0 NMOS, 1 PMOS)."""
     right = [(column[row], OUTPUT + PITCH * index, False) for index, column in enumerate(COLUMNS)]
     left = [(column[row], -OUTPUT - 0.81 - PITCH * index, True) for index, column in enumerate(MIRRORED)]
     clock = [(name, CLOCK + PITCH * index, False) for index, name in enumerate(
@@ -58,11 +57,10 @@ ROWS = [
         + RIGHT_P + [('ntap', END, False, 2.0)]),
 ]
 
-# track table: each channel from the bottom, a level as (nets side by side, width), a net
-# given as (net, x0, x1) where its track reaches from x0 to x1 and serves the pins there;
-# channel k lies below row k. oa and ob run over one span between two vss shields, with the
-# clock beyond each shield; na and nb, qi and qbi, rm and sm are drawn as mirror images, so
-# that oa and ob meet the same wires.
+# track table, channels from the bottom (channel k below row k): levels as (nets side by
+# side, width), a net as (net, x0, x1) where its track has its own reach
+# oa and ob run between two vss shields with the clock beyond each, all over one span.
+# A clock imbalance of 0.03 fF between them moved the trip point by 0.5 mV.
 CLOCK_END = -CLOCK - PITCH - 0.41
 SHIELD = (-9.1, 9.1)
 CHANNELS = [
