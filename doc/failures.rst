@@ -555,9 +555,9 @@ Drawn comparator (pdsm_comp)
     3.95 us on node ap). Cause: the clock coupled 0.99 fF to oa and 1.65 fF to ob. Its
     track beside oa ended at the tail's gate, the one beside ob ran on to the outer
     precharge gates, and the output inverters stood side by side, so na coupled to both
-    oa and ob. Fix: the tail drawn in two fingers with its drain on the axis and a gate
-    contact on each side, and both clock tracks drawn over one span. Errors fell to 0 at
-    the three corners and the tt run completed.
+    oa and ob. Fix: the tail drawn with a gate contact on each side, and both clock
+    tracks drawn over one span. Errors fell to 0 at the three corners and the tt run
+    completed.
 
 62. **Trip point 0.25 to 0.85 mV off the schematic's** (a hand-run deck outside signoff:
     the input ramped from -2 to +2 mV in 0.1 mV steps through CH2, one decision a
@@ -568,5 +568,14 @@ Drawn comparator (pdsm_comp)
     moved the trip point by -0.5 mV, and 0.35 fF more on oa put it beyond +2 mV. Fix:
     the output inverters and the two NOR2 drawn as mirror images about the StrongARM's
     axis, oa and ob run between two vss shields, and the clock runs beyond each shield.
-    The clock now couples 2.163 and 2.168 fF, and the trip point is in the schematic's
-    0.1 mV step at tt, ss_cold and ff_hot.
+    The clock then coupled 2.163 and 2.168 fF, and with the two-finger tail of item 63
+    the trip point was in the schematic's 0.1 mV step at tt, ss_cold and ff_hot.
+
+63. **The model's comparator deck stopped with a two-finger tail** (model_swing at tt, in a
+    merge of this branch with the drawn integrator: "timestep too small" on node ap at
+    2.0 us, a clock fall, on the reduced netlist; at 24 us on the flat schematic). The
+    tail had been drawn in two fingers to put its drain on the axis. The same deck ran
+    with the tail in one finger, with rshunt = 1e12, or with a 1 ns step, so the cause
+    is taken to be numerical. Fix: the tail is one finger again. Its drain sits 0.26 um
+    off the axis, which moves the trip point to +0.1 to +0.2 mV at ff_hot and +0.2 to
+    +0.3 mV at tt, against 0 to +0.1 mV on the schematic.

@@ -49,7 +49,7 @@ ROWS = [
     dict(kind='nmos', gate='below', items=[
         ('ptap', -4.56, False, 4.0), ('XM1', -2.38, True), ('XM2', 1.2, False), ('ptap', 3.78, False, 4.0)]),
     dict(kind='nmos', gate='above', items=[('ptap', CLOCK - 1.78, False, 2.0)] + LEFT_N + [
-        ('ptap', -5.59, False, 2.0), ('XM3', -4.02, True), ('XM0', -0.66, 'both'), ('XM4', 3.21, False),
+        ('ptap', -5.59, False, 2.0), ('XM3', -4.02, True), ('XM0', -0.405, 'both'), ('XM4', 3.21, False),
         ('ptap', 4.81, False, 2.0)] + RIGHT_N + [('ptap', END, False, 2.0)]),
     dict(kind='pmos', gate='below', items=[('ntap', CLOCK - 2.0, False, 2.0)] + LEFT_P + [
         ('ntap', -8.03, False, 2.0), ('XM9', -6.03, True), ('XM7', -4.02, True), ('XM5', -2.01, True),

@@ -10,8 +10,9 @@ XMCN2 ck ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMCP2 ck ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * StrongARM latch, evaluating while clk is high
-* tail: on-resistance well below the pair's 1/gm; two fingers, so its drain sits on the axis
-XM0 tl ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail: on-resistance well below the pair's 1/gm; one finger, since with two the model's
+* comparator deck stopped with 'timestep too small' at a clock fall
+XM0 tl ck vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * input pair: L = 0.5 um for the lower Vt (0.34 V at ss_cold against 0.49 V at 0.13 um),
 * so the 0.54 V common mode at 1.08 V, -40 C still gives ~0.2 V of overdrive;
 * W*L = 2 um^2 for ~3.9 mV sigma of offset; separate devices, drawn side by side
