@@ -577,5 +577,5 @@ Drawn comparator (pdsm_comp)
     tail had been drawn in two fingers to put its drain on the axis. The same deck ran
     with the tail in one finger, with rshunt = 1e12, or with a 1 ns step, so the cause
     is taken to be numerical. Fix: the tail is one finger again. Its drain sits 0.26 um
-    off the axis, which moves the trip point to +0.1 to +0.2 mV at ff_hot and +0.2 to
-    +0.3 mV at tt, against 0 to +0.1 mV on the schematic.
+    off the axis, which moves the trip point to +0.1 to +0.2 mV at ff_hot and ss_cold and
+    +0.2 to +0.3 mV at tt, against 0 to +0.1 mV on the schematic.
