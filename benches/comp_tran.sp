@@ -2,6 +2,8 @@ comp_tran: CH2 swap quad and comparator, decisions at +-1 mV and +-300 mV
 
 .param vdd=1.2
 .param vcm={vdd/2}
+.include ../spice/pdsm_ch2.spice
+.include ../spice/pdsm_comp.spice
 
 vsup vdd 0 {vdd}
 
