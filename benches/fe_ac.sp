@@ -18,8 +18,8 @@ Xgm vdd 0 inp vcmi outp outn ch1 ib_gm pdsm_gm
 * ammeters into the integrator's virtual grounds
 Vmp outp vgp 0
 Vmn outn vgn 0
-XCW1 vgp 0 cparasitic c=15f
-XCW2 vgn 0 cparasitic c=15f
+XCW1 vgp 0 cparasitic c=20f
+XCW2 vgn 0 cparasitic c=20f
 Xint vdd 0 vgp vgn vop von rst ib_int pdsm_integ
 Xch2 vdd 0 vop von cp cn ch2 pdsm_ch2
 Xcmp vdd 0 cp cn clk q pdsm_comp

@@ -21,8 +21,8 @@ V4 xgpb gpb dc 0 ac 0
 I4 0 xgpb dc 0 ac 0
 V5 xvtop vtop dc 0 ac 0
 I5 0 xvtop dc 0 ac 0
-XCW1 vgp 0 cparasitic c=15f
-XCW2 vgn 0 cparasitic c=15f
+XCW1 vgp 0 cparasitic c=20f
+XCW2 vgn 0 cparasitic c=20f
 
 * integrator, the whole cell, probes at the op-amp's input gates and on the loads' cmc
 Xint vdd 0 vgp vgn vop von irst ib_int gpg gng xcmc cmco pdsm_integ

@@ -38,8 +38,8 @@ Xgm vdd 0 inp vcmi outp outn ch1 ib_gm pdsm_gm
 * ammeters into the integrator's virtual grounds
 Vmp outp vgp 0
 Vmn outn vgn 0
-XCW1 vgp 0 cparasitic c=15f
-XCW2 vgn 0 cparasitic c=15f
+XCW1 vgp 0 cparasitic c=20f
+XCW2 vgn 0 cparasitic c=20f
 Xint vdd 0 vgp vgn vop von rst ib_int pdsm_integ
 Xch2 vdd 0 vop von cp cn ch2 pdsm_ch2
 Xcmp vdd 0 cp cn clk q pdsm_comp
@@ -143,8 +143,8 @@ Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 Vdrv drive 0 PULSE(0 {{vdd}} 0 2n 2n {{16*tck-2n}} {{tper}})
 Xetf drive inp vcmi emf0 bench_etf vdd={{vdd}} phi={etf_deg} vpp={vpp} vos=0 noise=0 tsn={{tck}}
 Xgm vdd 0 inp vcmi vgp vgn ch1 ib_gm pdsm_gm
-XCW1 vgp 0 cparasitic c=15f
-XCW2 vgn 0 cparasitic c=15f
+XCW1 vgp 0 cparasitic c=20f
+XCW2 vgn 0 cparasitic c=20f
 Xint vdd 0 vgp vgn vop von int_rst ib_int pdsm_integ
 
 * one reference held in every period, edges as the logic gives them; reset released

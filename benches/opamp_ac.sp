@@ -13,8 +13,8 @@ XMLG ib_gm ib_gm vdd vdd sg13_lv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u 
 Xint vdd 0 vgp vgn vop von int_rst ib_int pdsm_integ
 Vrst rsts 0 0
 Rrst rsts int_rst 1k
-XCW1 vgp 0 cparasitic c=15f
-XCW2 vgn 0 cparasitic c=15f
+XCW1 vgp 0 cparasitic c=20f
+XCW2 vgn 0 cparasitic c=20f
 
 * loads: CH2 and the comparator, controls held low
 Xch2 vdd 0 vop von cp cn ch2 pdsm_ch2

@@ -25,8 +25,8 @@ Xdut vdd_c 0 ib_gm ib_int vcmi pdsm_bias
 Rtp vcmi inp 20k
 Xgm vramp 0 inp vcmi vgp vgn ch1 ib_gm_l pdsm_gm
 Xint vramp 0 vgp vgn vop von rst ib_int_l pdsm_integ
-XCW1 vgp 0 cparasitic c=15f
-XCW2 vgn 0 cparasitic c=15f
+XCW1 vgp 0 cparasitic c=20f
+XCW2 vgn 0 cparasitic c=20f
 
 * CH1 and int_rst held low behind 1 kOhm
 Vch chs 0 dc 0

@@ -11,13 +11,16 @@ Xch2 vdd vss vop von cp cn ch2 pdsm_ch2
 Xcmp vdd vss cp cn cmp_clk q pdsm_comp
 
 * Wire loads
-* from a 400 x 300 um floorplan at ~0.1 fF/um: virtual grounds 150 um, integrator
-* outputs 100 um, bias lines 200 um
-XCW1 vgp vss cparasitic c=15f
-XCW2 vgn vss cparasitic c=15f
-XCW3 vop vss cparasitic c=10f
-XCW4 von vss cparasitic c=10f
+* from the drawn blocks' floorplan at ~0.1 fF/um: the integrator (361 x 488 um, its pins
+* at the bottom) above the gm-stage core (200 x 348 um, outputs at mid-height), CH2 and
+* the comparator beside the core under the integrator's outputs, the bias cell on the
+* core's other side. Virtual grounds 200 um, integrator outputs 200 um, ib_gm 200 um,
+* ib_int 430 um, vcmi 250 um.
+XCW1 vgp vss cparasitic c=20f
+XCW2 vgn vss cparasitic c=20f
+XCW3 vop vss cparasitic c=20f
+XCW4 von vss cparasitic c=20f
 XCW5 ib_gm vss cparasitic c=20f
-XCW6 ib_int vss cparasitic c=20f
-XCW7 vcmi vss cparasitic c=20f
+XCW6 ib_int vss cparasitic c=43f
+XCW7 vcmi vss cparasitic c=25f
 .ends pdsm_top
