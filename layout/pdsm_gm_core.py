@@ -12,132 +12,145 @@ from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, 
 from draw import pcell as kit_pcell
 
 SPICE = os.path.join(ROOT, 'spice', 'pdsm_gm_core.spice')
-
-# grid of the wiring (um)
-GAP = 1.4            # Activ to Activ between items of a row
-GATE_X = 0.6         # gate contact beside the Activ, on the gutter side
-TRACK_W, TRACK_PITCH = 0.2, 0.8
-RISER_W = 0.26
-CHANNEL_MARGIN = 0.8
-TAP_EVERY = 16.0     # LU.a: P+ Activ within 20 um of an n-well tie
-
-PORTS = 'vdd vss inp inn outp outn ch1 vbp vbn vbnc vbpc vrefn vrefp vtop'.split()
-
-
 DEVICES = flatten(read_subckts(SPICE), 'pdsm_gm_core')
-
-
+PORTS = 'vdd vss inp inn outp outn ch1 vbp vbn vbnc vbpc vrefn vrefp vtop'.split()
 PCELL_DIR = os.path.join(ROOT, 'build', 'layout', 'pcells')
 
+# grid (um)
+GAP = 1.4            # Activ to Activ in a group
+WELL_GAP = 4.6       # Activ to Activ between groups: n-wells of different nets 1.8 apart
+GATE_X = 0.6         # gate contact beside the Activ, on the axis side
+TRACK_W, PITCH = 0.2, 0.8
+SUPPLY_W = 1.2
+RISER_W = 0.26
+MARGIN = 0.8
+TAP_EVERY = 16.0     # LU.a, LU.b: Activ within 20 um of a tie
+RAIL_W = 4.0
 
-def pcell(library, name, **params):
-    return kit_pcell(library, PCELL_DIR, name, **params)
+
+# name the B twin of every A device and net
+
+TWINS = dict(XM1='XM2', XMF1='XMF2', XMS1='XMS2', XMS4='XMS3', XMS5='XMS6', XMS8='XMS7', XMNCA='XMNCB',
+             XMPCA='XMPCB', XMTA='XMTB', fx='fy', inp='inn', outp='outn', ta='tb', sna='snb', spa='spb',
+             gna='gnb', gpa='gpb', c='cb')
+TWINS.update({b: a for a, b in list(TWINS.items())})
 
 
-# describe items: MOS units, dummies and MIM capacitors with the nets of their terminals
+def twin(name):
+    for a, b in (('Xnba.', 'Xnbb.'), ('Xpba.', 'Xpbb.'), ('xnba_', 'xnbb_'), ('xpba_', 'xpbb_')):
+        if name.startswith(a):
+            return b + name[len(a):]
+        if name.startswith(b):
+            return a + name[len(b):]
+    return TWINS.get(name, name)
 
-def unit(name, part=1, dummy_net=None):
+
+# describe items: MOS units, dummies, capacitors
+
+def unit(name, fingers=None):
     device = DEVICES[name]
-    if device['ng'] % part:
-        raise SystemExit('%s: %d fingers do not split into %d units' % (name, device['ng'], part))
-    nets = dict(g=device['g'], s=device['s'], d=device['d'])
-    if dummy_net:
-        nets = dict(g=dummy_net, s=dummy_net, d=dummy_net)
-    return dict(kind=device['kind'], name=name, nets=nets, w=device['w'] / part, l=device['l'],
-                ng=device['ng'] // part, well=device['b'] if device['kind'] == 'pmos' else None)
+    fingers = fingers or device['ng']
+    return dict(kind=device['kind'], name=name, device=name, nets=dict(g=device['g'], s=device['s'], d=device['d']),
+                w=device['w'] * fingers / device['ng'], l=device['l'], ng=fingers,
+                well=device['b'] if device['kind'] == 'pmos' else 'vss')
 
 
 def dummy(name):
-    """One finger of the device's own, every terminal on its bulk."""
-    device = DEVICES[name]
-    item = unit(name, device['ng'], dummy_net=device['b'])
+    item = unit(name, 1)
+    item['nets'] = dict(g=item['well'], s=item['well'], d=item['well'])
     item['name'] = name + ' dummy'
+    item['dummy'] = True
     return item
 
 
 def capacitor(name):
     device = DEVICES[name]
-    return dict(kind='cmim', name=name, nets=dict(top=device['top'], bottom=device['bottom']),
-                w=device['w'], l=device['l'])
+    return dict(kind='cmim', name=name, device=name, nets=dict(top=device['top'], bottom=device['bottom']),
+                w=device['w'], l=device['l'], well=None)
 
 
-def partner(name):
-    """The B-side twin of an A-side device (None: no twin)."""
-    for a, b in (('Xnba.', 'Xnbb.'), ('Xpba.', 'Xpbb.')):
-        if name.startswith(a):
-            return b + name[len(a):]
-    twins = dict(XM1='XM2', XMF1='XMF2', XMS1='XMS2', XMS4='XMS3', XMS5='XMS6', XMS8='XMS7',
-                 XMNCA='XMNCB', XMPCA='XMPCB', XMTA='XMTB', XMT='XMT')
-    return twins.get(name)
+def mirror(groups):
+    """The B twins of a half-row's items, in the same order."""
+    def twin_of(spec):
+        name = twin(spec['device'])
+        if spec['kind'] == 'cmim':
+            return capacitor(name)
+        return dummy(name) if spec.get('dummy') else unit(name, spec['ng'])
+    return [[twin_of(spec) for spec in group] for group in groups]
 
 
-def twin_net(net):
-    for a, b in (('xnba_', 'xnbb_'), ('xpba_', 'xpbb_'), ('xnbb_', 'xnba_'), ('xpbb_', 'xpba_')):
-        if net.startswith(a):
-            return b + net[len(a):]
-    twins = dict(fx='fy', inp='inn', outp='outn', ta='tb', sna='snb', spa='spb', gna='gnb', gpa='gpb', c='cb')
-    twins.update({b: a for a, b in twins.items()})
-    return twins.get(net)
+# place matched pairs: A and B units from the axis outward on the left, swapped on the right
+
+def matched(a, b, pattern, fingers):
+    group = [dummy(a)] + [unit(a if slot == 'A' else b, fingers) for slot in pattern] + [dummy(a)]
+    return [group]
 
 
-def mirrored(items):
-    return [unit(partner(item['name']), DEVICES[item['name']]['ng'] // item['ng'])
-            for item in items if partner(item['name'])]
+PAIR = ['AB', 'BA']
+FOLDING = ['ABABAB', 'BABABAB', 'ABABABA', 'BABABA']
+N_BOOSTER = 'Xnba.XMNS%d'
+P_BOOSTER = 'Xpba.XMPS%d'
 
 
-def centroid(a, b, rows, units):
-    """Half-rows (gutter outward) of two matched devices cut into units.
-
-    A and B alternate along a row and swap sides from row to row, so both have
-    their centroid on the gutter; slots left over become dummies at the ends,
-    where every half-row has one more at each end."""
-    per_row = -(-units // rows)
-    slots = {(row, side, i): (a, b)[(i + row + side) % 2]
-             for row in range(rows) for side in (0, 1) for i in range(per_row)}
-    spare = {a: rows * per_row - units, b: rows * per_row - units}
-    for key in sorted(slots, key=lambda key: (-key[2], key[1], key[0])):
-        if spare[slots[key]]:
-            spare[slots[key]] -= 1
-            slots[key] = None
-    halves = [[dummy(a)] + [unit(slots[row, side, i], units) if slots[row, side, i] else dummy(a)
-                            for i in range(per_row)] + [dummy(a)] for row in range(rows) for side in (0, 1)]
-    return [(halves[2 * row], halves[2 * row + 1]) for row in range(rows)]
+def devices(*names):
+    return [unit(name) for name in names]
 
 
-# list the rows from the bottom, each as (left half, right half) from the gutter outward
+# rows from the bottom: left half as groups from the axis outward (the right half is its mirror)
 
-def symmetric(*names):
-    left = [unit(name) for name in names]
-    return left, mirrored(left)
+ROWS = [
+    dict(name='tail', left=[[unit('XMT', 6)]], right=[[unit('XMT', 6)]]),
+    *[dict(name='pair%d' % index, left=matched('XM1', 'XM2', pattern, 5), ties='ends')
+      for index, pattern in enumerate(PAIR)],
+    *[dict(name='fold%d' % index, left=matched('XMF1', 'XMF2', pattern, 1), ties='strip')
+      for index, pattern in enumerate(FOLDING)],
+    dict(name='nswitch', left=[devices('XMS1', 'XMS4', 'XMNCA', *[N_BOOSTER % i for i in (1, 2, 3, 4, 5, 6, 7, 8)],
+                                       'Xnba.XMNKA', 'Xnba.XMNKB', 'Xnba.XMNCA', 'Xnba.XMNCB')]),
+    dict(name='nboost', left=[devices('Xnba.XMNMA', 'Xnba.XMNMB', *[N_BOOSTER % i for i in (9, 10, 11, 12)],
+                                      'Xnba.XMN0'), devices('Xnba.XMNA', 'Xnba.XMNB')]),
+    dict(name='pboost', left=[devices('Xpba.XMPA', 'Xpba.XMPB', 'Xpba.XMPMA', 'Xpba.XMPMB',
+                                      *[P_BOOSTER % i for i in (9, 10, 11, 12)], 'Xpba.XMP0')]),
+    dict(name='pswitch', left=[devices('XMPCA', 'XMS5', 'XMS8', 'XMTA', *[P_BOOSTER % i for i in range(1, 9)],
+                                       'Xpba.XMPKA', 'Xpba.XMPKB', 'Xpba.XMPCA', 'Xpba.XMPCB')]),
+    dict(name='driver', left=[devices('Xdrv.XMI1', 'Xdrv.XMI3', 'Xdrv.XMI5')],
+         right=[devices('Xdrv.XMI2', 'Xdrv.XMI4', 'Xdrv.XMI6')]),
+    dict(name='caps', left=[[capacitor('Xnba.XCC'), capacitor('Xpba.XCC')]]),
+]
 
+# tracks of the channel above each row, from the bottom; 'a/b' is a on the left and b on the right
+TRACKS = {
+    'tail': ['vdd', 'vbp', 'tail'],
+    'pair0': ['fx', 'fy', 'tail', 'inp', 'inn'],
+    'pair1': ['fx', 'fy', 'tail', 'inp', 'inn'],
+    'fold0': ['vss', 'fx', 'fy', 'vbn'],
+    'fold1': ['vss', 'fx', 'fy', 'vbn'],
+    'fold2': ['vss', 'fx', 'fy', 'vbn'],
+    'fold3': ['vss', 'fx', 'fy', 'vbn'],
+    'nswitch': ['vss', 'vbn', 'xnba_ka/xnbb_ka', 'xnba_kb/xnbb_kb', 'vbnc', 'xnba_da/xnbb_da', 'gna/gnb',
+                'outp/outn', 'sna/snb', 'fx', 'fy', 'xnba_fa/xnbb_fa', 'xnba_fb/xnbb_fb', 'vss', 'c', 'cb',
+                'vss', 'xnba_ga/xnbb_ga', 'xnba_gb/xnbb_gb', 'vrefn'],
+    'nboost': ['vdd', 'vbp', 'xnba_bt/xnbb_bt', 'xnba_fa/xnbb_fa', 'xnba_fb/xnbb_fb', 'xnba_ga/xnbb_ga',
+               'xnba_gb/xnbb_gb', 'vss', 'c', 'cb', 'vss', 'xnba_ma/xnbb_ma', 'xnba_mb/xnbb_mb',
+               'xnba_da/xnbb_da', 'gna/gnb'],
+    'pboost': ['vss', 'vbn', 'xpba_bt/xpbb_bt', 'xpba_ua/xpbb_ua', 'xpba_ub/xpbb_ub', 'xpba_ga/xpbb_ga',
+               'xpba_gb/xpbb_gb', 'vss', 'c', 'cb', 'vss', 'xpba_ma/xpbb_ma', 'xpba_mb/xpbb_mb',
+               'xpba_da/xpbb_da', 'gpa/gpb'],
+    'pswitch': ['vdd', 'vtop', 'vbp', 'ta', 'tb', 'xpba_ua/xpbb_ua', 'xpba_ub/xpbb_ub', 'xpba_ga/xpbb_ga',
+                'xpba_gb/xpbb_gb', 'vrefp', 'vss', 'c', 'cb', 'vss', 'xpba_wa/xpbb_wa', 'xpba_wb/xpbb_wb',
+                'spa/spb', 'vbpc', 'xpba_da/xpbb_da', 'outp/outn', 'gpa/gpb'],
+    'driver': ['vdd', 'ch1', 'xdrv_n1', 'vss', 'c', 'cb', 'vss'],
+    'caps': ['vss', 'gna/gnb', 'gpa/gpb'],
+}
 
-def drivers(kind):
-    return [unit('Xdrv.XMI%d' % index) for index in ((1, 3, 5) if kind == 'nmos' else (2, 4, 6))]
-
-
-ROWS = []
-if DEVICES['XMT']['ng'] % 2:
-    ROWS.append(([unit('XMT')], []))
-else:
-    ROWS.append(([unit('XMT', 2)], [unit('XMT', 2)]))
-PAIR_FINGERS = DEVICES['XM1']['ng']
-ROWS += centroid('XM1', 'XM2', 2, 4 if PAIR_FINGERS % 4 == 0 else 2 if PAIR_FINGERS % 2 == 0 else 1)
-ROWS += centroid('XMF1', 'XMF2', -(-DEVICES['XMF1']['ng'] // 4), DEVICES['XMF1']['ng'])
-ROWS.append(symmetric('XMS1', 'XMS4', *['Xnba.XMNS%d' % i for i in range(1, 9)], 'Xnba.XMNKA', 'Xnba.XMNKB'))
-ROWS.append(symmetric('XMNCA', 'Xnba.XMNCA', 'Xnba.XMNCB'))
-left, right = symmetric('Xnba.XMNMA', 'Xnba.XMNMB', *['Xnba.XMNS%d' % i for i in range(9, 13)], 'Xnba.XMN0')
-ROWS.append((left, right + drivers('pmos')))
-ROWS.append(symmetric('Xnba.XMNA', 'Xnba.XMNB'))
-left, right = symmetric(*['Xpba.XMPS%d' % i for i in range(9, 13)], 'Xpba.XMPMA', 'Xpba.XMPMB', 'Xpba.XMP0',
-                        'Xpba.XMPA', 'Xpba.XMPB')
-ROWS.append((left + drivers('nmos'), right))
-ROWS.append(symmetric('XMPCA', 'Xpba.XMPCA', 'Xpba.XMPCB', 'XMTA'))
-ROWS.append(symmetric('XMS5', 'XMS8', *['Xpba.XMPS%d' % i for i in range(1, 9)], 'Xpba.XMPKA', 'Xpba.XMPKB'))
-ROWS.append(([capacitor('Xnba.XCC'), capacitor('Xpba.XCC')], [capacitor('Xnbb.XCC'), capacitor('Xpbb.XCC')]))
+# vertical spines on Metal3, from the axis outward on the left (the right holds the twins);
+# a column holds nets whose spans do not meet, a span given as (net, first row, last row)
+GUTTER = [['c', 'tail'], [('vss', 'nswitch', 'driver')], ['fx'], ['inp', 'outp'], ['vbp'], ['vbn']]
+OUTER = [['xnba_ga', 'xpba_ga'], ['xnba_gb', 'xpba_gb'], ['xnba_fa', 'xpba_ua'], ['xnba_fb', 'xpba_ub'],
+         ['xnba_da', 'xpba_da'], ['gna'], ['gpa']]
 
 
 class Item:
-    """One placed item: its PCell, its wiring to M2/M3, and its risers (net, x, y)."""
+    """One placed item: its PCell and its risers (net, x, y)."""
 
     def __init__(self, library, spec, mirror):
         self.spec, self.mirror = spec, mirror
@@ -147,16 +160,17 @@ class Item:
         elif kind == 'cmim':
             self.cell = pcell(library, 'cmim', w=um(spec['w']), l=um(spec['l']))
         else:
-            self.cell = pcell(library, kind, w=um(1.0 if kind == 'ntap1' else 0.78), l=um(spec['height']))
+            self.cell = pcell(library, kind, w=um(spec['w']), l=um(spec['height']))
         layer = (36, 0) if kind == 'cmim' else ACTIV
         boxes = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == layer]
-        (self.x0, self.y0), (self.x1, self.y1) = boxes[0]
-        for (x0, y0), (x1, y1) in boxes:
-            self.x0, self.y0, self.x1, self.y1 = min(x0, self.x0), min(y0, self.y0), max(x1, self.x1), max(y1, self.y1)
+        self.x0 = min(b[0][0] for b in boxes)
+        self.y0 = min(b[0][1] for b in boxes)
+        self.x1 = max(b[1][0] for b in boxes)
+        self.y1 = max(b[1][1] for b in boxes)
         self.width, self.height = self.x1 - self.x0, self.y1 - self.y0
 
     def place(self, x, y):
-        """Put the Activ's lower left (right, when mirrored) corner at x, y."""
+        """Put the Activ's lower left corner at x, y."""
         self.x, self.y = x, y
 
     def gx(self, x):
@@ -164,6 +178,9 @@ class Item:
 
     def gy(self, y):
         return self.y + y - self.y0
+
+    def span(self):
+        return sorted((self.gx(self.x0), self.gx(self.x1)))
 
     def draw(self, top):
         top.add(gdstk.Reference(self.cell, (self.gx(0), self.gy(0)), rotation=math.pi if self.mirror else 0,
@@ -173,7 +190,9 @@ class Item:
             return self.draw_mos(top)
         if kind == 'cmim':
             return self.draw_cap(top)
-        return self.draw_tap(top)
+        x, y = self.gx((self.x0 + self.x1) / 2), self.gy(self.y1 - 0.4)
+        via(top, METAL1, VIA1, METAL2, x, y, (0.29, 0.31), (0.3, 0.5))
+        return [(self.spec['net'], x, y)]
 
     def draw_mos(self, top):
         fingers = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
@@ -184,7 +203,7 @@ class Item:
         gx, gy = self.gx, self.gy
         nets = self.spec['nets']
 
-        # gate bar below the Activ, contact beside it
+        # join the gates below the Activ, contact on the axis side
         bar_y0, bar_y1 = -0.64, -0.30
         for x in fingers:
             box(top, GATPOLY, gx(x - l / 2), gy(-0.18), gx(x + l / 2), gy(bar_y0))
@@ -194,7 +213,7 @@ class Item:
         via(top, METAL1, VIA1, METAL2, cx, cy, (0.36, 0.36), (0.3, 0.5))
         risers = [(nets['g'], cx, cy)]
 
-        # source strap at the bottom, drain strap at the top
+        # strap sources at the bottom, drains at the top
         for role, y, chosen in (('s', 0.2, strips[0::2]), ('d', h - 0.2, strips[1::2])):
             for x in chosen:
                 via(top, METAL1, VIA1, METAL2, gx(x), gy(y), (0.25, 0.31), (0.3, 0.3))
@@ -202,13 +221,8 @@ class Item:
             risers.append((nets[role], gx(chosen[0]), gy(y)))
         return risers
 
-    def draw_tap(self, top):
-        x, y = self.gx((self.x0 + self.x1) / 2), self.gy(self.y1 - 0.4)
-        via(top, METAL1, VIA1, METAL2, x, y, (0.29, 0.31), (0.3, 0.5))
-        return [(self.spec['nets']['b'], x, y)]
-
     def draw_cap(self, top):
-        """Top plate up on TopMetal1, bottom plate on Metal5, both to Metal3 above the capacitor."""
+        """Top plate up on TopMetal1, bottom plate on Metal5, both down to Metal3 above the capacitor."""
         risers = []
         y = self.gy(self.y1 + 2.6)
         for role, x in (('top', self.width * 0.3), ('bottom', self.width * 0.7)):
@@ -225,27 +239,50 @@ class Item:
         return risers
 
     def top_edge(self):
-        extra = 3.8 if self.spec['kind'] == 'cmim' else 0.5
-        return self.gy(self.y1) + extra
+        return self.gy(self.y1) + (3.8 if self.spec['kind'] == 'cmim' else 0.5)
 
 
-def with_taps(specs):
-    """Ties at both ends of a half-row and every TAP_EVERY um between."""
-    if not specs or specs[0]['kind'] == 'cmim':
-        return specs
-    if len({(spec['kind'], spec['well']) for spec in specs}) > 1:
-        raise SystemExit('a half-row holds one kind of MOS in one well: %s' % [spec['name'] for spec in specs])
-    height = max(2.0, max(spec['w'] / spec['ng'] for spec in specs))
-    tie = dict(kind='ntap1' if specs[0]['kind'] == 'pmos' else 'ptap1', name='tap', height=height,
-               nets=dict(b=specs[0]['well'] or 'vss'))
+def pcell(library, name, **params):
+    return kit_pcell(library, PCELL_DIR, name, **params)
+
+
+def tie(group, height):
+    well = group[0]['well']
+    if group[0]['kind'] == 'pmos':
+        return dict(kind='ntap1', name='tie', w=1.0, height=height, net=well)
+    return dict(kind='ptap1', name='tie', w=0.78, height=height, net='vss')
+
+
+def with_ties(group, ties):
+    """Ties at both ends of a group, and every TAP_EVERY um between unless the group is matched."""
+    if group[0]['kind'] == 'cmim':
+        return group
+    if len({(spec['kind'], spec['well']) for spec in group}) > 1:
+        raise SystemExit('a group holds one kind of MOS in one well: %s' % [spec['name'] for spec in group])
+    height = max(2.0, max(spec['w'] / spec['ng'] for spec in group)) + (0.5 if ties == 'strip' else 0.0)
+    if ties in ('ends', 'strip'):
+        return [tie(group, height)] + group + [tie(group, height)]
     sequence, run = [], TAP_EVERY
-    for spec in specs:
+    for spec in group:
         if run >= TAP_EVERY:
-            sequence.append(tie)
+            sequence.append(tie(group, height))
             run = 0.0
         sequence.append(spec)
         run += spec['ng'] * (spec['l'] + 0.38) + 0.3 + GAP
-    return sequence + [tie]
+    return sequence + [tie(group, height)]
+
+
+def centroid(rows, a, b):
+    """Finger-weighted centroids of two devices over the placed items."""
+    places = {a: [], b: []}
+    for row in rows:
+        for half in row['halves']:
+            for item in half:
+                if item.spec['name'] in places:
+                    x0, x1 = item.span()
+                    places[item.spec['name']].append(((x0 + x1) / 2, item.y, item.spec['ng']))
+    return [tuple(sum(p[k] * p[2] for p in places[n]) / sum(p[2] for p in places[n]) for k in (0, 1))
+            for n in (a, b)]
 
 
 # place and wire
@@ -254,14 +291,19 @@ def build(output):
     library = {}
     top = gdstk.Cell('pdsm_gm_core')
     rows = []
-    for left, right in ROWS:
-        rows.append([[Item(library, spec, mirror=(side == 0)) for spec in with_taps(specs)]
-                     for side, specs in ((0, left), (1, right))])
+    for row in ROWS:
+        left = row['left']
+        right = row.get('right') or mirror(left)
+        halves = []
+        for side, groups in ((0, left), (1, right)):
+            halves.append([[Item(library, spec, mirror=(side == 0)) for spec in with_ties(group, row.get('ties'))]
+                           for group in groups])
+        rows.append(dict(row, groups=halves, halves=[[item for group in half for item in group] for half in halves]))
 
     # check that every device is drawn with all its fingers
     fingers = dict.fromkeys(DEVICES, 0)
     for row in rows:
-        for half in row:
+        for half in row['halves']:
             for item in half:
                 if item.spec['name'] in DEVICES:
                     fingers[item.spec['name']] += item.spec.get('ng', 1)
@@ -269,140 +311,174 @@ def build(output):
     if wrong:
         raise SystemExit('not drawn as in the schematic: %s' % ' '.join(wrong))
 
-    # give a spine to every net in more than one channel, in the gutter of its side
-    channel_nets = []
+    # place each half from the gutter outward
+    half_gutter = len(GUTTER) * PITCH + GATE_X + 1.2
     for row in rows:
-        nets = set()
-        for half in row:
-            for item in half:
-                nets.update(item.spec['nets'].values())
-        channel_nets.append(nets)
-    sides = {}
-    for row in rows:
-        for side, half in enumerate(row):
-            for item in half:
-                for net in item.spec['nets'].values():
-                    sides.setdefault(net, set()).add(side)
-    spanning = sorted(net for net in sides if sum(net in nets for nets in channel_nets) > 1)
-    centre = [net for net in spanning if len(sides[net]) == 2]
-    twins = [net for net in centre if twin_net(net) in centre]
-    centre = ([net for net in reversed(twins) if twin_net(net) > net] + [net for net in centre if net not in twins]
-              + [net for net in twins if twin_net(net) < net])
-    half_gutter = len(centre) * TRACK_PITCH / 2 + GATE_X + 1.2
-    spine_x = {net: (index - (len(centre) - 1) / 2) * TRACK_PITCH for index, net in enumerate(centre)}
-
-    # place each half from the gutter outward, the left half mirrored
-    reach = []
-    for row in rows:
-        reach.append([])
-        for side, half in enumerate(row):
+        for side, half in enumerate(row['groups']):
             cursor = half_gutter
-            for item in half:
-                item.place(-cursor - item.width if side == 0 else cursor, 0.0)
-                cursor += item.width + GAP + (1.2 if item.spec['kind'] == 'cmim' else 0.0)
-            reach[-1].append(cursor)
-        reach[-1] = [max(reach[-1])] * 2
+            for group in half:
+                for item in group:
+                    item.place(-cursor - item.width if side == 0 else cursor, 0.0)
+                    cursor += item.width + GAP + (1.2 if item.spec['kind'] == 'cmim' else 0.0)
+                cursor += WELL_GAP - GAP
+    reach = max(abs(x) for row in rows for half in row['halves'] for item in half for x in item.span())
+    outer_x = reach + GATE_X + 1.2
+    rail_x = {'vss': outer_x + len(OUTER) * PITCH + 0.6 + RAIL_W / 2}
+    rail_x['vdd'] = rail_x['vss'] + RAIL_W + 1.0
 
-    # set outer spines beside the widest row they pass, clear of the spines they meet
-    for side in (0, 1):
-        placed = []
-        span = {net: [index for index, nets in enumerate(channel_nets) if net in nets]
-                for net in spanning if sides[net] == {side}}
-        need = {net: max(reach[index][side] for index in range(span[net][0], span[net][-1] + 1))
-                for net in span}
-        for net in sorted(span, key=lambda net: (need[net], net)):
-            x = need[net]
-            for other_x, low, high in sorted(placed):
-                if low <= span[net][-1] and span[net][0] <= high and abs(x - other_x) < TRACK_PITCH:
-                    x = other_x + TRACK_PITCH
-            placed.append((x, span[net][0], span[net][-1]))
-            spine_x[net] = -x if side == 0 else x
+    # spine columns
+    columns = {}
+    for base, table in ((0.5 * PITCH, GUTTER), (outer_x, OUTER)):
+        for index, column in enumerate(table):
+            for entry in column:
+                net, first, last = entry if isinstance(entry, tuple) else (entry, None, None)
+                x = base + index * PITCH
+                columns.setdefault(net, []).append((-x, first, last))
+                columns.setdefault(twin(net), []).append((x, first, last))
 
     # stack the rows from the bottom, a channel of tracks above each
+    names = [row['name'] for row in rows]
     y = 0.0
-    tracks = {}
-    risers_by_row = []
     for index, row in enumerate(rows):
-        for half in row:
+        for half in row['halves']:
             for item in half:
                 item.place(item.x, y + 0.75)
-        risers = []
-        for half in row:
+        row['risers'] = []
+        for half in row['halves']:
             for item in half:
-                risers += item.draw(top)
-        risers_by_row.append(risers)
-        row_top = max(item.top_edge() for half in row for item in half)
-        # share a track between nets whose spans do not meet, a net and its twin alike
-        spans = {}
-        for net, x, *_ in risers:
-            spans.setdefault(net, [x] + ([spine_x[net]] if net in spine_x else [])).append(x)
-        spans = {net: (min(xs) - 0.5, max(xs) + 0.5) for net, xs in spans.items()}
-        used = []
-        for net in sorted(spans, key=lambda net: min(abs(x) for x in spans[net])):
-            if index in dict(tracks.get(net, [])):
-                continue
-            twin = twin_net(net)
-            apart = (twin in spans and index not in dict(tracks.get(twin, []))
-                     and (spans[twin][1] < spans[net][0] or spans[net][1] < spans[twin][0]))
-            group = [net, twin] if apart else [net]
-            k = next((k for k, taken in enumerate(used + [[]]) if not any(
-                low < spans[member][1] and spans[member][0] < high for member in group for low, high in taken)))
-            if k == len(used):
-                used.append([])
-            for member in group:
-                used[k].append(spans[member])
-                tracks.setdefault(member, []).append((index, row_top + CHANNEL_MARGIN + k * TRACK_PITCH))
-        y = row_top + 2 * CHANNEL_MARGIN + len(used) * TRACK_PITCH
-        # draw one n-well a half-row
-        for half in row:
-            groups = {}
-            for item in half:
-                if item.spec['kind'] in ('pmos', 'ntap1'):
-                    net = item.spec['nets']['b'] if item.spec['kind'] == 'ntap1' else item.spec['well']
-                    groups.setdefault(net, []).append(item)
-            for net, items in groups.items():
-                x0 = min(min(item.gx(item.x0), item.gx(item.x1)) for item in items) - 1.1
-                x1 = max(max(item.gx(item.x0), item.gx(item.x1)) for item in items) + 1.1
-                box(top, NWELL, x0, min(item.gy(item.y0) for item in items) - 0.31,
-                    x1, max(item.gy(item.y1) for item in items) + 0.31)
+                row['risers'] += item.draw(top)
+        row_top = max(item.top_edge() for half in row['halves'] for item in half)
+        if row.get('ties') == 'strip':
+            row_top = draw_strips(library, top, row) + 0.5
+        track_y = row_top + MARGIN
+        row['tracks'] = []
+        for entry in TRACKS[row['name']]:
+            nets = entry.split('/')
+            width = SUPPLY_W if nets[0] in ('vdd', 'vss') else TRACK_W
+            track_y += width / 2
+            row['tracks'].append((nets, track_y, width))
+            track_y += width / 2 + PITCH - TRACK_W
+        y = track_y + MARGIN
+        missing = {net for net, *_ in row['risers']} - {net for nets, *_ in row['tracks'] for net in nets}
+        if missing:
+            raise SystemExit('%s: no track for %s' % (row['name'], ' '.join(sorted(missing))))
+        draw_wells(top, row)
 
-    # wire risers (Metal3) to tracks (Metal2) and tracks to spines (Metal3)
-    for index, risers in enumerate(risers_by_row):
-        for riser in risers:
+    # find which channels each net reaches, and its spines
+    reached = {}
+    for index, row in enumerate(rows):
+        for nets, *_ in row['tracks']:
+            for net in nets:
+                reached.setdefault(net, set()).add(index)
+    spines = []
+    for net, places in columns.items():
+        for x, first, last in places:
+            low = names.index(first) if first else min(reached[net])
+            high = names.index(last) if last else max(reached[net])
+            spines.append((net, x, low, high))
+    for net, indices in reached.items():
+        if len(indices) > 1 and net not in rail_x and net not in columns:
+            raise SystemExit('%s reaches %d channels and has no spine' % (net, len(indices)))
+    for a in spines:
+        for b in spines:
+            if a < b and a[1] == b[1] and a[2] <= b[3] and b[2] <= a[3]:
+                raise SystemExit('spines of %s and %s meet' % (a[0], b[0]))
+
+    # draw risers (Metal3) up to the tracks (Metal2), tracks and spines
+    labelled = set()
+    for index, row in enumerate(rows):
+        track_of = {net: (track_y, width) for nets, track_y, width in row['tracks'] for net in nets}
+        for riser in row['risers']:
             net, x, y0 = riser[:3]
-            track_y = dict(tracks[net])[index]
+            track_y = track_of[net][0]
             box(top, METAL3, x - RISER_W / 2, y0 - 0.16, x + RISER_W / 2, track_y + 0.16)
             if len(riser) == 3:
                 square(top, VIA2, x, y0, 0.19)
             square(top, VIA2, x, track_y, 0.19)
-    for net, places in tracks.items():
-        for index, track_y in places:
-            xs = [riser[1] for riser in risers_by_row[index] if riser[0] == net]
-            if net in spine_x:
-                xs.append(spine_x[net])
-                square(top, VIA2, spine_x[net], track_y, 0.19)
-            x0, x1 = min(xs) - 0.25, max(xs) + 0.25
-            x0, x1 = min(x0, (x0 + x1) / 2 - 0.4), max(x1, (x0 + x1) / 2 + 0.4)
-            box(top, METAL2, x0, track_y - TRACK_W / 2, x1, track_y + TRACK_W / 2)
-        if net in spine_x:
-            ys = [track_y for _, track_y in places]
-            box(top, METAL3, spine_x[net] - TRACK_W / 2, min(ys) - 0.16, spine_x[net] + TRACK_W / 2, max(ys) + 0.16)
-        if net in PORTS:
-            index, track_y = places[0]
-            x = min(riser[1] for riser in risers_by_row[index] if riser[0] == net)
-            label(top, METAL2, net, x, track_y)
+        for nets, track_y, width in row['tracks']:
+            for side, net in enumerate(nets):
+                xs = [x for name, x, *_ in row['risers'] if name == net]
+                xs += [x for name, x, low, high in spines if name == net and low <= index <= high]
+                if net in rail_x:
+                    xs += [-rail_x[net], rail_x[net]]
+                if len(nets) == 2 and any((x > 0) != (side == 1) for x in xs):
+                    raise SystemExit('%s: %s crosses the axis on a shared track' % (row['name'], net))
+                if not xs:
+                    continue
+                end = RAIL_W / 2 if net in rail_x else 0.25
+                x0, x1 = min(xs) - end, max(xs) + end
+                x0, x1 = min(x0, (x0 + x1) / 2 - 0.4), max(x1, (x0 + x1) / 2 + 0.4)
+                box(top, METAL2, x0, track_y - width / 2, x1, track_y + width / 2)
+                for x, *_ in [spine[1:] for spine in spines if spine[0] == net and spine[2] <= index <= spine[3]]:
+                    square(top, VIA2, x, track_y, 0.19)
+                if net in PORTS and net not in labelled and net not in rail_x:
+                    label(top, METAL2, net, x0 + 0.3, track_y)
+                    labelled.add(net)
+    bottom = 0.0
+    ceiling = y
+    for net, x, low, high in spines:
+        y0 = min(track_y for nets, track_y, _ in rows[low]['tracks'] if net in nets)
+        y1 = max(track_y for nets, track_y, _ in rows[high]['tracks'] if net in nets)
+        box(top, METAL3, x - TRACK_W / 2, y0 - 0.16, x + TRACK_W / 2, y1 + 0.16)
 
-    missing = [net for net in PORTS if net not in tracks]
+    # draw the supply rails on Metal3 and Metal4 at both edges
+    for net, x in rail_x.items():
+        for sign in (-1, 1):
+            box(top, METAL3, sign * x - RAIL_W / 2, bottom, sign * x + RAIL_W / 2, ceiling)
+            box(top, METAL4, sign * x - RAIL_W / 2, bottom, sign * x + RAIL_W / 2, ceiling)
+            for row in rows:
+                for nets, track_y, _ in row['tracks']:
+                    if net in nets:
+                        for dx in (-1.5, -0.75, 0.0, 0.75, 1.5):
+                            for dy in (-0.3, 0.3):
+                                square(top, VIA2, sign * x + dx, track_y + dy, 0.19)
+                                square(top, VIA3, sign * x + dx, track_y + dy, 0.19)
+        label(top, METAL4, net, -x, bottom + 2.0)
+
+    # check the matched devices' centroids
+    for a, b in (('XM1', 'XM2'), ('XMF1', 'XMF2')):
+        (ax, ay), (bx, by) = centroid(rows, a, b)
+        if abs(ax - bx) > 0.01 or abs(ay - by) > 0.01:
+            raise SystemExit('%s and %s: centroids (%.2f, %.2f) and (%.2f, %.2f)' % (a, b, ax, ay, bx, by))
+
+    missing = [net for net in PORTS if not any(net in nets for row in rows for nets, *_ in row['tracks'])]
     if missing:
         raise SystemExit('ports without a wire: %s' % ' '.join(missing))
     write(top, library, output)
-    count = sum(len(half) for row in rows for half in row)
+    count = sum(len(half) for row in rows for half in row['halves'])
     (x0, y0), (x1, y1) = top.bounding_box()
     print('pdsm_gm_core: %d items in %d rows, %.1f x %.1f um -> %s' % (count, len(rows), x1 - x0, y1 - y0, output))
 
 
+def draw_wells(top, row):
+    """One n-well a PMOS group."""
+    for half in row['groups']:
+        for group in half:
+            if not any(item.spec['kind'] == 'pmos' for item in group):
+                continue
+            xs = [x for item in group for x in item.span()]
+            box(top, NWELL, min(xs) - 1.1, min(item.gy(item.y0) for item in group) - 0.31,
+                max(xs) + 1.1, max(item.gy(item.y1) for item in group) + 0.31)
+
+
+def draw_strips(library, top, row):
+    """A substrate tie along the top of each half-row, joined to the ties at its ends."""
+    for half in row['halves']:
+        ties = [item for item in half if item.spec['kind'] == 'ptap1']
+        x0 = min(x for item in ties for x in item.span())
+        x1 = max(x for item in ties for x in item.span())
+        cell = pcell(library, 'ptap1', w=um(x1 - x0), l=um(0.78))
+        top_y = ties[0].gy(ties[0].y1)
+        top.add(gdstk.Reference(cell, (x0, top_y)))
+        # bridge each end tie's Metal1 to the strip's
+        for item in ties:
+            left, right = item.span()
+            box(top, METAL1, left, top_y - 0.3, right, top_y + 0.3)
+    return top_y + 0.78
+
+
 if __name__ == '__main__':
-    # usage: pdsm_gm_core.py [OUT.gds] [--png doc/gm_core.png]
+    # usage: pdsm_gm_core.py [OUT.gds] [--png doc/pdsm_gm_core.png]
     args = sys.argv[1:]
     png = args.pop(args.index('--png') + 1) if '--png' in args else None
     target = [arg for arg in args if arg != '--png']
