@@ -4,6 +4,7 @@
 #   make signoff   signoff run on every configuration in signoff/
 #   make layout    every drawn cell, build/layout/CELL.gds from layout/CELL.py
 #   make reduced   each drawn cell's reduced extraction, build/reduced/CELL.spice
+#   make rc        the core with its wire resistance, build/rc/pdsm_gm_core.spice
 #   make logic     the logic's testbench around the model; make flow: pdsm_digital through ORFS
 #   make crossings, mismatch-corners, mismatch-whole   runs outside CI, in doc/
 BUILD  := build
@@ -17,7 +18,7 @@ RTL    := rtl/pdsm_ctrl.sv rtl/pdsm_ctrl_cosim.sv
 DRAWN  := pdsm_gm_core
 GDS    := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all venv rtl tran test signoff gmid layout reduced clean
+.PHONY: all venv rtl tran test signoff gmid layout reduced rc clean
 all: rtl
 
 # pinned Python packages in a project venv; benches' scripts find it first on PATH
@@ -109,6 +110,37 @@ reduced: layout $(REDUCED)
 $(BUILD)/reduced/%.spice: $(BUILD)/layout/%.gds spice/%.spice $(REDUCED_CONFIG) layout/reduce.py
 	signoff extract $(REDUCED_CONFIG) $*
 	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
+
+# The core with wire resistance (layout/rc.toml), recorded outside CI: the largest supply
+# drop from the vdd port to a P-booster device and rise from vss to an N-booster device,
+# at the operating point of benches/gm_rc_op.sp at tt and ff_hot. Its own folder, because
+# signoff extract writes build/extracted/CELL.spice, which make reduced also writes.
+RC := $(BUILD)/rc
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+rc_tt := mos_tt res_typ cap_typ 27 1.2
+rc_ff_hot := mos_ff res_bcs cap_bcs 125 1.32
+RC_DROP := FNR == NR { \
+    if ($$1 ~ /^X/ && / xpb[ab]_/) for (i = 2; i <= 5; i++) if ($$i ~ /^vdd/) p[$$i] = 1; \
+    if ($$1 ~ /^X/ && / xnb[ab]_/) for (i = 2; i <= 5; i++) if ($$i ~ /^vss/) n[$$i] = 1; next } \
+  { name = $$1; sub(/^xgm[.]xcore[.]/, "", name); v[name] = $$3 } \
+  END { v["vss"] = 0; for (x in p) if ((x in v) && v["vdd"] - v[x] > dp) dp = v["vdd"] - v[x]; \
+    for (x in n) if ((x in v) && v[x] > dn) dn = v[x]; \
+    printf "p_booster_vdd_drop_mv = %.3f\nn_booster_vss_rise_mv = %.3f\n", 1000 * dp, 1000 * dn }
+
+.PHONY: rc
+rc: layout
+	signoff extract layout/rc.toml pdsm_gm_core --to $(RC) --out $(RC)/log
+	sed 's/$$PDK_ROOT\/$$PDK/$(subst /,\/,$(PDK_ROOT))\/ihp-sg13g2/' $(MODELS)/.spiceinit > $(RC)/.spiceinit
+	echo "set num_threads=1" >> $(RC)/.spiceinit
+	for corner in tt ff_hot; do \
+	  set -- $$(case $$corner in tt) echo $(rc_tt);; ff_hot) echo $(rc_ff_hot);; esac); \
+	  printf '.lib %s\n' "$(MODELS)/models/cornerMOSlv.lib $$1" "$(MODELS)/models/cornerRES.lib $$2" \
+	    "$(MODELS)/models/cornerCAP.lib $$3" > $(RC)/corner.inc; \
+	  printf '.temp %s\n.param vdd=%s\n' $$4 $$5 >> $(RC)/corner.inc; \
+	  (cd $(RC) && ngspice -b $(CURDIR)/benches/gm_rc_op.sp > op_$$corner.log 2>&1) || exit 1; \
+	  mv $(RC)/op.txt $(RC)/op_$$corner.txt; \
+	  echo "rc $$corner:"; awk '$(RC_DROP)' $(RC)/pdsm_gm_core.spice $(RC)/op_$$corner.txt; \
+	done
 
 clean:
 	rm -rf $(BUILD)
