@@ -52,7 +52,9 @@ Rck cks clk 1k
 
 .nodeset v(xbias.ng)=0.22 v(xbias.pg)={vdd-0.55} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
 + v(vop)={vdd/2} v(von)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2}
-.options method=gear reltol=1e-4
+* KLU: with the default solver two of twelve seeded samples at tt stopped at a ch1 edge with
+* 'timestep too small' at xbias.ng
+.options method=gear reltol=1e-4 klu
 .save v(vop) v(von) i(Vmp) i(Vmn) v(ch1) v(rst)
 
 .control
@@ -74,16 +76,11 @@ let vdiff = v(vop) - v(von)
 meas tran vfirst find vdiff at=$&tfirst
 meas tran vlast find vdiff at=$&tlast
 let ires = $&cint * (vlast - vfirst) / ($&tlast - $&tfirst)
-* the same current straight from the ammeters, averaged over the periods
-let idiff = i(Vmn) - i(Vmp)
-meas tran iavg avg idiff from=$&tfirst to=$&tlast
 let ires_na = ires * 1e9
-let iavg_na = iavg * 1e9
 let vres_uv = -ires / dc1.gm * 1e6
 let gm_us = dc1.gm * 1e6
 let swing_mv = 1000 * vecmax(abs(vdiff))
 echo "ires_na = $&ires_na"
-echo "iavg_na = $&iavg_na"
 echo "vres_uv = $&vres_uv"
 echo "gm_us = $&gm_us"
 echo "swing_mv = $&swing_mv"

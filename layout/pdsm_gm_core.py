@@ -218,7 +218,9 @@ class Item:
             for x in chosen:
                 via(top, METAL1, VIA1, METAL2, gx(x), gy(y), (0.25, 0.31), (0.3, 0.3))
             box(top, METAL2, gx(chosen[0] - 0.25), gy(y - 0.15), gx(chosen[-1] + 0.25), gy(y + 0.15))
-            risers.append((nets[role], gx(chosen[0]), gy(y)))
+            # rise from every strip of a supply, one of a signal
+            for x in chosen if nets[role] in ('vdd', 'vss') else chosen[:1]:
+                risers.append((nets[role], gx(x), gy(y)))
         return risers
 
     def draw_cap(self, top):
@@ -487,4 +489,4 @@ if __name__ == '__main__':
     os.makedirs(PCELL_DIR, exist_ok=True)
     build(target)
     if png:
-        picture(target, png, 480, 900)
+        picture(target, png, 640, 900)
