@@ -22,7 +22,12 @@ gm_chop: unchopped residual of the gm-stage with ch1 running
 .include ../spice/pdsm_integ.spice
 .include ../spice/pdsm_ch2.spice
 .include ../spice/pdsm_comp.spice
-Vdd vdd 0 {vdd}
+* Supply ramp
+* The run starts from 0 V (tran uic) as the whole-circuit decks do: from the DC point the
+* chopper nodes around the P-boosters start with no DC path (singular at xpba_wb), and at
+* ff_hot and in two of twelve seeded samples at tt the run stopped at a ch1 edge with
+* 'timestep too small' at xbias.ng.
+Vdd vdd 0 dc {vdd} PWL(0 0 {2*tck} {vdd})
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 
 * thermopile input shorted through its 20 kOhm
@@ -43,7 +48,7 @@ Cq q 0 5f
 * ch1 and the reset as the logic drives them: 2 ns edges behind 500 Ohm
 Vch chs 0 PULSE(0 {vdd} {14*tck} 2n 2n {16*tck-2n} {32*tck})
 Rch chs ch1 500
-Vrst rsts 0 PWL(0 {vdd} {trel} {vdd} {trel+2n} 0)
+Vrst rsts 0 dc {vdd} PWL(0 0 {2*tck} {vdd} {trel} {vdd} {trel+2n} 0)
 Rrst rsts rst 500
 Vc2 c2s 0 dc 0
 Rc2 c2s ch2 1k
@@ -52,8 +57,6 @@ Rck cks clk 1k
 
 .nodeset v(xbias.ng)=0.22 v(xbias.pg)={vdd-0.55} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
 + v(vop)={vdd/2} v(von)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2}
-* KLU: with the default solver two of twelve seeded samples at tt stopped at a ch1 edge with
-* 'timestep too small' at xbias.ng
 .options method=gear reltol=1e-4 klu
 .save v(vop) v(von) i(Vmp) i(Vmn) v(ch1) v(rst)
 
@@ -65,7 +68,7 @@ let gm = ((i(Vmn)[1] - i(Vmp)[1]) - (i(Vmn)[0] - i(Vmp)[0])) / 1e-4
 
 * Run ch1 through the reset release and whole periods after it
 * step capped at 100 ns, as the whole-circuit decks do
-tran 10n $&tstop 0 100n
+tran 20n $&tstop 0 100n uic
 let time_points = length(time)
 echo "time_points = $&time_points"
 rusage time tranpoints
