@@ -23,10 +23,8 @@ gm_chop: unchopped residual of the gm-stage with ch1 running
 .include ../spice/pdsm_ch2.spice
 .include ../spice/pdsm_comp.spice
 * Supply ramp
-* The run starts from 0 V (tran uic) as the whole-circuit decks do: from the DC point the
-* chopper nodes around the P-boosters start with no DC path (singular at xpba_wb), and at
-* ff_hot and in two of twelve seeded samples at tt the run stopped at a ch1 edge with
-* 'timestep too small' at xbias.ng.
+* The run starts from 0 V (tran uic) as the whole-circuit decks do, because from the DC
+* point the chopper nodes around the P-boosters have no DC path (singular at xpba_wb).
 Vdd vdd 0 dc {vdd} PWL(0 0 {2*tck} {vdd})
 Xbias vdd 0 ib_gm ib_int vcmi pdsm_bias
 
@@ -46,7 +44,16 @@ Xcmp vdd 0 cp cn clk q pdsm_comp
 Cq q 0 5f
 
 * ch1 and the reset as the logic drives them: 2 ns edges behind 500 Ohm
-Vch chs 0 PULSE(0 {vdd} {14*tck} 2n 2n {16*tck-2n} {32*tck})
+* Every ch1 edge is listed: PULSE's repeated edges stopped three of twenty seeded samples
+* at tt with 'timestep too small' at the second rising edge. The list reaches tick 190, past
+* the end of four periods.
+Vch chs 0 PWL(0 0
++ {14*tck} 0 {14*tck+2n} {vdd} {30*tck} {vdd} {30*tck+2n} 0
++ {46*tck} 0 {46*tck+2n} {vdd} {62*tck} {vdd} {62*tck+2n} 0
++ {78*tck} 0 {78*tck+2n} {vdd} {94*tck} {vdd} {94*tck+2n} 0
++ {110*tck} 0 {110*tck+2n} {vdd} {126*tck} {vdd} {126*tck+2n} 0
++ {142*tck} 0 {142*tck+2n} {vdd} {158*tck} {vdd} {158*tck+2n} 0
++ {174*tck} 0 {174*tck+2n} {vdd} {190*tck} {vdd} {190*tck+2n} 0)
 Rch chs ch1 500
 Vrst rsts 0 dc {vdd} PWL(0 0 {2*tck} {vdd} {trel} {vdd} {trel+2n} 0)
 Rrst rsts rst 500
