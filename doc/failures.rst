@@ -546,3 +546,32 @@ One whole-circuit run a corner
     with a last step of 6.25e-20 s, an eighth of the least step that a 50 ns cap gives
     (the mechanism of item 54). Fix: the step held at 2 ns again, as in every earlier
     crossing run.
+
+Redrawn gm-stage core
+---------------------
+
+61. **Clock coupling on one half of the drawn core** (design review M8; Magic's
+    capacitance extraction of the core, c and cb together). gpa saw 6.52 fF and gpb
+    1.82 fF, gna 3.61 fF and gnb 4.83 fF, the P-boosters' ga 2.91 and 1.35 fF. The
+    folding sources' centroids lay 1.9 um apart and the pair's outer units faced a tie.
+    Cause: the layout script routed by sort order through a generic channel router, so
+    each ch1 inverter was split over two rows and c and cb ran wherever the sort put
+    them, unshielded; the centroid generator filled spare slots with dummies, which moved
+    the folding sources' centroids apart.
+    Fix: the script was rewritten with an explicit placement and track table. The local
+    driver sits on the axis, c and cb run as a pair between vss shields at the bottom of
+    every channel and up the axis, every A device is mirrored with its B twin, the pair
+    and the folding sources are common-centroid arrays with dummies at both ends and ties
+    outside (the script checks that the centroids coincide), and the supplies run on
+    4 um rails of Metal3 and Metal4 with 1.2 um tracks. The same extraction now gives
+    3.72 fF at gna and at gnb, 1.78 and 1.77 fF at gpa and gpb, and 2.62 fF at both ga.
+
+62. **Residual bench stopped at a ch1 edge** (gm_chop, "timestep too small" at xbias.ng
+    at 34.2 us, the second rising edge of ch1: ff_hot, and two or three seeded samples in
+    twenty at tt), the stop of item 54 at the same node. Why Newton fails there was not
+    found; KLU, and KLU with reltol 1.5e-4, stopped at the same instant. Fix: every ch1
+    edge is listed in a PWL in place of a repeating PULSE, which ran the failing sample
+    through. The run also starts from the supply ramp with uic, as the whole-circuit
+    decks do, because from the DC point the chopper nodes around the P-boosters have no
+    DC path. Every corner and all twenty samples then finish, and the typical residual
+    is the same as from the DC point (-0.0556 nA).
