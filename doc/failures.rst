@@ -567,11 +567,11 @@ Redrawn gm-stage core
     3.72 fF at gna and at gnb, 1.78 and 1.77 fF at gpa and gpb, and 2.62 fF at both ga.
 
 62. **Residual bench stopped at a ch1 edge** (gm_chop, "timestep too small" at xbias.ng
-    at 34.2 us, the second rising edge of ch1: ff_hot, and two or three seeded samples in
-    twenty at tt), the stop of item 54 at the same node. Why Newton fails there was not
-    found; KLU, and KLU with reltol 1.5e-4, stopped at the same instant. Fix: every ch1
-    edge is listed in a PWL in place of a repeating PULSE, which ran the failing sample
-    through. The run also starts from the supply ramp with uic, as the whole-circuit
-    decks do, because from the DC point the chopper nodes around the P-boosters have no
-    DC path. Every corner and all twenty samples then finish, and the typical residual
-    is the same as from the DC point (-0.0556 nA).
+    at 34.2 us, the second rising edge of ch1: ff_hot, two of twelve seeded samples and
+    three of twenty at tt), the stop of item 54 at the same node. Why Newton fails there
+    was not found; KLU, and KLU with reltol 1.5e-4, stopped at the same instant. Fix:
+    every ch1 edge is listed in a PWL in place of a repeating PULSE, which ran the
+    failing sample through. The run also starts from the supply ramp with uic, as the
+    whole-circuit decks do, because from the DC point the chopper nodes around the
+    P-boosters have no DC path. Every corner and all twenty samples then finish, and the
+    typical residual is the same as from the DC point (-0.0556 nA).
