@@ -62,8 +62,8 @@ Rc2 c2s ch2 1k
 Vck cks 0 dc 0
 Rck cks clk 1k
 
-* c and cb set for Gm's DC point: without them two of twenty seeded samples of the previous
-* core failed every stepping there and read Gm with the wrong sign
+* c and cb set for Gm's DC point: without them it failed every stepping in two of twenty
+* seeded samples, which read Gm with the wrong sign
 .nodeset v(xbias.ng)=0.22 v(xbias.pg)={vdd-0.55} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
 + v(vop)={vdd/2} v(von)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(xgm.xcore.c)=0 v(xgm.xcore.cb)={vdd}
 .options method=gear reltol=1e-4 klu
