@@ -12,7 +12,7 @@ Xcmp vdd vss cp cn cmp_clk q pdsm_comp
 
 * Wire loads
 * from the drawn blocks' floorplan at ~0.1 fF/um: the integrator (361 x 488 um, its pins
-* at the bottom) above the gm-stage core (200 x 348 um, outputs at mid-height), CH2 and
+* at the bottom) above the gm-stage core (235 x 326 um, outputs at mid-height), CH2 and
 * the comparator beside the core under the integrator's outputs, the bias cell on the
 * core's other side. Virtual grounds 200 um, integrator outputs 200 um, ib_gm 200 um,
 * ib_int 430 um, vcmi 250 um.
