@@ -1,6 +1,7 @@
 # Layout drawing helpers
 
 import fcntl
+import math
 import os
 import subprocess
 
@@ -116,6 +117,106 @@ def via(cell, lower, cut, upper, x, y, lower_size=(0.29, 0.29), upper_size=(0.29
 def label(cell, layer, net, x, y):
     text = TEXT[layer]
     cell.add(gdstk.Label(net, (x, y), layer=text[0], texttype=text[1]))
+
+
+# one placed device of a row
+
+class Item:
+    """A MOS, tie or MIM capacitor placed in a row: its PCell and its terminals
+    (net, x, y, layer), which the cell's script wires. supply_risers gives a terminal at
+    every source or drain strip on vdd or vss, in place of one a strap."""
+
+    def __init__(self, library, pcell_dir, spec, mirror, supply_risers=False, gate_x=0.6):
+        self.spec, self.mirror, self.supply_risers, self.gate_x = spec, mirror, supply_risers, gate_x
+        kind = spec['kind']
+        if kind in ('nmos', 'pmos'):
+            self.cell = pcell(library, pcell_dir, kind, w=um(spec['w']), l=um(spec['l']), ng=str(spec['ng']))
+        elif kind == 'cmim':
+            self.cell = pcell(library, pcell_dir, 'cmim', w=um(spec['w']), l=um(spec['l']))
+        else:
+            self.cell = pcell(library, pcell_dir, kind, w=um(1.0 if kind == 'ntap1' else 0.78), l=um(spec['height']))
+        layer = MIM if kind == 'cmim' else ACTIV
+        boxes = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == layer]
+        self.x0 = min(b[0][0] for b in boxes)
+        self.y0 = min(b[0][1] for b in boxes)
+        self.x1 = max(b[1][0] for b in boxes)
+        self.y1 = max(b[1][1] for b in boxes)
+        self.width, self.height = self.x1 - self.x0, self.y1 - self.y0
+
+    def place(self, x, y):
+        """Put the body's lower left corner (right, when mirrored) at x, y."""
+        self.x, self.y = x, y
+
+    def gx(self, x):
+        return self.x + (self.x1 - x if self.mirror else x - self.x0)
+
+    def gy(self, y):
+        return self.y + y - self.y0
+
+    def span(self):
+        return sorted((self.gx(self.x0), self.gx(self.x1)))
+
+    def top_edge(self):
+        return self.gy(self.y1) + (3.8 if self.spec['kind'] == 'cmim' else 0.5)
+
+    def draw(self, top):
+        top.add(gdstk.Reference(self.cell, (self.gx(0), self.gy(0)), rotation=math.pi if self.mirror else 0,
+                                x_reflection=self.mirror))
+        kind = self.spec['kind']
+        if kind in ('nmos', 'pmos'):
+            return self.draw_mos(top)
+        if kind == 'cmim':
+            return self.draw_cap(top)
+        x, y = self.gx((self.x0 + self.x1) / 2), self.gy(self.y1 - 0.4)
+        via(top, METAL1, VIA1, METAL2, x, y, (0.29, 0.31), (0.3, 0.5))
+        return [(self.spec['nets']['b'], x, y, 'm2')]
+
+    def draw_mos(self, top):
+        fingers = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                          for p in self.cell.polygons if (p.layer, p.datatype) == GATPOLY})
+        strips = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                         for p in self.cell.polygons if (p.layer, p.datatype) == METAL1})
+        l, h = self.spec['l'], self.height
+        gx, gy = self.gx, self.gy
+        nets = self.spec['nets']
+
+        # join the gates below the Activ, contact beside it
+        bar_y0, bar_y1 = -0.64, -0.30
+        for x in fingers:
+            box(top, GATPOLY, gx(x - l / 2), gy(-0.18), gx(x + l / 2), gy(bar_y0))
+        box(top, GATPOLY, gx(-self.gate_x - 0.2), gy(bar_y0), gx(fingers[-1] + l / 2), gy(bar_y1))
+        cx, cy = gx(-self.gate_x), gy((bar_y0 + bar_y1) / 2)
+        square(top, CONT, cx, cy, 0.16)
+        via(top, METAL1, VIA1, METAL2, cx, cy, (0.36, 0.36), (0.3, 0.5))
+        terminals = [(nets['g'], cx, cy, 'm2')]
+
+        # strap sources at the bottom, drains at the top; a narrow device has both at mid-height
+        low, high = (0.2, h - 0.2) if h >= 1.0 else (h / 2, h / 2)
+        for role, y, chosen in (('s', low, strips[0::2]), ('d', high, strips[1::2])):
+            for x in chosen:
+                via(top, METAL1, VIA1, METAL2, gx(x), gy(y), (0.25, 0.31), (0.3, 0.3))
+            box(top, METAL2, gx(chosen[0] - 0.25), gy(y - 0.15), gx(chosen[-1] + 0.25), gy(y + 0.15))
+            supply = self.supply_risers and nets[role] in ('vdd', 'vss')
+            for x in chosen if supply else chosen[:1]:
+                terminals.append((nets[role], gx(x), gy(y), 'm2'))
+        return terminals
+
+    def draw_cap(self, top):
+        """Top plate up on TopMetal1, bottom plate on Metal5, both down to Metal3 above the capacitor."""
+        terminals = []
+        y = self.gy(self.y1 + 2.6)
+        for role, x in (('top', self.width * 0.3), ('bottom', self.width * 0.7)):
+            x = self.gx(x)
+            if role == 'top':
+                box(top, TOPMETAL1, x - 1.0, self.gy(self.y1 - 1.0), x + 1.0, y + 1.0)
+                square(top, TOPVIA1, x, y, 0.42)
+                square(top, METAL5, x, y, 0.8)
+            else:
+                box(top, METAL5, x - 1.0, self.gy(self.y1), x + 1.0, y + 1.0)
+            via(top, METAL4, VIA4, METAL5, x, y, (0.3, 0.5), (0.3, 0.5))
+            via(top, METAL3, VIA3, METAL4, x, y, (0.3, 0.5), (0.3, 0.5))
+            terminals.append((self.spec['nets'][role], x, y, 'm3'))
+        return terminals
 
 
 # write and show

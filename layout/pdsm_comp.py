@@ -248,7 +248,6 @@ def build(output):
     # give every pin its track: from below the lowest of its net's levels, from above the highest
     metal3 = []
     spans = {}
-    track_of = {}
     for channel, pins in enumerate(pins_by_channel):
         levels = CHANNELS[channel]
         for net, x, py, side in pins:

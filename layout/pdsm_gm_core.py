@@ -1,14 +1,13 @@
 # pdsm_gm_core layout
 
-import math
 import os
 import sys
 
 import gdstk
 
-from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, ROOT, TOPMETAL1,
-                  TOPVIA1, VIA1, VIA2, VIA3, VIA4, box, flatten, label, picture, read_subckts, square, um, via,
-                  write)
+from draw import (METAL1, METAL2, METAL3, METAL4, NWELL, ROOT, VIA2, VIA3, box, flatten, label, picture,
+                  read_subckts, square, um, write)
+from draw import Item
 from draw import pcell as kit_pcell
 
 SPICE = os.path.join(ROOT, 'spice', 'pdsm_gm_core.spice')
@@ -149,101 +148,6 @@ OUTER = [['xnba_ga', 'xpba_ga'], ['xnba_gb', 'xpba_gb'], ['xnba_fa', 'xpba_ua'],
          ['xnba_da', 'xpba_da'], ['gna'], ['gpa']]
 
 
-class Item:
-    """One placed item: its PCell and its risers (net, x, y)."""
-
-    def __init__(self, library, spec, mirror):
-        self.spec, self.mirror = spec, mirror
-        kind = spec['kind']
-        if kind in ('nmos', 'pmos'):
-            self.cell = pcell(library, kind, w=um(spec['w']), l=um(spec['l']), ng=str(spec['ng']))
-        elif kind == 'cmim':
-            self.cell = pcell(library, 'cmim', w=um(spec['w']), l=um(spec['l']))
-        else:
-            self.cell = pcell(library, kind, w=um(spec['w']), l=um(spec['height']))
-        layer = (36, 0) if kind == 'cmim' else ACTIV
-        boxes = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == layer]
-        self.x0 = min(b[0][0] for b in boxes)
-        self.y0 = min(b[0][1] for b in boxes)
-        self.x1 = max(b[1][0] for b in boxes)
-        self.y1 = max(b[1][1] for b in boxes)
-        self.width, self.height = self.x1 - self.x0, self.y1 - self.y0
-
-    def place(self, x, y):
-        """Put the Activ's lower left corner at x, y."""
-        self.x, self.y = x, y
-
-    def gx(self, x):
-        return self.x + (self.x1 - x if self.mirror else x - self.x0)
-
-    def gy(self, y):
-        return self.y + y - self.y0
-
-    def span(self):
-        return sorted((self.gx(self.x0), self.gx(self.x1)))
-
-    def draw(self, top):
-        top.add(gdstk.Reference(self.cell, (self.gx(0), self.gy(0)), rotation=math.pi if self.mirror else 0,
-                                x_reflection=self.mirror))
-        kind = self.spec['kind']
-        if kind in ('nmos', 'pmos'):
-            return self.draw_mos(top)
-        if kind == 'cmim':
-            return self.draw_cap(top)
-        x, y = self.gx((self.x0 + self.x1) / 2), self.gy(self.y1 - 0.4)
-        via(top, METAL1, VIA1, METAL2, x, y, (0.29, 0.31), (0.3, 0.5))
-        return [(self.spec['net'], x, y)]
-
-    def draw_mos(self, top):
-        fingers = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                          for p in self.cell.polygons if (p.layer, p.datatype) == GATPOLY})
-        strips = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                         for p in self.cell.polygons if (p.layer, p.datatype) == METAL1})
-        l, h = self.spec['l'], self.height
-        gx, gy = self.gx, self.gy
-        nets = self.spec['nets']
-
-        # join the gates below the Activ, contact on the axis side
-        bar_y0, bar_y1 = -0.64, -0.30
-        for x in fingers:
-            box(top, GATPOLY, gx(x - l / 2), gy(-0.18), gx(x + l / 2), gy(bar_y0))
-        box(top, GATPOLY, gx(-GATE_X - 0.2), gy(bar_y0), gx(fingers[-1] + l / 2), gy(bar_y1))
-        cx, cy = gx(-GATE_X), gy((bar_y0 + bar_y1) / 2)
-        square(top, CONT, cx, cy, 0.16)
-        via(top, METAL1, VIA1, METAL2, cx, cy, (0.36, 0.36), (0.3, 0.5))
-        risers = [(nets['g'], cx, cy)]
-
-        # strap sources at the bottom, drains at the top
-        for role, y, chosen in (('s', 0.2, strips[0::2]), ('d', h - 0.2, strips[1::2])):
-            for x in chosen:
-                via(top, METAL1, VIA1, METAL2, gx(x), gy(y), (0.25, 0.31), (0.3, 0.3))
-            box(top, METAL2, gx(chosen[0] - 0.25), gy(y - 0.15), gx(chosen[-1] + 0.25), gy(y + 0.15))
-            # rise from every strip of a supply, one of a signal
-            for x in chosen if nets[role] in ('vdd', 'vss') else chosen[:1]:
-                risers.append((nets[role], gx(x), gy(y)))
-        return risers
-
-    def draw_cap(self, top):
-        """Top plate up on TopMetal1, bottom plate on Metal5, both down to Metal3 above the capacitor."""
-        risers = []
-        y = self.gy(self.y1 + 2.6)
-        for role, x in (('top', self.width * 0.3), ('bottom', self.width * 0.7)):
-            x = self.gx(x)
-            if role == 'top':
-                box(top, TOPMETAL1, x - 1.0, self.gy(self.y1 - 1.0), x + 1.0, y + 1.0)
-                square(top, TOPVIA1, x, y, 0.42)
-                square(top, METAL5, x, y, 0.8)
-            else:
-                box(top, METAL5, x - 1.0, self.gy(self.y1), x + 1.0, y + 1.0)
-            via(top, METAL4, VIA4, METAL5, x, y, (0.3, 0.5), (0.3, 0.5))
-            via(top, METAL3, VIA3, METAL4, x, y, (0.3, 0.5), (0.3, 0.5))
-            risers.append((self.spec['nets'][role], x, y, 'm3'))
-        return risers
-
-    def top_edge(self):
-        return self.gy(self.y1) + (3.8 if self.spec['kind'] == 'cmim' else 0.5)
-
-
 def pcell(library, name, **params):
     return kit_pcell(library, PCELL_DIR, name, **params)
 
@@ -251,8 +155,8 @@ def pcell(library, name, **params):
 def tie(group, height):
     well = group[0]['well']
     if group[0]['kind'] == 'pmos':
-        return dict(kind='ntap1', name='tie', w=1.0, height=height, net=well)
-    return dict(kind='ptap1', name='tie', w=0.78, height=height, net='vss')
+        return dict(kind='ntap1', name='tie', height=height, nets=dict(b=well))
+    return dict(kind='ptap1', name='tie', height=height, nets=dict(b='vss'))
 
 
 def with_ties(group, ties):
@@ -298,8 +202,8 @@ def build(output):
         right = row.get('right') or mirror(left)
         halves = []
         for side, groups in ((0, left), (1, right)):
-            halves.append([[Item(library, spec, mirror=(side == 0)) for spec in with_ties(group, row.get('ties'))]
-                           for group in groups])
+            halves.append([[Item(library, PCELL_DIR, spec, mirror=(side == 0), supply_risers=True, gate_x=GATE_X)
+                            for spec in with_ties(group, row.get('ties'))] for group in groups])
         rows.append(dict(row, groups=halves, halves=[[item for group in half for item in group] for half in halves]))
 
     # check that every device is drawn with all its fingers
@@ -394,7 +298,7 @@ def build(output):
             net, x, y0 = riser[:3]
             track_y = track_of[net][0]
             box(top, METAL3, x - RISER_W / 2, y0 - 0.16, x + RISER_W / 2, track_y + 0.16)
-            if len(riser) == 3:
+            if riser[3] == 'm2':
                 square(top, VIA2, x, y0, 0.19)
             square(top, VIA2, x, track_y, 0.19)
         for nets, track_y, width in row['tracks']:

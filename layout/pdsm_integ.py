@@ -1,14 +1,13 @@
 # pdsm_integ layout
 
-import math
 import os
 import sys
 
 import gdstk
 
-from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL, ROOT, TOPMETAL1,
-                  TOPVIA1, VIA1, VIA2, VIA3, VIA4, box, flatten, label, picture, read_subckts, square, um, via,
-                  write)
+from draw import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, ROOT, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
+                  VIA4, box, flatten, label, picture, read_subckts, square, um, via, write)
+from draw import Item
 from draw import pcell as kit_pcell
 
 SPICE = os.path.join(ROOT, 'spice', 'pdsm_integ.spice')
@@ -109,100 +108,6 @@ TRACKS = [
 SPINES = 'vgp von x1a y4a vdd bn tail ct cmc rst vss rstb vs vr cd2 bs vbc int_rst vdd y4b x1b vop vgn'.split()
 
 
-class Item:
-    """One placed MOS, tap or capacitor: its PCell and its terminals (net, x, y, layer)."""
-
-    def __init__(self, library, spec, mirror):
-        self.spec, self.mirror = spec, mirror
-        kind = spec['kind']
-        if kind in ('nmos', 'pmos'):
-            self.cell = pcell(library, kind, w=um(spec['w']), l=um(spec['l']), ng=str(spec['ng']))
-        elif kind == 'cmim':
-            self.cell = pcell(library, 'cmim', w=um(spec['w']), l=um(spec['l']))
-        else:
-            self.cell = pcell(library, kind, w=um(1.0 if kind == 'ntap1' else 0.78), l=um(spec['height']))
-        layer = MIM if kind == 'cmim' else ACTIV
-        boxes = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == layer]
-        (self.x0, self.y0), (self.x1, self.y1) = boxes[0]
-        for (x0, y0), (x1, y1) in boxes:
-            self.x0, self.y0, self.x1, self.y1 = min(x0, self.x0), min(y0, self.y0), max(x1, self.x1), max(y1, self.y1)
-        self.width, self.height = self.x1 - self.x0, self.y1 - self.y0
-
-    def place(self, x, y):
-        """Put the body's lower left corner at x, y."""
-        self.x, self.y = x, y
-
-    def gx(self, x):
-        return self.x + (self.x1 - x if self.mirror else x - self.x0)
-
-    def gy(self, y):
-        return self.y + y - self.y0
-
-    def draw(self, top):
-        top.add(gdstk.Reference(self.cell, (self.gx(0), self.gy(0)), rotation=math.pi if self.mirror else 0,
-                                x_reflection=self.mirror))
-        kind = self.spec['kind']
-        if kind in ('nmos', 'pmos'):
-            return self.draw_mos(top)
-        if kind == 'cmim':
-            return self.draw_cap(top)
-        return self.draw_tap(top)
-
-    def draw_mos(self, top):
-        fingers = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                          for p in self.cell.polygons if (p.layer, p.datatype) == GATPOLY})
-        strips = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                         for p in self.cell.polygons if (p.layer, p.datatype) == METAL1})
-        l, h = self.spec['l'], self.height
-        gx, gy = self.gx, self.gy
-        nets = self.spec['nets']
-
-        # gate bar below the Activ, contact beside it
-        bar_y0, bar_y1 = -0.64, -0.30
-        for x in fingers:
-            box(top, GATPOLY, gx(x - l / 2), gy(-0.18), gx(x + l / 2), gy(bar_y0))
-        box(top, GATPOLY, gx(-GATE_X - 0.2), gy(bar_y0), gx(fingers[-1] + l / 2), gy(bar_y1))
-        cx, cy = gx(-GATE_X), gy((bar_y0 + bar_y1) / 2)
-        square(top, CONT, cx, cy, 0.16)
-        via(top, METAL1, VIA1, METAL2, cx, cy, (0.36, 0.36), (0.3, 0.5))
-        terminals = [(nets['g'], cx, cy, 'm2')]
-
-        # source strap at the bottom, drain strap at the top; a narrow device has one of each at mid-height
-        low, high = (0.2, h - 0.2) if h >= 1.0 else (h / 2, h / 2)
-        for role, y, chosen in (('s', low, strips[0::2]), ('d', high, strips[1::2])):
-            for x in chosen:
-                via(top, METAL1, VIA1, METAL2, gx(x), gy(y), (0.25, 0.31), (0.3, 0.3))
-            box(top, METAL2, gx(chosen[0] - 0.25), gy(y - 0.15), gx(chosen[-1] + 0.25), gy(y + 0.15))
-            terminals.append((nets[role], gx(chosen[0]), gy(y), 'm2'))
-        return terminals
-
-    def draw_tap(self, top):
-        x, y = self.gx((self.x0 + self.x1) / 2), self.gy(self.y1 - 0.4)
-        via(top, METAL1, VIA1, METAL2, x, y, (0.29, 0.31), (0.3, 0.5))
-        return [(self.spec['nets']['b'], x, y, 'm2')]
-
-    def draw_cap(self, top):
-        """Top plate up on TopMetal1, bottom plate on Metal5, both to Metal3 above the capacitor."""
-        terminals = []
-        y = self.gy(self.y1 + 2.6)
-        for role, x in (('top', self.width * 0.3), ('bottom', self.width * 0.7)):
-            x = self.gx(x)
-            if role == 'top':
-                box(top, TOPMETAL1, x - 1.0, self.gy(self.y1 - 1.0), x + 1.0, y + 1.0)
-                square(top, TOPVIA1, x, y, 0.42)
-                square(top, METAL5, x, y, 0.8)
-            else:
-                box(top, METAL5, x - 1.0, self.gy(self.y1), x + 1.0, y + 1.0)
-            via(top, METAL4, VIA4, METAL5, x, y, (0.3, 0.5), (0.3, 0.5))
-            via(top, METAL3, VIA3, METAL4, x, y, (0.3, 0.5), (0.3, 0.5))
-            terminals.append((self.spec['nets'][role], x, y, 'm3'))
-        return terminals
-
-    def top_edge(self):
-        extra = 3.8 if self.spec['kind'] == 'cmim' else 0.5
-        return self.gy(self.y1) + extra
-
-
 def with_taps(specs):
     """Ties at both ends of a half-row and every TAP_EVERY um between."""
     if len({(spec['kind'], spec['well']) for spec in specs}) > 1:
@@ -269,7 +174,7 @@ def draw_side(top, library, names, x_start, y_top, outward):
             continue
         device = DEVICES[entry]
         if device['kind'] == 'cmim':
-            item = Item(library, dict(kind='cmim', name=entry, nets=dict(top=device['top'], bottom=device['bottom']),
+            item = Item(library, PCELL_DIR, dict(kind='cmim', name=entry, nets=dict(top=device['top'], bottom=device['bottom']),
                                       w=device['w'], l=device['l']), mirror=outward < 0)
             item.place(outward * cursor - (item.width if outward < 0 else 0), y_top - 3.8 - item.height)
             terminals += item.draw(top)
@@ -390,7 +295,7 @@ def build(output):
     top = gdstk.Cell('pdsm_integ')
     rows = []
     for left, right in ROWS:
-        rows.append([[Item(library, spec, mirror=(side == 0)) for spec in with_taps(specs)]
+        rows.append([[Item(library, PCELL_DIR, spec, mirror=(side == 0), gate_x=GATE_X) for spec in with_taps(specs)]
                      for side, specs in ((0, left), (1, right))])
 
     # check that every MOS is drawn with all its fingers
