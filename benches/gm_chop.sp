@@ -67,6 +67,9 @@ Rck cks clk 1k
 .nodeset v(xbias.ng)=0.22 v(xbias.pg)={vdd-0.55} v(xbias.ncas)=0.42 v(xbias.nd2)=0.2 v(xbias.ns)=0.07 v(xbias.nrc)=0.14
 + v(vop)={vdd/2} v(von)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(xgm.xcore.c)=0 v(xgm.xcore.cb)={vdd}
 .options method=gear reltol=1e-4 klu
+* 1 TOhm from every node to ground, as in the whole-circuit decks: without it the DC point
+* of one seeded sample stopped at the bias cell's xbias.ng
+.options rshunt=1e12
 .save v(vop) v(von) i(Vmp) i(Vmn) v(ch1) v(rst)
 
 .control

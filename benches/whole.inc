@@ -15,6 +15,10 @@ Vrst rstn 0 PWL(0 0 {2.5*tck} 0 {2.5*tck+1n} {vdd})
 
 * KLU gives the same solution as the default solver and factors it faster
 .options klu
+* 1 TOhm from every node to ground: without it the run at tt in the short geometry
+* stopped with "timestep too small" at a CH1 edge once the integrator and the comparator
+* were extracted. It draws 1.3 pA at most, three orders under the residual budget.
+.options rshunt=1e12
 
 * Bench clock, rising at every tick boundary
 * The clock stays digital, because an analog clock's edges would set most of the run's

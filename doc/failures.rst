@@ -628,3 +628,16 @@ Redrawn gm-stage core
     whole-circuit decks do, because from the DC point the chopper nodes around the
     P-boosters have no DC path. Every corner and all twenty samples then finish, and the
     typical residual is the same as from the DC point (-0.0556 nA).
+
+Every row on the drawn blocks
+-----------------------------
+
+69. **A whole-circuit run and one residual sample stopped once the integrator and the
+    comparator were extracted** (the CI run of 3e888d9). short_agree at tt stopped with
+    "timestep too small" at 6.10 us, at a CH1 edge while the integrator was still in
+    reset, and the DC point of gm_chop's seeded sample 10 stopped at the bias cell's
+    xbias.ng. Both ran in the same decks on the schematic blocks and on the other
+    corners and samples. The node that Newton fails on at the CH1 edge was not found
+    ("cause unrecorded"). Fix: 1 TOhm from every node to ground (rshunt = 1e12) in the
+    whole-circuit decks and in gm_chop, with which both reruns went through. It draws
+    at most 1.3 pA, three orders under the residual budget.
