@@ -11,8 +11,8 @@ the periods and a sinc-squared decimator turns the bitstream into a reading ever
 periods.
 
 Every figure below names the bench that made it and the netlist it ran on. The
-gm-stage core (pdsm_gm_core) is simulated from its extracted layout (capacitance
-only) and the other blocks from their schematics. Rows marked "model" come from the
+gm-stage core, the integrator and the comparator are simulated from their extracted
+layouts (capacitance only) and the other blocks from their schematics. Rows marked "model" come from the
 real-number model (model/), with its parameters taken from block simulations of the
 same corner, and rows marked "RTL" from the logic's testbench and flow.
 
@@ -33,8 +33,8 @@ and one count of 64 periods is 0.879 deg. The bench ETF's EMF (two equal thermal
 driven by a square wave) carries harmonics, so its ideal mean mu*(phi), from an ideal
 demodulation with the same two references, departs from the line by up to 1 deg. You
 should decode mu through mu*(phi) of your ETF, as the bitstream rows do, and subtract
-the front end's lag as the loop demodulates it (0.394 deg at tt, 0.376 to 0.418 deg
-over the corners; the ac phase with CH1 held reads 0.49 to 0.51 deg). The slow chopper CH2 swaps the integrator's
+the front end's lag as the loop demodulates it (0.413 deg at tt, 0.393 to 0.434 deg
+over the corners; the ac phase with CH1 held reads 0.47 to 0.49 deg). The slow chopper CH2 swaps the integrator's
 outputs at the comparator and inverts the heater drive once every 2^17 periods, so
 that the decimator's window weighs both CH2 states equally and the comparator's
 offset and the gm-stage's unchopped residual cancel.
@@ -217,10 +217,11 @@ only half a window, all in one CH2 state, and at tt it decodes about 49 C low.
 Characteristics
 ---------------
 
-The figures are from the CI's ``signoff run`` of commit bbac634 (README), unless the
-run column names another. "Extracted" means the extracted gm-stage core (its reduced
-extraction, with parallel fingers merged) with the other blocks as schematics, and
-"schematic" a bench that uses no drawn block.
+The figures are from the CI's ``signoff run`` of commit 7557fc4 (README), unless the
+run column names another. "Extracted" means the drawn blocks (the gm-stage core, the
+integrator and the comparator) from their reduced extractions, with parallel fingers
+merged, and the bias cell, the gm-stage's auxiliary cell and CH2 as schematics;
+"schematic" marks a bench that uses no drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -231,14 +232,14 @@ extraction, with parallel fingers merged) with the other blocks as schematics, a
      - ff_hot
      - run
    * - bitstream error over 64 periods, err_deg (limit 1.5 deg)
-     - -0.306 deg (etf -60), -0.305 deg (etf -43.8), -0.695 deg (etf -20)
+     - -0.305 deg (etf -60), -0.305 deg (etf -43.8), -0.694 deg (etf -20)
      - -0.306 deg (etf -60)
-     - -0.695 deg (etf -20)
+     - -0.694 deg (etf -20)
      - pdsm_tran, extracted
    * - short geometry: bitstream error over 64 periods, 1 mVpp, noise-free (limit 1.5 deg)
-     - +0.022 deg (etf -21.9)
+     - -0.505 deg (etf -21.9)
      - -0.005 deg (etf -30)
-     - -0.498 deg (etf -10)
+     - -0.497 deg (etf -10)
      - short_agree, extracted
    * - supply power, heater excluded
      - 0.431 mW
@@ -246,47 +247,47 @@ extraction, with parallel fingers merged) with the other blocks as schematics, a
      -
      - pdsm_tran, extracted
    * - reset state at release, differential
-     - 0.003 mV
-     - -0.270 mV
-     - 0.002 mV
+     - 0.059 mV
+     - -0.230 mV
+     - 0.067 mV
      - pdsm_tran, extracted
    * - integrator headroom, 64 periods, -1.5 / +1.5 mV input offset, CH2 toggling at
        period 32
      -
-     - 346.2 / 340.7 mV
+     - 345.3 / 346.4 mV
      -
      - headroom, extracted
    * - integrator headroom, both offset signs, both CH2 states, 1024 toggles, long / short
-     - 395.8 / 419.2 mV
-     - 351.1 / 380.1 mV
-     - 411.2 / 434.2 mV
+     - 396.4 / 419.6 mV
+     - 351.5 / 380.4 mV
+     - 412.0 / 434.9 mV
      - model_swing, model
    * - model against transistors, mean of 64 samples, the model fed the run's input,
        long (bench noise) / short (noise-free)
-     - 0 / 0 counts
+     - 0 / 1 counts
      - 0 / 0 counts
      - 0 / 0 counts
      - pdsm_tran and short_agree, model and extracted
    * - model against transistors, strobe states (rms difference over rms), long
-     - 0.75 %
-     - 2.13 %
-     - 0.36 %
+     - 0.63 %
+     - 2.36 %
+     - 0.38 %
      - pdsm_tran, model and extracted
    * - resolution in 0.16 Hz, noise from .noise (estimate), long at 400 uVpp / short at
        330 uVpp
-     - 22.0 / 55.0 mK rms
-     - 21.9 / 48.6 mK rms
-     - 21.4 / 53.5 mK rms
+     - 22.2 / 50.8 mK rms
+     - 20.2 / 48.4 mK rms
+     - 21.1 / 51.6 mK rms
      - model_res, model (16 readings)
    * - front-end phase at 42 kHz against the EMF, 20 kOhm source, CH1 held
-     - -0.490 deg
-     - -0.490 deg
-     - -0.508 deg
-     - fe_ac, extracted (spread 17.7 mdeg; 17.5 mdeg on Magic's netlist)
+     - -0.472 deg (-0.491 on Magic's netlist)
+     - -0.470 deg (-0.490)
+     - -0.489 deg (-0.508)
+     - fe_ac, extracted (spread 17.8 mdeg; 17.6 mdeg on Magic's netlist)
    * - front-end lag as the loop demodulates it (model parameter)
-     - 0.394 deg
-     - 0.376 deg
-     - 0.418 deg
+     - 0.413 deg
+     - 0.393 deg
+     - 0.434 deg
      - pdsm_tran's block runs, extracted
    * - input noise at 42 kHz and 125 C, source noiseless
      - 12.7 nV/rtHz
@@ -294,34 +295,44 @@ extraction, with parallel fingers merged) with the other blocks as schematics, a
      - 12.1 nV/rtHz
      - gm_noise, extracted, .noise estimate
    * - input offset sigma before chopping, 40 samples
-     - 0.228 mV
+     - 0.225 mV
      -
      -
      - gm_offset, extracted
-   * - unchopped residual sigma, input-referred, 40 samples
-     - 0.41 uV
+   * - unchopped residual sigma, input-referred, 40 samples, CH1 static
+     - 0.46 uV
      -
      -
      - gm_offset, extracted
+   * - unchopped residual sigma, input-referred, 20 samples, ch1 running
+     - 0.61 uV
+     -
+     -
+     - gm_chop, extracted
    * - op-amp DC gain, biased by pdsm_bias
      - 74.0 dB
      - 75.7 dB
      - 71.3 dB
-     - opamp_ac, schematic
-   * - C_int a side, from the model's block run
-     - 63.9 pF
-     - 70.2 pF
-     - 57.5 pF
-     - pdsm_tran's block runs, schematic
+     - opamp_ac, extracted (the same on Magic's netlist, pdsm_integ.toml)
+   * - C_int a side, from the slope of the state under a known current
+     - 64.0 pF
+     - 70.4 pF
+     - 57.7 pF
+     - pdsm_tran's block runs, extracted
+   * - comparator trip point through CH2
+     - 0.223 mV
+     - 0.126 mV
+     - 0.126 mV
+     - pdsm_tran's block runs, extracted
    * - op-amp stage-1 Vds - Vdsat at 1.08 V and 125 C
      -
      - 132.7 mV
      - 109.8 mV
      - loops, extracted
    * - phase margins, integrator / boosters / CM loops (worst)
-     - 88 / 63 / 71 deg
-     - 90 / 65 / 73 deg
-     - 87 / 62 / 68 deg
+     - 84 / 63 / 74 deg
+     - 86 / 64 / 75 deg
+     - 82 / 61 / 74 deg
      - loops, extracted
    * - smallest Vds - Vdsat of the gm-stage's stacks (at 1.08 V and 125 C)
      - 95.9 mV
@@ -351,14 +362,12 @@ extraction, with parallel fingers merged) with the other blocks as schematics, a
      - flow, OpenROAD
 
 The crossings of the ranges (ss and ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, the
-passives' corners against the devices') ran on this round's circuit
-(doc/crossings.rst): each block's shortest bench and model_swing at every crossing,
-and the whole circuit at the two worst. Every row held. At ss, 1.08 V, -40 C with the
-passives at bcs, headroom keeps 244.0 mV (-1.5 mV) and 241.6 mV (+1.5 mV) from a rail,
-pdsm_tran reads -0.306 deg and short_agree -0.005 deg; at ff, 1.08 V, 125 C they read
--0.695 and -0.498 deg, with the model 0 counts from the transistors in all four runs.
-The offset and residual at ss_cold and ff_hot, 40 samples each, are in doc/mismatch.rst
-(0.217 / 0.250 mV and 0.66 / 0.54 uV).
+passives' corners against the devices') ran on the previous round's circuit, before the
+integrator and the comparator were drawn and the core redrawn (doc/crossings.rst), and
+were not run again on this one. There every row held: at ss, 1.08 V, -40 C with the
+passives at bcs, headroom kept 244.0 mV (-1.5 mV) and 241.6 mV (+1.5 mV) from a rail.
+The offset and residual at ss_cold and ff_hot, 40 samples each, and the residual with
+ch1 running, 20 samples each, ran on this round's circuit (doc/mismatch.rst).
 
 Curves
 ------
@@ -411,10 +420,63 @@ is a model_swing folder with the three corners.
 corners afresh and reads the pdsm_tran runs from build/signoff/pdsm (``CURVES_TRAN=``
 names another signoff run's pdsm_tran folder).
 
+Layout
+------
+
+Three blocks are drawn, each by its own script in layout/ with the kit's PCells, and
+each passes DRC and LVS in its own configuration of kind analog. The whole front end
+is simulated with all three extracted (capacitance only, parallel fingers merged).
+``make layout`` draws them, and ``python layout/CELL.py build/layout/CELL.gds --png
+doc/CELL.png`` makes each picture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - area (signoff's LVS figure)
+     - wiring capacitance (pex)
+     - configuration
+   * - pdsm_gm_core
+     - 234.6 x 325.9 um
+     - {core_area} um^2
+     - {core_wiring} fF
+     - signoff/pdsm_gm.toml
+   * - pdsm_integ
+     - 360.6 x 488.0 um
+     - {integ_area} um^2
+     - {integ_wiring} fF
+     - signoff/pdsm_integ.toml
+   * - pdsm_comp
+     - 42.6 x 26.4 um
+     - {comp_area} um^2
+     - {comp_wiring} fF
+     - signoff/pdsm_comp.toml
+
 .. image:: pdsm_gm_core.png
 
-The drawn gm-stage core, 200 x 365 um. The tail is at the bottom, with the input pair
-above it as a two-row common centroid and the interdigitated folding sources above
-that. The CH1 quads and cascodes sit beside their boosters, and the four MIM
-compensation capacitors are at the top. It is made by ``python layout/pdsm_gm_core.py
-build/layout/pdsm_gm_core.gds --png doc/pdsm_gm_core.png``.
+The gm-stage core. Every device of the A half is mirrored about the vertical axis by
+its B twin. The tail is at the bottom, with the input pair above it in a two-row
+common centroid, then the folding sources in common centroid, each array with dummies
+at both ends and its ties outside them. The ch1 driver sits on the axis below the four
+MIM compensation capacitors at the top, and c and cb run as a pair between vss
+shields at the bottom of every channel and up the axis. The supplies run on 4 um rails
+of Metal3 and Metal4 at both edges.
+
+.. image:: pdsm_integ.png
+
+The integrator. C_int fills the top: sixteen 72.9 um cap_cmim units of both sides in
+one 4 x 4 checkerboard, a common centroid that is its own mirror with the sides
+swapped, edged by 3 um MIM strips on vss. The op-amp is below it, its rows mirrored
+about the central gutter that carries vgp, vgn, vop and von: the input pair in an ABBA
+centroid with end dummies, then the loads, the stage-2 devices, Rz and Cc, and the
+reset switches beside the nets they short. The CMFB's sense resistors run as
+straight segments at both sides.
+
+.. image:: pdsm_comp.png
+
+The comparator. The StrongARM's input pair, latch and precharge devices are mirrored
+about one axis, with the inputs entering at the bottom edge, which faces CH2 and the
+integrator's outputs. oa and ob run between two vss shields with the clock beyond
+them, and the output inverters and the SR latch's two NOR2 are mirror images about the
+same axis, with the output buffer at the right.

@@ -9,7 +9,8 @@ the revised plan for the model, the logic and CI (P1 to P4), the review of the
 signed-off landing (M1 to M10, measured), the review of the plan for the second
 geometry and the drawn front end (N1 to N3), the review of the landing with the second
 geometry (Q1 to Q9, measured) and the review of plan revision 4 (U1 to U4) found the
-cases below. Each line: the
+cases below; M8, N3, U2 and U4 were closed when the integrator and the comparator were
+drawn and the core redrawn. Each line: the
 failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures name their run (bench, corner, and whether the gm-stage core was
 schematic or extracted). Figures of R1 to P4 come from the runs named in their lines,
@@ -293,9 +294,20 @@ the CI run that the README quotes.
        sources are not in common centroid and the supplies are narrow; no bench runs ch1
        on the extracted core.
      - medium
-     - Open: the core is redrawn in the next issue, with an rc extraction and a
-       transient residual bench with ch1 running.
-     - open (signoff/pending lists the drawing work of that issue).
+     - The core is redrawn from an explicit placement and track table: one ch1 driver on
+       the axis, c and cb as a pair between vss shields, the pair and the folding sources
+       in common centroid with end dummies and ties outside (their centroids coincide),
+       4 um supply rails. c and cb now couple 3.72 / 3.72 fF to gna / gnb and 1.78 /
+       1.77 fF to gpa / gpb (1.82 to 6.52 fF before). One rc extraction (make rc)
+       bounds the supply drop at the P-boosters at 1.05 mV (tt) and 1.53 mV (ff_hot),
+       the vss rise at the N-boosters at 0.75 and 1.09 mV. The residual with ch1 running
+       (gm_chop) is over a third of the residual budget, so it is a project row (failure
+       log, items 67 and 68).
+     - pdsm_gm.toml (DRC, LVS, fe_ac, gm_noise, the wells fault): SIGNOFF PASS in the CI run of 7557fc4 (phase spread
+       17.6 mdeg, core_input_noise 12.69 / 13.33 / 12.06 nV/rtHz, the fault caught); row
+       gm_chop_residual_sigma (gm_chop, 20 seeded samples at tt): 0.61 uV
+       sigma against 1.7 (CI run of 7557fc4), and at ss_cold and ff_hot in doc/mismatch.rst; make rc on
+       commit 342e4bd, recorded, not gated.
    * - M9
      - Benches with surrogates: gm_offset and gm_noise on a 48 pF node, gm_noise with no
        source resistor, startup with diode loads; false sizing comments.
@@ -328,8 +340,17 @@ the CI run that the README quotes.
      - Drawing the integrator breaks the model's parameter decks and the integrator
        faults, which wire or patch its sub-circuits.
      - high
-     - Open: it belongs to the next issue, which draws the integrator.
-     - open (signoff/pending, pdsm_integ_layout).
+     - The integrator's schematic is one flat subcircuit, as drawn and extracted. loops
+       opens the whole cell in the netlist it is given (the differential loop at the
+       op-amp's input gates, the CMFB at the loads' gates, a diode kept with its
+       driver); model_params takes C_int from the slope of vop - von under a known
+       differential current with the real bias, and the gain as opamp_ac does. The two
+       faults patch the schematic, from which the layout script takes every size, so the
+       copy is drawn, extracted and merged with the slip (build = "make reduced").
+     - tests/test_loops.py and tests/test_model_params.py (C_int of known capacitors, both
+       orders, crossed capacitors); rows pm_integrator, pm_cm, model_headroom on the
+       extracted integrator: 83.6 / 85.8 / 82.1 deg, 74.4 / 75.3 /
+       74.5 deg and 396.4 / 351.5 / 412.0 mV (CI run of 7557fc4); both integrator faults caught in CI.
    * - Q1
      - bitstream_short and model_agreement_short had been narrowed to tt to fit CI.
      - high
@@ -417,10 +438,12 @@ the CI run that the README quotes.
      - With the extracted key set, signoff extract returns the given file, so a clean
        clone could not build it, and a circuit fault's copy would hold the clean netlist.
      - medium
-     - One make target builds it from a configuration without the key. No circuit fault
-       patches a drawn cell yet; the layout fault of pdsm_gm keeps make layout.
-     - make reduced in CI; the next issue's faults of the drawn integrator take make
-       reduced as their build.
+     - One make target builds it from a configuration without the key. The integrator's
+       two faults take make reduced as their build; the layout fault of pdsm_gm keeps
+       make layout.
+     - make reduced in CI; faults integ_cascode_bias (opamp_gain) and
+       integ_cint_half_side (model_headroom) caught: both caught in the CI run of
+       7557fc4 (the cascode copy reads 61.0 / 63.1 / 53.4 dB).
    * - U3
      - The CI budget stood at its limit before more blocks are drawn.
      - medium
@@ -430,5 +453,9 @@ the CI run that the README quotes.
    * - U4
      - A 4 x 4 C_int centroid ringed by whole units would hold more MIM than C_int.
      - low
-     - Open: it belongs to the next issue, which draws the integrator.
-     - open (signoff/pending, pdsm_integ_layout).
+     - The 4 x 4 checkerboard of sixteen units is edged by sixteen 3 um MIM strips on
+       vss, 3,500 um^2 of MIM against C_int's 85,000; the integrator is 360.6 x 488.0
+       um. The top level's wire loads were estimated again from the drawn sizes
+       (spice/pdsm_top.spice: virtual grounds and outputs 20 fF, ib_int 43 fF).
+     - pdsm_integ.toml: SIGNOFF PASS in the CI run of 7557fc4 (DRC, LVS, opamp_gain
+       74.0 / 75.7 / 71.3 dB on Magic's netlist)..

@@ -37,19 +37,24 @@ Phase spread of the front end
 -----------------------------
 
 fe_ac takes the phase of the output current against the thermopile's EMF, across the
-source's two terminals (20 kOhm source, CH1 static): -0.509 / -0.510 / -0.529 deg at
-tt / ss_cold / ff_hot. The spread from typical is 19.7 mdeg (goal 50 mdeg), 0.08 C,
-and at the crossings of the ranges 48 mdeg at most (doc/crossings.rst). It has two
-parts, which the bench prints:
+source's two terminals (20 kOhm source, CH1 static): -0.491 / -0.490 / -0.508 deg at
+tt / ss_cold / ff_hot on Magic's netlist of the core (pdsm_gm.toml) and -0.472 /
+-0.470 / -0.489 deg on its reduced extraction (pdsm.toml), the CI run of 7557fc4. The
+spread from typical is 17.6 and 17.8 mdeg (goal 50 mdeg), 0.07 C, and at the crossings
+of the ranges 48 mdeg at most (doc/crossings.rst, previous round's circuit). It has
+two parts, which the bench prints:
 
-* the input pole, 20 kOhm times the input capacitance: -0.406 / -0.397 / -0.423 deg,
-  C_in 1.34 / 1.31 / 1.40 pF. The pair (400/1 um, 400 um^2) is the smallest that
+* the input pole, 20 kOhm times the input capacitance: -0.406 / -0.398 / -0.423 deg,
+  C_in 1.34 / 1.32 / 1.40 pF on Magic's netlist. The reduced extraction reads C_in
+  1.28 / 1.25 / 1.34 pF, about 60 fF less; the merge of the pair's fingers is where
+  the two netlists differ, and the cause within the model's finger terms was not
+  found. The pair (400/1 um, 400 um^2) is the smallest that
   meets the noise row. Its gate capacitance grows with its current, so the bias
   current must stay nearly flat over the corners. The bias cell's resistor is rsil
   (+3100 ppm/K), which cancels most of the temperature rise of its PTAT voltage: its
   outputs are 9.0 / 12.1 / 17.5 uA (startup, three corners);
-* the gm-stage itself, -0.103 / -0.113 / -0.106 deg: the folding-node conductance
-  (22 to 31 uS, loops) against the boosted cascode, whose source admittance falls
+* the gm-stage itself, -0.084 / -0.093 / -0.085 deg: the folding-node conductance
+  (22 to 34 uS, loops) against the boosted cascode, whose source admittance falls
   above the boosters' crossing (1.8 to 2.6 MHz). The NMOS cascodes (32/0.5 um, gm/ID
   about 25) keep it small, and the folding sources keep at least 50 mV of saturation
   margin over the whole range (rows fold_saturation and fold_saturation_low_hot).
@@ -60,24 +65,49 @@ Residual (unchopped) offset
 ---------------------------
 
 gm_offset, 40 seeded samples, extracted core, with the integrator and a slow
-differential servo at its outputs: input offset sigma before chopping 0.228 mV at tt
-(row gm_offset_sigma, limit 0.5 mV; the CI run of bbac634, on the core's reduced
-extraction, whose merged fingers take one length draw an instance; the same samples on
-Magic's netlist read 0.150 mV, failure log item 59). The part that keeps its sign when
-CH1 changes state, referred to the input, has a sigma of 0.41 uV at tt (project row
-gm_residual_sigma, limit 1.7 uV at every corner). signoff samples
-mismatch at tt only; ``make mismatch-corners`` gives 0.66 / 0.54 uV at ss_cold /
-ff_hot, and an offset sigma of 0.217 / 0.250 mV, on this round's circuit
+differential servo at its outputs: input offset sigma before chopping 0.225 mV at tt
+(row gm_offset_sigma, limit 0.5 mV; the CI run of 7557fc4, on the redrawn core's
+reduced extraction, whose merged fingers take one length draw an instance; on the
+previous core's Magic netlist the same samples read 0.150 mV, failure log item 59).
+The part that keeps its sign when CH1 changes state, referred to the input, has a
+sigma of 0.46 uV at tt (project row gm_residual_sigma, limit 1.7 uV at every corner). signoff samples
+mismatch at tt only; ``make mismatch-corners`` gives 0.76 / 0.63 uV at ss_cold /
+ff_hot, and an offset sigma of 0.219 / 0.239 mV, on this round's circuit
 (doc/mismatch.rst). Its largest
 sources, found by shifting each device's threshold by 1 mV in turn, are the CH1n
 switches (their on-resistance mismatch times the 5 uA branch current moves the folding
 node differently in the two states) and the N-boosters' cascodes, which sit after their
 own folding-node chopper (item 22 of the failure log).
 
-At 3 sigma and the worst corner the residual is 2.0 uV, against the 12 uV loop
-margin at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.0 / 104 of
-the 56.25 deg range, 1.1 deg at 3 sigma; the sinc-squared window over both CH2 states
+At 3 sigma and the worst corner the static residual is 2.3 uV, against the 12 uV loop
+margin at -60 deg. Within one CH2 state it shifts the 64-period mean by 2.3 / 104 of
+the 56.25 deg range, 1.2 deg at 3 sigma; the sinc-squared window over both CH2 states
 cancels it.
+
+Residual with CH1 running
+-------------------------
+
+gm_offset takes the residual from the two static CH1 states, so it cannot see the
+charge that the CH1 switches inject at each edge or the clock's coupling into the
+boosters' nodes. gm_chop runs ch1 at its real timing on the extracted core, with the
+input shorted through the thermopile's 20 kOhm and the outputs into the whole
+integrator, and takes the residual from the integrator's drift over four whole
+periods (C_int 64 pF a side), referred to the input through the Gm that the same deck
+measures. Without mismatch it reads -0.056 / -0.026 / -0.095 nA (0.039 / 0.019 /
+0.062 uV) at tt / ss_cold / ff_hot (gm_chop on commit 342e4bd, integrator as a
+schematic), so the drawn core's own injection and coupling are small. With 20 seeded
+samples at tt its sigma is 0.61 uV (project row gm_chop_residual_sigma, limit
+1.7 uV, the CI run of 7557fc4), close to the static figure, so the spread comes from the
+devices' mismatch. At 3 sigma that is more than a third of the residual budget (5 uV
+at the input), which is why it is a row. signoff samples at tt only; run by hand at
+the other corners (doc/mismatch.rst) the sigma is 0.80 uV at ss_cold and 0.89 uV at
+ff_hot, 2.7 uV at 3 sigma, within the row and against the 12 uV loop margin at
+-60 deg.
+
+The supply drop inside the core, from one extraction with wire resistance (``make
+rc``, on commit 342e4bd, recorded and not gated): 1.05 mV (tt) and 1.53 mV (ff_hot)
+between the vdd port and the P-boosters' devices, and a vss rise of 0.75 and 1.09 mV at
+the N-boosters.
 
 Noise
 -----
@@ -92,10 +122,10 @@ with that noise as one seeded Gaussian until 16 valid readings have come, in eac
 geometry. The readings' spread lies in the sinc-squared filter's own noise bandwidth:
 its triangular weights over two conversions of N = 2^17 periods give 1/(3 N T) =
 0.107 Hz, so the spread is scaled by sqrt(0.16 / 0.107) to the 0.16 Hz of the
-specification. It reads 22.0 / 21.9 / 21.4 mK rms for the long geometry at 400 uVpp
-(stretch row resolution, 50 mK) and 55.0 / 48.6 / 53.5 mK rms for the short geometry
+specification. It reads 22.2 / 20.2 / 21.1 mK rms for the long geometry at 400 uVpp
+(stretch row resolution, 50 mK) and 50.8 / 48.4 / 51.6 mK rms for the short geometry
 at 330 uVpp (stretch row resolution_short, 50 mK: missed at tt and ff_hot; the CI run
-of bbac634). The short geometry's
+of 7557fc4). The short geometry's
 phase moves half as far a degree Celsius (0.121 deg/C) and its EMF is 0.83 times the
 long one's, so the same noise weighs 2.4 times as much in Celsius. With 16 readings
 the spread itself is uncertain by about 18 %. This is an estimate: ngspice has no
@@ -107,21 +137,22 @@ Bitstream error over 64 periods
 
 The mean of r_0..r_63 from reset reads up to 0.84 count low at the -20 deg end and up
 to 0.89 count high at the -60 deg end, against the ideal demodulation mu* of the same
-ETF. The front-end lag as the loop demodulates it, 0.376 to 0.418 deg (0.43 to 0.48
+ETF. The front-end lag as the loop demodulates it, 0.393 to 0.434 deg (0.45 to 0.49
 count), adds to it low at every phase, and the bench noise about 0.23 deg rms. pdsm_tran
-reads -0.306 / -0.305 / -0.695 deg at etf -60 / -43.8 / -20 deg (tt), -0.306 deg at
-ss_cold and -0.695 deg at ff_hot, within the 1.5 deg limit (the CI run of bbac634).
+reads -0.305 / -0.305 / -0.694 deg at etf -60 / -43.8 / -20 deg (tt), -0.306 deg at
+ss_cold and -0.694 deg at ff_hot, within the 1.5 deg limit (the CI run of 7557fc4).
 With the earlier lag of 0.84 to 0.87 deg the -20 deg end read -1.575 deg (failure log,
 items 28 and 29). The short geometry's pair spans 33.75 deg, so a count is 0.53 deg;
-short_agree reads +0.022 / -0.005 / -0.498 deg at tt / ss_cold / ff_hot (the CI run of
-bbac634).
+short_agree reads -0.505 / -0.005 / -0.497 deg at tt / ss_cold / ff_hot (the CI run of
+7557fc4; +0.022 deg at tt in the previous round, one count apart, failure log item 70).
 
 Integrating capacitor
 ---------------------
 
 C_int is 64 pF a side (cap_cmim, eight 8 pF units, the largest unit that the PCell
-draws), so the two arrays still fill one 4 x 4 common centroid. model_swing measures
-63.9 / 70.2 / 57.5 pF at tt / ss_cold / ff_hot. The specification's 3-sigma offset of
+draws), so the two arrays fill one 4 x 4 common centroid. model_swing measures
+64.0 / 70.4 / 57.7 pF at tt / ss_cold / ff_hot on the drawn integrator, from the slope
+of vop - von under a known differential current with the real bias. The specification's 3-sigma offset of
 1.5 mV gives Gm * 1.5 mV, chopped by CH1, and with the signal and the delta-sigma state
 the outputs must stay 150 mV inside the rails. Gm over C_int peaks at the crossing ss, 1.08 V, -40 C
 with the passives at bcs (1.75 mS over 57.5 pF). The sizing went 24, 36 and 48 pF as
@@ -149,8 +180,8 @@ A CH2 toggle inverts the drive, so the heater stays low or high for 32 ticks, an
 ETF's transient in that period took the integrator within 140 mV of a rail at the
 crossing. The logic holds the integrator in reset through that period, so no swing
 figure depends on where the toggle falls. The headroom deck runs 64 periods with
-CH2 toggling at period 32, extracted core and the other blocks as schematics, with
-the bench noise. It prints the smallest distance of either output from a rail in each
+CH2 toggling at period 32, the drawn blocks extracted and the others as schematics
+(the core alone drawn before this round's CI), with the bench noise. It prints the smallest distance of either output from a rail in each
 CH2 state:
 
 .. list-table::
@@ -212,6 +243,20 @@ CH2 state:
      - 358.44 mV
      - 342.90 mV
      - 342.90 mV
+   * - the CI run of 7557fc4, integrator and comparator drawn
+     - 64 pF
+     - ss_cold
+     - -1.5 mV
+     - 345.34 mV
+     - 361.77 mV
+     - 345.34 mV
+   * - the CI run of 7557fc4, integrator and comparator drawn
+     - 64 pF
+     - ss_cold
+     - +1.5 mV
+     - 361.79 mV
+     - 346.39 mV
+     - 346.39 mV
 
 With 48 pF the deck read 282.6 mV at ss_cold with -1.5 mV (the CI run of 58fbae8). The
 run of commit ec9e2de at ss_cold_bcs with +1.5 mV and the step capped at 1 us stopped

@@ -641,3 +641,23 @@ Every row on the drawn blocks
     ("cause unrecorded"). Fix: 1 TOhm from every node to ground (rshunt = 1e12) in the
     whole-circuit decks and in gm_chop, with which both reruns went through. It draws
     at most 1.3 pA, three orders under the residual budget.
+
+70. **Figures that moved with the drawn blocks** (the CI run of 7557fc4 against that of
+    bbac634, noise-free or seeded alike in both). The integrator's phase margin fell from
+    88.2 / 89.8 / 87.0 to 83.6 / 85.8 / 82.1 deg on its extraction: with the schematic
+    integrator the same loops bench, opened at the op-amp's input gates, read 88.2 deg
+    at tt, so the fall is the extracted wiring, 420 fF on each output against the 320 fF
+    estimated. The worst CM margin rose from 71.2 / 73.3 / 67.7 to 74.4 / 75.3 / 74.5 deg;
+    its cause was not looked for. The lag that the model takes from the demodulation
+    grew from 0.394 / 0.376 / 0.418 to 0.413 / 0.393 / 0.434 deg with the redrawn core
+    (0.394 deg at tt with the old core and the drawn integrator and comparator), while
+    fe_ac with CH1 held did not move; the clock's coupling to spa and spb, which doubled
+    to 8.5 fF a side, is the likely cause, not checked. The comparator's trip point moved
+    from 0.026 to 0.223 mV at tt (item 66). In the short geometry at tt the last of the
+    64 decisions fell the other way: bitstream_short moved one count, from +0.022 to
+    -0.505 deg, and model_agreement_short from 0 to 1 count, at its limit; why that
+    strobe state sits so near the decision level was not looked into. Smaller moves,
+    with causes not looked for: reset_state 0.003 / -0.270 / 0.002 to 0.059 / -0.230 /
+    0.067 mV, int_headroom_positive 340.7 to 346.4 mV, resolution_short 55.0 / 48.6 /
+    53.5 to 50.8 / 48.4 / 51.6 mK, model_state_error 0.75 / 2.13 / 0.36 to 0.63 / 2.36 /
+    0.38 %, gm_residual_sigma 0.41 to 0.46 uV.

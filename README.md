@@ -21,7 +21,7 @@ virtual ground of the gm-stage's boosting amplifiers.
                        │ sinc² of 2^17 ─► reading[34:0], reading_ready, valid        │          │
                        └──┬ch1──────────┬int_rst──────────┬ch2──────┬cmp_clk───▲q────┘          ▼
  thermopile inp/inn ─► pdsm_gm ──────────────────────────► pdsm_integ ──► pdsm_ch2 ──► pdsm_comp ──► q
-   (inn = vcmi)        pdsm_gm_core (drawn):              two-stage Miller op-amp   TG swap     StrongARM
+   (inn = vcmi)        pdsm_gm_core (drawn):              (drawn) two-stage Miller  TG swap     (drawn) StrongARM
                          PMOS pair 2 x 400/1 um, 120 uA,  (cascoded stage-2 sink),  quad        + SR latch
                          folding sources ─ CH1n ─ NMOS    C_int 64 pF a side, CMFB,
                          cascodes (N-boosters); top       reset by differential shorts
@@ -35,13 +35,19 @@ virtual ground of the gm-stage's boosting amplifiers.
 
 Leaf blocks, one a file in `spice/`: `pdsm_bias`, `pdsm_gm_core`, `pdsm_gm_aux`,
 `pdsm_integ`, `pdsm_ch2`, `pdsm_comp`; `spice/pdsm_gm.spice` joins the gm-stage's two
-cells and `spice/pdsm_top.spice` wires the front end. `layout/pdsm_gm_core.py` draws
-`pdsm_gm_core` with gdstk and the kit's PCells (`make layout`, picture in
-`doc/pdsm_gm_core.png`). `make reduced` extracts each drawn cell listed in
-`layout/reduced.toml` and merges its parallel fingers (same four nets, model and length)
-into one instance of their summed size, keeping every capacitance
-(`build/reduced/CELL.spice`, by `layout/reduce.py`); `signoff/pdsm.toml` simulates the
-core from that netlist, and `signoff/pdsm_gm.toml` signs it off on Magic's own. The
+cells and `spice/pdsm_top.spice` wires the front end. Three blocks are drawn, each by
+its own short script with gdstk and the kit's PCells (`layout/CELL.py`, shared shapes
+in `layout/draw.py`; `make layout`): the gm-stage core (234.6 x 325.9 um), the
+integrator (360.6 x 488.0 um) and the comparator (42.6 x 26.4 um), pictured in
+`doc/pdsm_gm_core.png`, `doc/pdsm_integ.png` and `doc/pdsm_comp.png`. `make reduced`
+extracts each drawn cell listed in `layout/reduced.toml` and merges its parallel
+fingers (same four nets, model and length) into one instance of their summed size,
+keeping every capacitance (`build/reduced/CELL.spice`, by `layout/reduce.py`);
+`signoff/pdsm.toml` simulates the drawn blocks from those netlists, and each block's
+own configuration (`signoff/pdsm_gm.toml`, `pdsm_integ.toml`, `pdsm_comp.toml`) signs
+it off on Magic's own. The bias cell, the gm-stage's auxiliary cell and CH2 are
+schematics. `make rc` extracts the core with its wire resistance and prints the supply
+drop at its boosters (outside CI). The
 logic is `rtl/pdsm_digital.sv` (`pdsm_ctrl` and the decimator
 `pdsm_sinc2`); transistor runs use `pdsm_ctrl` through ngspice's d_cosim. `model/` is
 the real-number SystemVerilog model of the front end (`model/README.rst`), which the
@@ -54,69 +60,80 @@ by `sizing/gmid.py`.
 
 ## Results
 
-Figures from the CI's `signoff run` of commit bbac634 (`.ci/run` on a clean clone with
-an empty HOME), `build/signoff/pdsm/spec/values.csv` and
-`build/signoff/pdsm_gm/spec/values.csv`. The gm-stage core is simulated from its
-extracted layout (capacitance only): in `signoff/pdsm.toml` from the reduced
-extraction, in `signoff/pdsm_gm.toml` from Magic's own netlist. The other blocks are
-schematics (the `netlist` column of pdsm's values.csv says "schematic" for every row);
-opamp_ac and loops wire the integrator's sub-blocks themselves. Corners: tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, -40 C, res/cap wcs), ff_hot (ff, 1.32 V, 125 C, bcs). Every
-row runs at every corner that the specification names, and both configurations end
-`SIGNOFF PASS`.
+Figures from the CI's `signoff run` of commit 7557fc4 (`.ci/run` on a clean clone with
+an empty HOME), `build/signoff/NAME/spec/values.csv` and `report.json`. The three drawn
+blocks are simulated from their extracted layouts (capacitance only): in
+`signoff/pdsm.toml` from their reduced extractions, in their own configurations from
+Magic's netlists. The bias cell, the gm-stage's auxiliary cell and CH2 are schematics
+(signoff prints "on the schematic" for every row of pdsm.toml, since some blocks of
+each bench are). Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res/cap wcs),
+ff_hot (ff, 1.32 V, 125 C, bcs). Every row runs at every corner that the specification
+names, and all four configurations end `SIGNOFF PASS`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bitstream_tt (err_deg at etf -60 / -20 deg) | within 1.5 deg | -0.306 / -0.695 | | | pdsm_tran |
-| bitstream (err_deg, etf of the corner) | within 1.5 deg | -0.305 | -0.306 | -0.695 | pdsm_tran |
-| bitstream_short (project row, short geometry, 1 mVpp, noise-free) | within 1.5 deg | +0.022 | -0.005 | -0.498 | short_agree |
+| bitstream_tt (err_deg at etf -60 / -20 deg) | within 1.5 deg | -0.305 / -0.694 | | | pdsm_tran |
+| bitstream (err_deg, etf of the corner) | within 1.5 deg | -0.305 | -0.306 | -0.694 | pdsm_tran |
+| bitstream_short (project row, short geometry, 1 mVpp, noise-free) | within 1.5 deg | -0.505 | -0.005 | -0.497 | short_agree |
 | power (heater excluded) | at most 0.8 mW | 0.431 mW | | | pdsm_tran |
-| reset_state (differential state at release) | within 10 mV | 0.003 mV | -0.270 mV | 0.002 mV | pdsm_tran |
-| int_headroom (-1.5 mV offset, 64 periods, CH2 toggling at period 32) | at least 150 mV | | 346.2 mV | | headroom |
-| int_headroom_positive (project row, +1.5 mV) | at least 150 mV | | 340.7 mV | | headroom |
-| gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.228 mV | | | gm_offset |
-| gm_residual_sigma (project row, 40 samples) | at most 1.7 uV | 0.41 uV | | | gm_offset |
+| reset_state (differential state at release) | within 10 mV | 0.059 mV | -0.230 mV | 0.067 mV | pdsm_tran |
+| int_headroom (-1.5 mV offset, 64 periods, CH2 toggling at period 32) | at least 150 mV | | 345.3 mV | | headroom |
+| int_headroom_positive (project row, +1.5 mV) | at least 150 mV | | 346.4 mV | | headroom |
+| gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.225 mV | | | gm_offset |
+| gm_residual_sigma (project row, 40 samples, CH1 static) | at most 1.7 uV | 0.46 uV | | | gm_offset |
+| gm_chop_residual_sigma (project row, 20 samples, ch1 running) | at most 1.7 uV | 0.61 uV | | | gm_chop |
 | input_noise (42 kHz, 125 C) | at most 14 nV/rtHz | 12.69 | 13.33 | 12.06 | gm_noise |
 | core_input_noise (pdsm_gm.toml, same bench) | at most 14 nV/rtHz | 12.69 | 13.33 | 12.06 | gm_noise |
-| opamp_gain (biased by pdsm_bias) | at least 60 dB | 74.0 | 75.7 | 71.3 | opamp_ac |
-| pm_integrator | at least 55 deg | 88.2 | 89.8 | 87.0 | loops |
-| pm_boost (worst of four) | at least 55 deg | 63.4 | 64.6 | 61.9 | loops |
-| pm_cm (worst of two) | at least 55 deg | 71.2 | 73.3 | 67.7 | loops |
+| opamp_gain (biased by pdsm_bias; also pdsm_integ.toml) | at least 60 dB | 74.0 | 75.7 | 71.3 | opamp_ac |
+| pm_integrator | at least 55 deg | 83.6 | 85.8 | 82.1 | loops |
+| pm_boost (worst of four) | at least 55 deg | 62.7 | 64.2 | 61.2 | loops |
+| pm_cm (worst of two) | at least 55 deg | 74.4 | 75.3 | 74.5 | loops |
 | fold_saturation (project row, every gm-stage stack device) | at least 50 mV | 95.9 | 67.0 | 72.4 | loops |
 | fold_saturation_low_hot (project row, 1.08 V, 125 C) | at least 50 mV | | 65.6 | 59.5 | loops |
 | integ_saturation_low_hot (project row, op-amp stage 1, 1.08 V, 125 C) | at least 50 mV | | 132.7 | 109.8 | loops |
 | bias_startup (ramp 1 us / 1 ms) | at most 20 us | 0.42 / 0 | 0.59 / 0 | 0 / 0 | startup |
-| comp_errors (project row) | 0 | 0 | 0 | 0 | comp_tran |
-| fe_phase (stretch rows, against the EMF) | | -0.490 deg | -0.490 deg | -0.508 deg | fe_ac |
-| goal fe_phase_spread_mdeg (pdsm / pdsm_gm) | at most 50 mdeg | 17.7 / 17.5 mdeg | | | fe_ac |
+| comp_errors (project row; also pdsm_comp.toml) | 0 | 0 | 0 | 0 | comp_tran |
+| fe_phase (stretch rows, against the EMF; pdsm / pdsm_gm) | | -0.472 / -0.491 deg | -0.470 / -0.490 deg | -0.489 / -0.508 deg | fe_ac |
+| goal fe_phase_spread_mdeg (pdsm / pdsm_gm) | at most 50 mdeg | 17.8 / 17.6 mdeg | | | fe_ac |
 | model_agreement (model fed the run's input, free) | at most 1 count of 64 | 0 | 0 | 0 | pdsm_tran |
-| model_state_error (project row, strobe states, references replayed) | at most 10 % | 0.75 | 2.13 | 0.36 | pdsm_tran |
-| model_agreement_short (project row, noise-free) | at most 1 count of 64 | 0 | 0 | 0 | short_agree |
-| model_headroom (project row, model, both signs, both CH2 states, toggles) | at least 150 mV | 395.8 | 351.1 | 411.2 | model_swing |
-| model_headroom_short (project row, 1 mVpp) | at least 150 mV | 419.2 | 380.1 | 434.2 | model_swing |
-| resolution (stretch, model, 400 uVpp, 0.16 Hz, noise from .noise) | at most 50 mK rms | 22.0 | 21.9 | 21.4 | model_res |
-| resolution_short (stretch, model, 330 uVpp, 0.16 Hz) | at most 50 mK rms | 55.0 (missed) | 48.6 | 53.5 (missed) | model_res |
+| model_state_error (project row, strobe states, references replayed) | at most 10 % | 0.63 | 2.36 | 0.38 | pdsm_tran |
+| model_agreement_short (project row, noise-free) | at most 1 count of 64 | 1 | 0 | 0 | short_agree |
+| model_headroom (project row, model, both signs, both CH2 states, toggles) | at least 150 mV | 396.4 | 351.5 | 412.0 | model_swing |
+| model_headroom_short (project row, 1 mVpp) | at least 150 mV | 419.6 | 380.4 | 434.9 | model_swing |
+| resolution (stretch, model, 400 uVpp, 0.16 Hz, noise from .noise) | at most 50 mK rms | 22.2 | 20.2 | 21.1 | model_res |
+| resolution_short (stretch, model, 330 uVpp, 0.16 Hz) | at most 50 mK rms | 50.8 (missed) | 48.4 | 51.6 (missed) | model_res |
 | logic_bench, logic_reset (failures, unknown outputs; both geometries) | 0, 0 | 0, 0 | | | logic |
 | flop_outputs (project row, clocking outputs on a flip-flop) | 5 | 5 | | | flow |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 ns | 591.8 / 0.127 ns | | | flow |
 | flow_violations (routing, antenna, DRC) | 0 | 0 | | | flow |
-| pdsm_gm_core: DRC, LVS, extraction | zero errors, match | pass, 69,701 um^2, 2316 fF of wiring | | | signoff/pdsm_gm.toml |
+| pdsm_gm_core: DRC, LVS, extraction | zero errors, match | pass, 76,436 um^2, 2835 fF of wiring | | | signoff/pdsm_gm.toml |
+| pdsm_integ: DRC, LVS, extraction | zero errors, match | pass, 175,960 um^2, 2718 fF of wiring | | | signoff/pdsm_integ.toml |
+| pdsm_comp: DRC, LVS, extraction | zero errors, match | pass, 1,124 um^2, 65 fF of wiring | | | signoff/pdsm_comp.toml |
 
 Each whole-circuit run of that CI prints its CPU time, with eight simulations sharing
-the machine: pdsm_tran 436 / 423 / 429 CPU-s at tt / ss_cold / ff_hot and 422 / 424
-CPU-s at tt, -60 / -20 deg (38,167 to 38,952 time points); short_agree 468 / 470 / 480
-CPU-s; headroom 457 and 605 s of analysis time (-1.5 and +1.5 mV, 40,676 and 40,697
+the machine: pdsm_tran 294 / 292 / 318 CPU-s at tt / ss_cold / ff_hot and 302 / 303
+CPU-s at tt, -60 / -20 deg (37,293 to 37,919 time points); short_agree 352 / 343 / 371
+CPU-s; headroom 311 and 400 s of analysis time (-1.5 and +1.5 mV, 40,140 and 40,055
 points; a plain deck prints wall time). The model takes the front end's lag from the
-demodulation on the bench ETF, 0.394 / 0.376 / 0.418 deg (the ac phase with CH1 held is
-0.490 / 0.490 / 0.508 deg, fe_ac), and C_int reads 63.9 / 70.2 / 57.5 pF. The CI run of
-d193e0f, whose comparator offset deck let its step grow to 50 ns (failure log, item 60),
-gave every figure of the table alike.
+demodulation on the bench ETF, 0.413 / 0.393 / 0.434 deg (the ac phase with CH1 held is
+0.472 / 0.470 / 0.489 deg on the reduced core), C_int reads 64.0 / 70.4 / 57.7 pF from
+the slope of the drawn integrator's state, and the drawn comparator's trip point 0.223 /
+0.126 / 0.126 mV. The figures that moved against the previous round's CI are listed in
+the failure log, item 70. The previous README gave Magic's netlist's fe_phase for
+pdsm.toml's; the reduced core read -0.471 deg at tt then too.
 
-The gm-stage offset sigma rose from 0.150 mV to 0.228 mV with the reduced extraction of
-the core; the same 40 samples on Magic's netlist read 0.150 mV (failure log, item 59).
-Outside CI, on this commit's circuit: the crossings of the ranges (`doc/crossings.rst`,
-with the whole circuit at the two worst crossings) and the offset and residual at
-ss_cold and ff_hot (`doc/mismatch.rst`).
+The drawn blocks did not make a whole-circuit run dearer that could be measured: side
+by side at tt, with the integrator and the comparator extracted, the run took 482 CPU-s
+on the old core and 480 on the redrawn one. The same netlist read 375 to 524 CPU-s in
+separate runs during the round, so the figure moves with the machine's state by more
+than the drawn cells moved it. The merge keeps the instance count low: the
+integrator's 204 MOS fingers become 34 instances, the core's 270 become 111, and the
+comparator has 33.
+
+Outside CI: `make mismatch-corners` ran on this round's circuit (`doc/mismatch.rst`,
+with gm_chop's samples at ss_cold and ff_hot); the crossings of the ranges
+(`doc/crossings.rst`) ran on the previous round's circuit, before the integrator and
+the comparator were drawn and the core redrawn, and were not run again.
 
 ## Commands
 
@@ -129,6 +146,7 @@ ss_cold and ff_hot (`doc/mismatch.rst`).
 Other targets:
 
     make reduced            # the layout and each drawn cell's reduced extraction
+    make rc                 # the core with wire resistance: the supply drop at its boosters
     make model              # the model with the logic, Icarus and Verilator builds
     make logic              # the logic's testbench around the model (the logic bench)
     make flow               # pdsm_digital through the ORFS flow (about 10 minutes)
@@ -142,41 +160,45 @@ The project needs the sign-off tool `signoff` (`signoff help`), ngspice 45, Icar
 Verilog, Verilator 5, Yosys, OpenROAD with the OpenROAD-flow-scripts at `$FLOW_HOME`,
 KLayout, Magic, Netgen and the IHP SG13G2 kit in `$PDK_ROOT`. `signoff run
 signoff/pdsm.toml` judges the whole front end, the model and the logic against their
-locked limits (`signoff/pdsm.limits.toml`, an equal copy of the lock), and `signoff run
-signoff/pdsm_gm.toml` the drawn core (DRC, LVS, extraction, and the front-end phase and
-input noise on the extracted core). The last line of each is the verdict, and only
-`SIGNOFF PASS` is signed off. What is not met or not built stands in `signoff/pending`,
+locked limits (`signoff/pdsm.limits.toml`, an equal copy of the lock). Each drawn block
+has its own configuration of kind analog, which runs DRC, LVS and extraction and judges
+one row on Magic's netlist of the block: `signoff/pdsm_gm.toml` the core (front-end
+phase spread and input noise), `signoff/pdsm_integ.toml` the integrator (op-amp DC
+gain) and `signoff/pdsm_comp.toml` the comparator (comp_errors). The last line of each
+is the verdict, and only `SIGNOFF PASS` is signed off. What is not met or not built stands in `signoff/pending`,
 which CI prints.
 
 ## CI
 
 `.ci/run` installs what Debian serves where it is missing (Verilator and Yosys
 included), checks for OpenROAD and `$FLOW_HOME`, prints `signoff/pending`, runs `make
-test` and `make reduced`, and then `signoff run` on every configuration in `signoff/`.
-At the end it prints each check's time and each bench's run time
-(`benches/run_times.py`: the wall time of every single-thread run, from its folder's
-first to last file; a run that waited for a core counts its wait too).
+test` and `make reduced`, and then `signoff run` on every configuration in `signoff/`:
+the drawn blocks' three beside the whole front end's, each into its own log. At the end
+it prints each check's time and each bench's run time (`benches/run_times.py`: the wall
+time of every single-thread run, from its folder's first to last file).
 
-The CI run of commit bbac634 on 8 cores took 39 min 39 s: `make test` (216 tests)
-34 s, `signoff run signoff/pdsm.toml` 2109 s (spec 1655 s, faults 454 s) and
-`signoff run signoff/pdsm_gm.toml` 44 s. For about four minutes of its spec check one
-more simulation shared the machine (model_swing of `make crossings`). The runs' wall
-times, in minutes summed over their corners (longest run in brackets; a run counts the
-time it waited for a core): pdsm_tran 47.2 (9.7), headroom 41.3 (26.7), short_agree
-37.8 (12.8), model_res 17.1 (5.8), flow 13.3 (13.3), model_swing 12.8 (4.3), gm_offset
-10.8 (0.3), loops 9.5 (2.3), every other bench under 5. Ten whole-circuit runs (five
-pdsm_tran, three short_agree, two headroom) run in CI, one for each corner, geometry and
-stimulus: the model's agreement comes from pdsm_tran's own run, the drawn core is
-simulated from its reduced extraction, and the CPU time of each run is printed above.
-The CI run of d193e0f took 31 min 49 s on the same machine with nothing else running;
-the CI run of 58fbae8 had taken 53 min 20 s with the short geometry's rows at tt alone.
+The CI run of commit 7557fc4 on 8 cores took 29 min 56 s: `make test` (224 tests)
+32 s, `signoff run signoff/pdsm.toml` 1480 s (spec 1170 s, faults 309 s), and beside
+it `pdsm_gm.toml` 52 s, `pdsm_integ.toml` 36 s and `pdsm_comp.toml` 70 s. The runs'
+wall times, in minutes summed over their corners (longest run in brackets): pdsm_tran
+32.0 (6.6), short_agree 24.8 (8.4), model_res 12.7 (4.6), gm_offset 12.5 (0.6),
+headroom 11.9 (6.7), gm_chop 11.1 (0.7), flow 9.8 (9.8), model_swing 9.4 (3.2), loops
+8.7 (2.4), every other bench under 5. Ten whole-circuit runs (five pdsm_tran, three
+short_agree, two headroom) run in CI, one for each corner, geometry and stimulus, and
+their rows come first in `signoff/pdsm.toml`, so that signoff starts them early. The
+previous round's CI (bbac634, the core alone drawn) took 39 min 39 s, with its
+whole-circuit runs at 422 to 480 CPU-s each; the CI run of 3e888d9 of this round failed
+only in short_agree at tt and one gm_chop sample (failure log, item 69).
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy,
-are caught: the layout script ties the PMOS wells to vdd (lvs of `pdsm_gm`), the
-stage-2 cascodes' bias diode drawn as a copy of a cascode (opamp_gain), every C_int unit
-drawn at half its side, 16 pF a side (model_headroom, through the model's parameters:
-7.1 mV at ss_cold on a copy), and the decimator raising `valid` with the first reading
-(logic_bench).
+are caught: the core's layout script ties the PMOS wells to vdd (lvs of `pdsm_gm`), the
+stage-2 cascodes' bias diode drawn as a copy of a cascode (opamp_gain: 61.0 / 63.1 /
+53.4 dB on a copy), every C_int unit drawn at half its side, 16 pF a side
+(model_headroom, through the model's parameters: 7.1 mV at ss_cold on a copy), and the
+decimator raising `valid` with the first reading (logic_bench). The two integrator
+faults patch the schematic, from which the integrator's layout script takes every
+size, and build the copy with `make reduced`, so it is drawn, extracted and merged
+with the slip and passes LVS.
 
 ## Notes
 
@@ -185,12 +207,13 @@ drawn at half its side, 16 pF a side (model_headroom, through the model's parame
 - The logic bench runs the full ratio of 2^17 in Verilator and the sequence and reset
   checks at a ratio of 2^8 in Icarus; `unknown_outputs` counts the Icarus runs, since
   Verilator has two states.
-- `doc/whole_runs.rst` records whole-circuit mismatch runs of the circuit before the
-  previous round's input pair, cascodes and C_int; they were not run again on that
-  circuit or on this round's.
+- `doc/whole_runs.rst` records whole-circuit mismatch runs of an earlier circuit, before
+  the input pair, cascodes and C_int of two rounds ago and before any block but the core
+  was drawn; they were not run again since.
 - Every whole-circuit run starts from a supply ramp (0 to vdd in two ticks, `tran ...
   uic`) with the logic in reset, because ngspice finds no DC operating point of the
-  whole circuit (failure log, item 57); the runs' step is capped at 100 ns (item 54).
+  whole circuit (failure log, item 57); the runs' step is capped at 100 ns (item 54),
+  and every node has 1 TOhm to ground (item 69).
 - The bench ETF reads the thermopile's noise temperature on the long geometry's line;
   the short geometry's transistor runs are noise-free, and its resolution comes from
   the model.
