@@ -378,7 +378,8 @@ Input-referred noise of the gm-stage against frequency at tt, ss_cold and ff_hot
 at 125 C as in the input noise row, from .noise with the source noiseless. ngspice's
 devices are silent in transient, so this is the estimate for a clocked circuit. It is
 made by ``python doc/plots.py noise doc/noise.png``, which runs the bench
-gm_noise_curve of sweeps/pdsm_curves.toml on the extracted core. The generator needs
+gm_noise_curve of sweeps/pdsm_curves.toml on the extracted core (this round's redrawn
+core). The generator needs
 matplotlib (doc/requirements.txt).
 
 .. image:: bitstream.png
@@ -388,11 +389,12 @@ mu*) against the ideal demodulation mu* of the same ETF (right, limits 1.5 deg).
 model's curves are 21 runs from -60 to -20 deg, each noise-free from reset, with the
 mean of the first 64 periods (crosses) and of 4096 periods (dashed line). The model
 takes the block parameters that a model bench writes to its run folder (model.params,
-on the extracted core); the PNG was made by ``make curves`` from model_swing's block
-runs at tt on the circuit of commit bbac634. Its 4096-period error is -0.42 to -0.38
-deg over the range, which is the front end's lag in those parameters (0.394 deg), and
-its 64-period error is -1.00 to +0.30 deg. The points are the five pdsm_tran runs of
-the CI's ``signoff run signoff/pdsm.toml`` of commit bbac634 on the extracted core,
+on the drawn blocks' extractions); the PNG was made by ``make curves`` from
+model_swing's block runs at tt on the circuit of commit 7557fc4. Its 4096-period error
+is -0.45 to -0.41 deg over the range, which is the front end's lag in those parameters
+(0.413 deg), and its 64-period error is -1.00 to +0.30 deg. The points are the five
+pdsm_tran runs of the CI's ``signoff run signoff/pdsm.toml`` of commit 7557fc4 on the
+drawn blocks' extractions,
 with the bench noise, at tt (-60, -43.8 and -20 deg), ss_cold (-60 deg) and ff_hot
 (-20 deg). It is made by ``python doc/plots.py bitstream doc/bitstream.png --params
 PARAMS RUN...``, where
@@ -406,13 +408,13 @@ ETF, for the long geometry (left, 400 uVpp, -60 to -20 deg) and the short one (r
 the 12 points a curve is the first valid sinc-squared reading of a noise-free run, made
 by the real pdsm_digital around the model (Verilator), with the block parameters of
 model_swing runs (``make curves``) at the three corners on the circuit of commit
-bbac634. Each reading is decoded as you are told to above: mu = reading / 2^34, the
+7557fc4. Each reading is decoded as you are told to above: mu = reading / 2^34, the
 ETF phase through mu*(phi) of the geometry's pair, the typical lag (tt's) taken off,
 and the ETF's line back to temperature. What is left is the front end's own untrimmed
-error: with tt's parameters -0.002 to +0.050 C (long) and +0.026 to +0.132 C (short),
-with ss_cold's +0.074 to +0.122 C and +0.177 to +0.279 C, and with ff_hot's -0.099 to
--0.045 C and -0.166 to -0.052 C. Most of it is the lag's spread over the corners (0.376
-to 0.418 deg), which weighs twice as much in the short geometry. It is
+error: with tt's parameters -0.004 to +0.052 C (long) and +0.027 to +0.140 C (short),
+with ss_cold's +0.081 to +0.133 C and +0.194 to +0.302 C, and with ff_hot's -0.087 to
+-0.030 C and -0.139 to -0.021 C. Most of it is the lag's spread over the corners (0.393
+to 0.434 deg), which weighs twice as much in the short geometry. It is
 made by ``python doc/plots.py reading doc/reading.png --params PARAMS``, where PARAMS
 is a model_swing folder with the three corners.
 
