@@ -362,12 +362,16 @@ merged, and the bias cell, the gm-stage's auxiliary cell and CH2 as schematics;
      - flow, OpenROAD
 
 The crossings of the ranges (ss and ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, the
-passives' corners against the devices') ran on the previous round's circuit, before the
-integrator and the comparator were drawn and the core redrawn (doc/crossings.rst), and
-were not run again on this one. There every row held: at ss, 1.08 V, -40 C with the
-passives at bcs, headroom kept 244.0 mV (-1.5 mV) and 241.6 mV (+1.5 mV) from a rail.
-The offset and residual at ss_cold and ff_hot, 40 samples each, and the residual with
-ch1 running, 20 samples each, ran on this round's circuit (doc/mismatch.rst).
+passives' corners against the devices') ran on this round's circuit, with the three
+drawn blocks extracted (doc/crossings.rst): each block's shortest bench and
+model_swing at every crossing, and the whole circuit at the two worst. Every row held.
+At ss, 1.08 V, -40 C with the passives at bcs, headroom keeps 244.1 mV (-1.5 mV) and
+246.0 mV (+1.5 mV) from a rail, pdsm_tran reads -0.306 deg and short_agree -0.005 deg;
+at ff, 1.08 V, 125 C they read -0.694 and -0.497 deg, with the model 0 counts from the
+transistors in all four runs. The front-end phase moves 39.9 mdeg at most from
+typical there. The offset and residual at ss_cold and ff_hot, 40 samples each, and the
+residual with ch1 running, 20 samples each, are in doc/mismatch.rst (0.219 / 0.239 mV,
+0.76 / 0.63 uV and 0.80 / 0.89 uV).
 
 Curves
 ------

@@ -41,8 +41,8 @@ source's two terminals (20 kOhm source, CH1 static): -0.491 / -0.490 / -0.508 de
 tt / ss_cold / ff_hot on Magic's netlist of the core (pdsm_gm.toml) and -0.472 /
 -0.470 / -0.489 deg on its reduced extraction (pdsm.toml), the CI run of 7557fc4. The
 spread from typical is 17.6 and 17.8 mdeg (goal 50 mdeg), 0.07 C, and at the crossings
-of the ranges 48 mdeg at most (doc/crossings.rst, previous round's circuit). It has
-two parts, which the bench prints:
+of the ranges 39.9 mdeg at most, at ff, 1.08 V, 125 C (doc/crossings.rst, on the reduced
+core). It has two parts, which the bench prints:
 
 * the input pole, 20 kOhm times the input capacitance: -0.406 / -0.398 / -0.423 deg,
   C_in 1.34 / 1.32 / 1.40 pF on Magic's netlist. The reduced extraction reads C_in

@@ -130,10 +130,11 @@ than the drawn cells moved it. The merge keeps the instance count low: the
 integrator's 204 MOS fingers become 34 instances, the core's 270 become 111, and the
 comparator has 33.
 
-Outside CI: `make mismatch-corners` ran on this round's circuit (`doc/mismatch.rst`,
-with gm_chop's samples at ss_cold and ff_hot); the crossings of the ranges
-(`doc/crossings.rst`) ran on the previous round's circuit, before the integrator and
-the comparator were drawn and the core redrawn, and were not run again.
+Outside CI, on this round's circuit (commit 7557fc4): `make mismatch-corners`
+(`doc/mismatch.rst`, and gm_chop's samples at ss_cold and ff_hot by hand) and `make
+crossings` (`doc/crossings.rst`: 45 runs, every row met, with the whole circuit at the
+two worst crossings; headroom 244.1 / 246.0 mV at ss, 1.08 V, -40 C, passives bcs).
+`make mismatch-whole` (`doc/whole_runs.rst`) was not run again.
 
 ## Commands
 
