@@ -646,8 +646,8 @@ Every row on the drawn blocks
     bbac634, noise-free or seeded alike in both). The integrator's phase margin fell from
     88.2 / 89.8 / 87.0 to 83.6 / 85.8 / 82.1 deg on its extraction: with the schematic
     integrator the same loops bench, opened at the op-amp's input gates, read 88.2 deg
-    at tt, so the fall is the extracted wiring, 420 fF on each output against the 320 fF
-    estimated. The worst CM margin rose from 71.2 / 73.3 / 67.7 to 74.4 / 75.3 / 74.5 deg;
+    at tt, so the fall comes with the extracted cell, whose outputs carry 420 fF each
+    against the 320 fF estimated; which of its capacitances costs most was not looked for. The worst CM margin rose from 71.2 / 73.3 / 67.7 to 74.4 / 75.3 / 74.5 deg;
     its cause was not looked for. The lag that the model takes from the demodulation
     grew from 0.394 / 0.376 / 0.418 to 0.413 / 0.393 / 0.434 deg with the redrawn core
     (0.394 deg at tt with the old core and the drawn integrator and comparator), while
