@@ -119,16 +119,9 @@ RC := $(BUILD)/rc
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 rc_tt := mos_tt res_typ cap_typ 27 1.2
 rc_ff_hot := mos_ff res_bcs cap_bcs 125 1.32
-RC_DROP := FNR == NR { \
-    if ($$1 ~ /^X/ && / xpb[ab]_/) for (i = 2; i <= 5; i++) if ($$i ~ /^vdd/) p[$$i] = 1; \
-    if ($$1 ~ /^X/ && / xnb[ab]_/) for (i = 2; i <= 5; i++) if ($$i ~ /^vss/) n[$$i] = 1; next } \
-  { name = $$1; sub(/^xgm[.]xcore[.]/, "", name); v[name] = $$3 } \
-  END { v["vss"] = 0; for (x in p) if ((x in v) && v["vdd"] - v[x] > dp) dp = v["vdd"] - v[x]; \
-    for (x in n) if ((x in v) && v[x] > dn) dn = v[x]; \
-    printf "p_booster_vdd_drop_mv = %.3f\nn_booster_vss_rise_mv = %.3f\n", 1000 * dp, 1000 * dn }
 
 .PHONY: rc
-rc: layout
+rc: venv layout
 	signoff extract layout/rc.toml pdsm_gm_core --to $(RC) --out $(RC)/log
 	sed 's/$$PDK_ROOT\/$$PDK/$(subst /,\/,$(PDK_ROOT))\/ihp-sg13g2/' $(MODELS)/.spiceinit > $(RC)/.spiceinit
 	echo "set num_threads=1" >> $(RC)/.spiceinit
@@ -139,7 +132,7 @@ rc: layout
 	  printf '.temp %s\n.param vdd=%s\n' $$4 $$5 >> $(RC)/corner.inc; \
 	  (cd $(RC) && ngspice -b $(CURDIR)/benches/gm_rc_op.sp > op_$$corner.log 2>&1) || exit 1; \
 	  mv $(RC)/op.txt $(RC)/op_$$corner.txt; \
-	  echo "rc $$corner:"; awk '$(RC_DROP)' $(RC)/pdsm_gm_core.spice $(RC)/op_$$corner.txt; \
+	  echo "rc $$corner:"; $(PYTHON) benches/rc_drop.py $(RC)/pdsm_gm_core.spice $(RC)/op_$$corner.txt || exit 1; \
 	done
 
 clean:
