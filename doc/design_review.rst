@@ -307,7 +307,7 @@ the CI run that the README quotes.
        17.6 mdeg, core_input_noise 12.69 / 13.33 / 12.06 nV/rtHz, the fault caught); row
        gm_chop_residual_sigma (gm_chop, 20 seeded samples at tt): 0.61 uV
        sigma against 1.7 (CI run of 7557fc4), and at ss_cold and ff_hot in doc/mismatch.rst; make rc on
-       commit 342e4bd, recorded, not gated.
+       commit 342e4bd and on the final circuit (the same figures), recorded, not gated.
    * - M9
      - Benches with surrogates: gm_offset and gm_noise on a 48 pF node, gm_noise with no
        source resistor, startup with diode loads; false sizing comments.

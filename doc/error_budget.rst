@@ -105,7 +105,8 @@ ff_hot, 2.7 uV at 3 sigma, within the row and against the 12 uV loop margin at
 -60 deg.
 
 The supply drop inside the core, from one extraction with wire resistance (``make
-rc``, on commit 342e4bd, recorded and not gated): 1.05 mV (tt) and 1.53 mV (ff_hot)
+rc``, on commit 342e4bd and again on the final circuit of this round, which has the same
+core, recorded and not gated): 1.05 mV (tt) and 1.53 mV (ff_hot)
 between the vdd port and the P-boosters' devices, and a vss rise of 0.75 and 1.09 mV at
 the N-boosters.
 
