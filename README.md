@@ -21,11 +21,11 @@ virtual ground of the gm-stage's boosting amplifiers.
                        │ sinc² of 2^17 ─► reading[34:0], reading_ready, valid        │          │
                        └──┬ch1──────────┬int_rst──────────┬ch2──────┬cmp_clk───▲q────┘          ▼
  thermopile inp/inn ─► pdsm_gm ──────────────────────────► pdsm_integ ──► pdsm_ch2 ──► pdsm_comp ──► q
-   (inn = vcmi)        pdsm_gm_core (drawn):              (drawn) two-stage Miller  TG swap     (drawn) StrongARM
-                         PMOS pair 2 x 400/1 um, 120 uA,  (cascoded stage-2 sink),  quad        + SR latch
+   (inn = vcmi)        pdsm_gm_core (drawn):              two-stage Miller op-amp   TG swap     StrongARM
+                         PMOS pair 2 x 400/1 um, 120 uA,  (cascoded stage-2 sink),  quad        + SR latch;
                          folding sources ─ CH1n ─ NMOS    C_int 64 pF a side, CMFB,
-                         cascodes (N-boosters); top       reset by differential shorts
-                         sources ─ CH1p ─ PMOS cascodes
+                         cascodes (N-boosters); top       reset by differential shorts;
+                         sources ─ CH1p ─ PMOS cascodes   drawn                                 drawn
                          (P-boosters); every booster
                          chopped by ch1
                        pdsm_gm_aux (schematic): reference
