@@ -189,7 +189,9 @@ short_agree, two headroom) run in CI, one for each corner, geometry and stimulus
 their rows come first in `signoff/pdsm.toml`, so that signoff starts them early. The
 previous round's CI (bbac634, the core alone drawn) took 39 min 39 s, with its
 whole-circuit runs at 422 to 480 CPU-s each; the CI run of 3e888d9 of this round failed
-only in short_agree at tt and one gm_chop sample (failure log, item 69).
+only in short_agree at tt and one gm_chop sample (failure log, item 69). The CI run of bc9338a, which
+adds the tested measurement of `make rc` and documents to 7557fc4, took 33 min 24 s (230
+tests), every configuration again `SIGNOFF PASS`.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy,
 are caught: the core's layout script ties the PMOS wells to vdd (lvs of `pdsm_gm`), the
