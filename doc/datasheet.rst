@@ -25,13 +25,17 @@ for 16 of the 32 ticks, from tick 14 when the bit r_k is 0 (reference phi0 = -67
 or from tick 9 when it is 1 (phi1 = -11.25 deg). The integrator sums the demodulated
 current, and at the end of each period the comparator sets the next bit from the sign
 of the integral. The loop drives the integral towards zero, so the
-bitstream mean mu gives the ETF's phase. For a sinusoidal EMF the relation is linear,
+bitstream mean mu gives the ETF's phase. For a sinusoidal EMF the loop balances where
 
-    phi = -67.5 deg + 56.25 deg * mu
+    mu = sin(phi - phi0) / (sin(phi - phi0) + sin(phi1 - phi))
 
-and one count of 64 periods is 0.879 deg. The bench ETF's EMF (two equal thermal poles
-driven by a square wave) carries harmonics, so its ideal mean mu*(phi), from an ideal
-demodulation with the same two references, departs from the line by up to 1 deg. You
+The line phi = -67.5 deg + 56.25 deg * mu, the chord through the two references, only
+approximates it: on a sine it reads 0.82 deg high at -60 deg, 0.87 deg low at -20 deg
+and up to 0.91 deg off between (the benches' mu*, ideal_mu of benches/pdsm_meas.py, on
+a sampled sine in 0.05 deg steps). One count of 64 periods is 0.879 deg, the mean
+step. The bench ETF's EMF (two equal thermal poles driven by a square wave) carries
+harmonics, so its ideal mean mu*(phi), from an ideal demodulation with the same two
+references, departs from the line by up to 1 deg. You
 should decode mu through mu*(phi) of your ETF, as the bitstream rows do, and subtract
 the front end's lag as the loop demodulates it (0.413 deg at tt, 0.393 to 0.434 deg
 over the corners; the ac phase with CH1 held reads 0.47 to 0.49 deg). The slow chopper CH2 swaps the integrator's
@@ -440,23 +444,23 @@ doc/CELL.png`` makes each picture.
 
    * - block
      - size
-     - area (signoff's LVS figure)
-     - wiring capacitance (pex)
+     - area (signoff's LVS figure, CI run of 7557fc4)
+     - wiring capacitance (pex, the same run)
      - configuration
    * - pdsm_gm_core
      - 234.6 x 325.9 um
-     - {core_area} um^2
-     - {core_wiring} fF
+     - 76,436 um^2
+     - 2835 fF
      - signoff/pdsm_gm.toml
    * - pdsm_integ
      - 360.6 x 488.0 um
-     - {integ_area} um^2
-     - {integ_wiring} fF
+     - 175,960 um^2
+     - 2718 fF
      - signoff/pdsm_integ.toml
    * - pdsm_comp
      - 42.6 x 26.4 um
-     - {comp_area} um^2
-     - {comp_wiring} fF
+     - 1,124 um^2
+     - 65 fF
      - signoff/pdsm_comp.toml
 
 .. image:: pdsm_gm_core.png
