@@ -661,3 +661,14 @@ Every row on the drawn blocks
     0.067 mV, int_headroom_positive 340.7 to 346.4 mV, resolution_short 55.0 / 48.6 /
     53.5 to 50.8 / 48.4 / 51.6 mK, model_state_error 0.75 / 2.13 / 0.36 to 0.63 / 2.36 /
     0.38 %, gm_residual_sigma 0.41 to 0.46 uV.
+
+71. **N+ Activ in the gm core more than 20 um from a substrate tie** (latch-up rule LU.b,
+    at (-47.52, 187.92) and (47.52, 187.92) on commit 899669d). The P-booster's XMP0, an
+    NMOS of 4 fingers of L = 8 um and 33.8 um long, lay between ties 41.04 um apart, so its
+    middle was 20.52 um from both. The kit's KLayout LU.b, run alone (run_drc.py
+    --table=latchup), passes it: it flags only N+ Activ that no widened tie touches.
+    Cause: with_ties placed a tie only once a run of devices had reached 16 um, so a long
+    device after a short run took it to 39.6 um. Fix: with_ties also places a tie before a
+    device that would take the run past 36 um, and stops the build for a device or a
+    matched group longer than that. The row gained a tie a side, and XMP0's farthest point
+    is now 18.31 um from one (distances from a KLayout script run on the GDS and not kept).

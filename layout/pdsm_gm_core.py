@@ -23,7 +23,8 @@ TRACK_W, PITCH = 0.2, 0.8
 SUPPLY_W = 1.2
 RISER_W = 0.26
 MARGIN = 0.8
-TAP_EVERY = 16.0     # LU.a, LU.b: Activ within 20 um of a tie
+TAP_EVERY = 16.0     # a tie every 16 um of devices
+TIE_SPAN = 36.0      # LU.a, LU.b: at most 36 um of devices between ties, each Activ within 18.7 um of one
 RAIL_W = 4.0
 
 
@@ -160,21 +161,29 @@ def tie(group, height):
 
 
 def with_ties(group, ties):
-    """Ties at both ends of a group, and every TAP_EVERY um between unless the group is matched."""
+    """Ties at both ends of a group, and between them, unless the group is matched: one every TAP_EVERY um,
+    and one before a device that would take the run past TIE_SPAN."""
     if group[0]['kind'] == 'cmim':
         return group
     if len({(spec['kind'], spec['well']) for spec in group}) > 1:
         raise SystemExit('a group holds one kind of MOS in one well: %s' % [spec['name'] for spec in group])
     height = max(2.0, max(spec['w'] / spec['ng'] for spec in group)) + (0.5 if ties == 'strip' else 0.0)
-    if ties in ('ends', 'strip'):
+    lengths = [spec['ng'] * (spec['l'] + 0.38) + 0.3 + GAP for spec in group]
+    if ties == 'strip':
+        return [tie(group, height)] + group + [tie(group, height)]
+    if ties == 'ends':
+        if sum(lengths) > TIE_SPAN:
+            raise SystemExit('%s: %.2f um between its end ties' % (group[0]['device'], sum(lengths)))
         return [tie(group, height)] + group + [tie(group, height)]
     sequence, run = [], TAP_EVERY
-    for spec in group:
-        if run >= TAP_EVERY:
+    for spec, length in zip(group, lengths):
+        if length > TIE_SPAN:
+            raise SystemExit('%s: %.2f um, too long to lie between two ties' % (spec['name'], length))
+        if run >= TAP_EVERY or run + length > TIE_SPAN:
             sequence.append(tie(group, height))
             run = 0.0
         sequence.append(spec)
-        run += spec['ng'] * (spec['l'] + 0.38) + 0.3 + GAP
+        run += length
     return sequence + [tie(group, height)]
 
 
