@@ -24,7 +24,9 @@ headroom: integrator outputs against the rails through a CH2 toggle, -1.5 mV inp
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pdsm_ctrl_cosim_ch2.vvp"]
 .include whole.inc
 
-.options method=gear reltol=1e-4
+* reltol is tighter than the block benches' 1e-4: at 1e-4 the +1.5 mV run at ss_cold
+* stopped with 'timestep too small' at a comparator strobe, 477 us in
+.options method=gear reltol=5e-5
 .save v(xtop.vop) v(xtop.von) v(intrst) v(ch2)
 
 .control

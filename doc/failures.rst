@@ -672,3 +672,13 @@ Every row on the drawn blocks
     device that would take the run past 36 um, and stops the build for a device or a
     matched group longer than that. The row gained a tie a side, and XMP0's farthest point
     is now 18.31 um from one (distances from a KLayout script run on the GDS and not kept).
+
+72. **The +1.5 mV headroom run stopped once the core gained its ties** (int_headroom_positive,
+    ss_cold, the CI run of 66686ce). ngspice stopped with "timestep too small" at 476.94 us,
+    2 ns into a comparator strobe, with the step cut to 1.25e-19 s; the same deck had run
+    through on the previous core. With 100 Newton iterations a time point (itl4=100, against
+    ngspice's 10) it stopped at the same point, and with the XSPICE truncation tolerance at 3
+    (xtrtol=3) at 501.49 us, at the start of a period. Cause not found: the failing node is
+    not recorded. Fix: reltol 5e-5 in the headroom deck, with which both signs ran through
+    (345.4 and 346.4 mV, 13 % more time points); a 50 ns step cap also ran through, at 38 %
+    more.
