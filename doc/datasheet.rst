@@ -221,7 +221,7 @@ only half a window, all in one CH2 state, and at tt it decodes about 49 C low.
 Characteristics
 ---------------
 
-The figures are from the CI's ``signoff run`` of commit 7557fc4 (README), unless the
+The figures are from the CI's ``signoff run`` of commit 7bf8317 (README), unless the
 run column names another. "Extracted" means the drawn blocks (the gm-stage core, the
 integrator and the comparator) from their reduced extractions, with parallel fingers
 merged, and the bias cell, the gm-stage's auxiliary cell and CH2 as schematics;
@@ -258,7 +258,7 @@ merged, and the bias cell, the gm-stage's auxiliary cell and CH2 as schematics;
    * - integrator headroom, 64 periods, -1.5 / +1.5 mV input offset, CH2 toggling at
        period 32
      -
-     - 345.3 / 346.4 mV
+     - 345.4 / 346.4 mV
      -
      - headroom, extracted
    * - integrator headroom, both offset signs, both CH2 states, 1024 toggles, long / short
@@ -273,15 +273,15 @@ merged, and the bias cell, the gm-stage's auxiliary cell and CH2 as schematics;
      - 0 / 0 counts
      - pdsm_tran and short_agree, model and extracted
    * - model against transistors, strobe states (rms difference over rms), long
-     - 0.63 %
+     - 0.62 %
      - 2.36 %
      - 0.38 %
      - pdsm_tran, model and extracted
    * - resolution in 0.16 Hz, noise from .noise (estimate), long at 400 uVpp / short at
        330 uVpp
-     - 22.2 / 50.8 mK rms
+     - 21.2 / 53.1 mK rms
      - 20.2 / 48.4 mK rms
-     - 21.1 / 51.6 mK rms
+     - 23.9 / 51.6 mK rms
      - model_res, model (16 readings)
    * - front-end phase at 42 kHz against the EMF, 20 kOhm source, CH1 held
      - -0.472 deg (-0.491 on Magic's netlist)
@@ -299,17 +299,17 @@ merged, and the bias cell, the gm-stage's auxiliary cell and CH2 as schematics;
      - 12.1 nV/rtHz
      - gm_noise, extracted, .noise estimate
    * - input offset sigma before chopping, 40 samples
-     - 0.225 mV
+     - 0.224 mV
      -
      -
      - gm_offset, extracted
    * - unchopped residual sigma, input-referred, 40 samples, CH1 static
-     - 0.46 uV
+     - 0.44 uV
      -
      -
      - gm_offset, extracted
    * - unchopped residual sigma, input-referred, 20 samples, ch1 running
-     - 0.61 uV
+     - 0.58 uV
      -
      -
      - gm_chop, extracted
@@ -444,13 +444,13 @@ doc/CELL.png`` makes each picture.
 
    * - block
      - size
-     - area (signoff's LVS figure, CI run of 7557fc4)
+     - area (signoff's LVS figure, CI run of 7bf8317)
      - wiring capacitance (pex, the same run)
      - configuration
    * - pdsm_gm_core
      - 234.6 x 325.9 um
      - 76,436 um^2
-     - 2835 fF
+     - 2836 fF
      - signoff/pdsm_gm.toml
    * - pdsm_integ
      - 360.6 x 488.0 um

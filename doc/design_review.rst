@@ -8,8 +8,8 @@ landed schematic), the cases met while the core was drawn (D1 to D6), the review
 the revised plan for the model, the logic and CI (P1 to P4), the review of the
 signed-off landing (M1 to M10, measured), the review of the plan for the second
 geometry and the drawn front end (N1 to N3), the review of the landing with the second
-geometry (Q1 to Q9, measured) and the review of plan revision 4 (U1 to U4) found the
-cases below; M8, N3, U2 and U4 were closed when the integrator and the comparator were
+geometry (Q1 to Q9, measured), the review of plan revision 4 (U1 to U4) and a check
+of the kit's rules on commit 899669d (K1) found the cases below; M8, N3, U2 and U4 were closed when the integrator and the comparator were
 drawn and the core redrawn. Each line: the
 failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures name their run (bench, corner, and whether the gm-stage core was
@@ -459,3 +459,13 @@ the CI run that the README quotes.
        (spice/pdsm_top.spice: virtual grounds and outputs 20 fF, ib_int 43 fF).
      - pdsm_integ.toml: SIGNOFF PASS in the CI run of 7557fc4 (DRC, LVS, opamp_gain
        74.0 / 75.7 / 71.3 dB on Magic's netlist)..
+   * - K1
+     - Two parts of N+ Activ in the core, the middle of the P-booster's XMP0 (4 fingers
+       of L = 8 um), lay 20.52 um from a substrate tie, over LU.b's 20 um. The kit's
+       KLayout LU.b passes them, since a widened tie touches the same shape.
+     - high
+     - with_ties places a tie before any device that would take a run of devices past
+       36 um, and stops the build for a longer device or matched group; XMP0's farthest
+       point is 18.31 um from a tie (failure log, item 71).
+     - tests/test_gm_core_ties.py (tie positions, both orders, the too-long cases, the
+       drawn rows); pdsm_gm.toml: SIGNOFF PASS in the CI run of 7bf8317.

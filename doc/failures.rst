@@ -671,14 +671,21 @@ Every row on the drawn blocks
     device after a short run took it to 39.6 um. Fix: with_ties also places a tie before a
     device that would take the run past 36 um, and stops the build for a device or a
     matched group longer than that. The row gained a tie a side, and XMP0's farthest point
-    is now 18.31 um from one (distances from a KLayout script run on the GDS and not kept).
+    is now 18.31 um from one (distances from a KLayout script run on the GDS and not kept). In
+    the CI run of 7bf8317 against that of 7557fc4, the core's wiring went from 2835 to
+    2836 fF, gm_offset_sigma from 0.225 to 0.224 mV, gm_residual_sigma from 0.46 to
+    0.44 uV, gm_chop_residual_sigma from 0.61 to 0.58 uV, model_state_error at tt from
+    0.63 to 0.62 %, resolution from 22.2 / 20.2 / 21.1 to 21.2 / 20.2 / 23.9 mK and
+    resolution_short at tt from 50.8 to 53.1 mK (16 readings, about 18 % uncertainty);
+    the bitstream, agreement and phase figures are unchanged at the README's precision.
+    Causes of the moves not looked for.
 
 72. **The +1.5 mV headroom run stopped once the core gained its ties** (int_headroom_positive,
     ss_cold, the CI run of 66686ce). ngspice stopped with "timestep too small" at 476.94 us,
-    2 ns into a comparator strobe, with the step cut to 1.25e-19 s; the same deck had run
+    2.4 ns after the tick that raises the comparator clock, with the step cut to 1.25e-19 s; the same deck had run
     through on the previous core. With 100 Newton iterations a time point (itl4=100, against
     ngspice's 10) it stopped at the same point, and with the XSPICE truncation tolerance at 3
     (xtrtol=3) at 501.49 us, at the start of a period. Cause not found: the failing node is
     not recorded. Fix: reltol 5e-5 in the headroom deck, with which both signs ran through
     (345.4 and 346.4 mV, 13 % more time points); a 50 ns step cap also ran through, at 38 %
-    more.
+    more. int_headroom went from 345.3 to 345.4 mV in the CI run of 7bf8317.

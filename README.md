@@ -60,7 +60,7 @@ by `sizing/gmid.py`.
 
 ## Results
 
-Figures from the CI's `signoff run` of commit 7557fc4 (`.ci/run` on a clean clone with
+Figures from the CI's `signoff run` of commit 7bf8317 (`.ci/run` on a clean clone with
 an empty HOME), `build/signoff/NAME/spec/values.csv` and `report.json`. The three drawn
 blocks are simulated from their extracted layouts (capacitance only): in
 `signoff/pdsm.toml` from their reduced extractions, in their own configurations from
@@ -77,11 +77,11 @@ names, and all four configurations end `SIGNOFF PASS`.
 | bitstream_short (project row, short geometry, 1 mVpp, noise-free) | within 1.5 deg | -0.505 | -0.005 | -0.497 | short_agree |
 | power (heater excluded) | at most 0.8 mW | 0.431 mW | | | pdsm_tran |
 | reset_state (differential state at release) | within 10 mV | 0.059 mV | -0.230 mV | 0.067 mV | pdsm_tran |
-| int_headroom (-1.5 mV offset, 64 periods, CH2 toggling at period 32) | at least 150 mV | | 345.3 mV | | headroom |
+| int_headroom (-1.5 mV offset, 64 periods, CH2 toggling at period 32) | at least 150 mV | | 345.4 mV | | headroom |
 | int_headroom_positive (project row, +1.5 mV) | at least 150 mV | | 346.4 mV | | headroom |
-| gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.225 mV | | | gm_offset |
-| gm_residual_sigma (project row, 40 samples, CH1 static) | at most 1.7 uV | 0.46 uV | | | gm_offset |
-| gm_chop_residual_sigma (project row, 20 samples, ch1 running) | at most 1.7 uV | 0.61 uV | | | gm_chop |
+| gm_offset_sigma (40 seeded samples) | at most 0.5 mV | 0.224 mV | | | gm_offset |
+| gm_residual_sigma (project row, 40 samples, CH1 static) | at most 1.7 uV | 0.44 uV | | | gm_offset |
+| gm_chop_residual_sigma (project row, 20 samples, ch1 running) | at most 1.7 uV | 0.58 uV | | | gm_chop |
 | input_noise (42 kHz, 125 C) | at most 14 nV/rtHz | 12.69 | 13.33 | 12.06 | gm_noise |
 | core_input_noise (pdsm_gm.toml, same bench) | at most 14 nV/rtHz | 12.69 | 13.33 | 12.06 | gm_noise |
 | opamp_gain (biased by pdsm_bias; also pdsm_integ.toml) | at least 60 dB | 74.0 | 75.7 | 71.3 | opamp_ac |
@@ -96,31 +96,30 @@ names, and all four configurations end `SIGNOFF PASS`.
 | fe_phase (stretch rows, against the EMF; pdsm / pdsm_gm) | | -0.472 / -0.491 deg | -0.470 / -0.490 deg | -0.489 / -0.508 deg | fe_ac |
 | goal fe_phase_spread_mdeg (pdsm / pdsm_gm) | at most 50 mdeg | 17.8 / 17.6 mdeg | | | fe_ac |
 | model_agreement (model fed the run's input, free) | at most 1 count of 64 | 0 | 0 | 0 | pdsm_tran |
-| model_state_error (project row, strobe states, references replayed) | at most 10 % | 0.63 | 2.36 | 0.38 | pdsm_tran |
+| model_state_error (project row, strobe states, references replayed) | at most 10 % | 0.62 | 2.36 | 0.38 | pdsm_tran |
 | model_agreement_short (project row, noise-free) | at most 1 count of 64 | 1 | 0 | 0 | short_agree |
 | model_headroom (project row, model, both signs, both CH2 states, toggles) | at least 150 mV | 396.4 | 351.5 | 412.0 | model_swing |
 | model_headroom_short (project row, 1 mVpp) | at least 150 mV | 419.6 | 380.4 | 434.9 | model_swing |
-| resolution (stretch, model, 400 uVpp, 0.16 Hz, noise from .noise) | at most 50 mK rms | 22.2 | 20.2 | 21.1 | model_res |
-| resolution_short (stretch, model, 330 uVpp, 0.16 Hz) | at most 50 mK rms | 50.8 (missed) | 48.4 | 51.6 (missed) | model_res |
+| resolution (stretch, model, 400 uVpp, 0.16 Hz, noise from .noise) | at most 50 mK rms | 21.2 | 20.2 | 23.9 | model_res |
+| resolution_short (stretch, model, 330 uVpp, 0.16 Hz) | at most 50 mK rms | 53.1 (missed) | 48.4 | 51.6 (missed) | model_res |
 | logic_bench, logic_reset (failures, unknown outputs; both geometries) | 0, 0 | 0, 0 | | | logic |
 | flop_outputs (project row, clocking outputs on a flip-flop) | 5 | 5 | | | flow |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 ns | 591.8 / 0.127 ns | | | flow |
 | flow_violations (routing, antenna, DRC) | 0 | 0 | | | flow |
-| pdsm_gm_core: DRC, LVS, extraction | zero errors, match | pass, 76,436 um^2, 2835 fF of wiring | | | signoff/pdsm_gm.toml |
+| pdsm_gm_core: DRC, LVS, extraction | zero errors, match | pass, 76,436 um^2, 2836 fF of wiring | | | signoff/pdsm_gm.toml |
 | pdsm_integ: DRC, LVS, extraction | zero errors, match | pass, 175,960 um^2, 2718 fF of wiring | | | signoff/pdsm_integ.toml |
 | pdsm_comp: DRC, LVS, extraction | zero errors, match | pass, 1,124 um^2, 65 fF of wiring | | | signoff/pdsm_comp.toml |
 
 Each whole-circuit run of that CI prints its CPU time, with eight simulations sharing
-the machine: pdsm_tran 294 / 292 / 318 CPU-s at tt / ss_cold / ff_hot and 302 / 303
-CPU-s at tt, -60 / -20 deg (37,293 to 37,919 time points); short_agree 352 / 343 / 371
-CPU-s; headroom 311 and 400 s of analysis time (-1.5 and +1.5 mV, 40,140 and 40,055
+the machine: pdsm_tran 157 / 153 / 155 CPU-s at tt / ss_cold / ff_hot and 150 / 152
+CPU-s at tt, -60 / -20 deg (37,296 to 37,920 time points); short_agree 162 / 161 / 165
+CPU-s; headroom 189 and 217 s of analysis time (-1.5 and +1.5 mV, 45,285 and 45,262
 points; a plain deck prints wall time). The model takes the front end's lag from the
 demodulation on the bench ETF, 0.413 / 0.393 / 0.434 deg (the ac phase with CH1 held is
 0.472 / 0.470 / 0.489 deg on the reduced core), C_int reads 64.0 / 70.4 / 57.7 pF from
 the slope of the drawn integrator's state, and the drawn comparator's trip point 0.223 /
-0.126 / 0.126 mV. The figures that moved against the previous round's CI are listed in
-the failure log, item 70. The previous README gave Magic's netlist's fe_phase for
-pdsm.toml's; the reduced core read -0.471 deg at tt then too.
+0.126 / 0.126 mV. The figures that moved against the CI run of 7557fc4 are listed in the
+failure log, items 71 and 72, and those that moved before it in item 70.
 
 The drawn blocks did not make a whole-circuit run dearer that could be measured: side
 by side at tt, with the integrator and the comparator extracted, the run took 482 CPU-s
@@ -130,7 +129,8 @@ than the drawn cells moved it. The merge keeps the instance count low: the
 integrator's 204 MOS fingers become 34 instances, the core's 270 become 111, and the
 comparator has 33.
 
-Outside CI, on this round's circuit (commit 7557fc4): `make mismatch-corners`
+Outside CI, on the circuit of commit 7557fc4, before the core's P-booster row gained
+its ties and the headroom deck its tighter tolerance (neither rerun since): `make mismatch-corners`
 (`doc/mismatch.rst`, and gm_chop's samples at ss_cold and ff_hot by hand) and `make
 crossings` (`doc/crossings.rst`: 45 runs, every row met, with the whole circuit at the
 two worst crossings; headroom 244.1 / 246.0 mV at ss, 1.08 V, -40 C, passives bcs).
@@ -178,20 +178,19 @@ the drawn blocks' three beside the whole front end's, each into its own log. At 
 it prints each check's time and each bench's run time (`benches/run_times.py`: the wall
 time of every single-thread run, from its folder's first to last file).
 
-The CI run of commit 7557fc4 on 8 cores took 29 min 56 s: `make test` (224 tests)
-32 s, `signoff run signoff/pdsm.toml` 1480 s (spec 1170 s, faults 309 s), and beside
-it `pdsm_gm.toml` 52 s, `pdsm_integ.toml` 36 s and `pdsm_comp.toml` 70 s. The runs'
+The CI run of commit 7bf8317 on 8 cores took 17 min 35 s: `make test` (236 tests)
+19 s, `signoff run signoff/pdsm.toml` 850 s (spec 642 s, faults 208 s), and beside
+it `pdsm_gm.toml` 33 s, `pdsm_integ.toml` 20 s and `pdsm_comp.toml` 44 s. The runs'
 wall times, in minutes summed over their corners (longest run in brackets): pdsm_tran
-32.0 (6.6), short_agree 24.8 (8.4), model_res 12.7 (4.6), gm_offset 12.5 (0.6),
-headroom 11.9 (6.7), gm_chop 11.1 (0.7), flow 9.8 (9.8), model_swing 9.4 (3.2), loops
-8.7 (2.4), every other bench under 5. Ten whole-circuit runs (five pdsm_tran, three
+17.4 (3.6), short_agree 11.7 (4.0), model_res 7.4 (2.5), gm_offset 7.3 (0.3),
+headroom 6.8 (3.6), gm_chop 5.4 (0.3), model_swing 5.3 (1.8), loops 5.0 (1.3), flow
+4.9 (4.9), every other bench under 3. Ten whole-circuit runs (five pdsm_tran, three
 short_agree, two headroom) run in CI, one for each corner, geometry and stimulus, and
 their rows come first in `signoff/pdsm.toml`, so that signoff starts them early. The
-previous round's CI (bbac634, the core alone drawn) took 39 min 39 s, with its
-whole-circuit runs at 422 to 480 CPU-s each; the CI run of 3e888d9 of this round failed
-only in short_agree at tt and one gm_chop sample (failure log, item 69). The CI run of bc9338a, which
-adds the tested measurement of `make rc` and documents to 7557fc4, took 33 min 24 s (230
-tests), every configuration again `SIGNOFF PASS`.
+CI run of 7557fc4, on the same circuit but for the ties and the tolerance, took 29 min
+56 s with its whole-circuit runs at 292 to 371 CPU-s, so this machine ran about twice
+as fast this time; the CI run of 66686ce failed only in int_headroom_positive (failure
+log, item 72). The previous round's CI (bbac634, the core alone drawn) took 39 min 39 s.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy,
 are caught: the core's layout script ties the PMOS wells to vdd (lvs of `pdsm_gm`), the
