@@ -160,6 +160,11 @@ def tie(group, height):
     return dict(kind='ptap1', name='tie', height=height, nets=dict(b='vss'))
 
 
+def run_length(spec):
+    """A device's length along its row, with the gap after it (um)."""
+    return spec['ng'] * (spec['l'] + 0.38) + 0.3 + GAP
+
+
 def with_ties(group, ties):
     """Ties at both ends of a group, and between them, unless the group is matched: one every TAP_EVERY um,
     and one before a device that would take the run past TIE_SPAN."""
@@ -168,12 +173,10 @@ def with_ties(group, ties):
     if len({(spec['kind'], spec['well']) for spec in group}) > 1:
         raise SystemExit('a group holds one kind of MOS in one well: %s' % [spec['name'] for spec in group])
     height = max(2.0, max(spec['w'] / spec['ng'] for spec in group)) + (0.5 if ties == 'strip' else 0.0)
-    lengths = [spec['ng'] * (spec['l'] + 0.38) + 0.3 + GAP for spec in group]
-    if ties == 'strip':
-        return [tie(group, height)] + group + [tie(group, height)]
-    if ties == 'ends':
-        if sum(lengths) > TIE_SPAN:
-            raise SystemExit('%s: %.2f um between its end ties' % (group[0]['device'], sum(lengths)))
+    lengths = [run_length(spec) for spec in group]
+    if ties == 'ends' and sum(lengths) > TIE_SPAN:
+        raise SystemExit('%s: %.2f um between its end ties' % (group[0]['device'], sum(lengths)))
+    if ties in ('ends', 'strip'):
         return [tie(group, height)] + group + [tie(group, height)]
     sequence, run = [], TAP_EVERY
     for spec, length in zip(group, lengths):

@@ -13,10 +13,6 @@ def nmos(name, fingers, length):
                 w=2.0 * fingers, l=length, ng=fingers, well="vss")
 
 
-def length(spec):
-    return spec["ng"] * (spec["l"] + 0.38) + 0.3 + core.GAP
-
-
 def runs(sequence):
     """Device length between each pair of ties, and where each tie falls."""
     found, run, ties = [], 0.0, []
@@ -27,7 +23,7 @@ def runs(sequence):
                 found.append(round(run, 3))
             run = 0.0
         else:
-            run += length(spec)
+            run += core.run_length(spec)
     return found, ties
 
 
