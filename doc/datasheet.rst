@@ -366,11 +366,11 @@ merged, and the bias cell, the gm-stage's auxiliary cell and CH2 as schematics;
      - flow, OpenROAD
 
 The crossings of the ranges (ss and ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, the
-passives' corners against the devices') ran on this round's circuit, with the three
+passives' corners against the devices') ran on the circuit of commit d0fd589, with the three
 drawn blocks extracted (doc/crossings.rst): each block's shortest bench and
 model_swing at every crossing, and the whole circuit at the two worst. Every row held.
 At ss, 1.08 V, -40 C with the passives at bcs, headroom keeps 244.1 mV (-1.5 mV) and
-246.0 mV (+1.5 mV) from a rail, pdsm_tran reads -0.306 deg and short_agree -0.005 deg;
+246.1 mV (+1.5 mV) from a rail, pdsm_tran reads -0.306 deg and short_agree -0.005 deg;
 at ff, 1.08 V, 125 C they read -0.694 and -0.497 deg, with the model 0 counts from the
 transistors in all four runs. The front-end phase moves 39.9 mdeg at most from
 typical there. The offset and residual at ss_cold and ff_hot, 40 samples each, and the

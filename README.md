@@ -129,12 +129,12 @@ than the drawn cells moved it. The merge keeps the instance count low: the
 integrator's 204 MOS fingers become 34 instances, the core's 270 become 111, and the
 comparator has 33.
 
-Outside CI, on the circuit of commit 7557fc4, before the core's P-booster row gained
-its ties and the headroom deck its tighter tolerance (neither rerun since): `make mismatch-corners`
-(`doc/mismatch.rst`, and gm_chop's samples at ss_cold and ff_hot by hand) and `make
-crossings` (`doc/crossings.rst`: 45 runs, every row met, with the whole circuit at the
-two worst crossings; headroom 244.1 / 246.0 mV at ss, 1.08 V, -40 C, passives bcs).
-`make mismatch-whole` (`doc/whole_runs.rst`) was not run again.
+Outside CI: `make crossings` on the circuit of commit d0fd589 (`doc/crossings.rst`: 45
+runs, every row met, with the whole circuit at the two worst crossings; headroom 244.1 /
+246.1 mV at ss, 1.08 V, -40 C, passives bcs), and `make mismatch-corners` on the circuit
+of commit 7557fc4, before the core's P-booster row gained its ties (`doc/mismatch.rst`,
+and gm_chop's samples at ss_cold and ff_hot by hand; not rerun since). `make
+mismatch-whole` (`doc/whole_runs.rst`) was not run again.
 
 ## Commands
 
